@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# Makefile   builds, tests and signs off sibling-tiles
+# ----------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+NGSPICE    := ngspice
+
+# Every primitive instance that make builds; recipes in blocks/primitives.tcl
+PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large
+
+LIBRARY    := $(wildcard tiles/*.tcl) $(wildcard leaf/*.tcl) $(wildcard leaf/*.mag) \
+              blocks/primitives.tcl blocks/build_primitive.tcl
+GDS        := $(PRIMITIVES:%=build/gds/%.gds)
+
+.PHONY: all gds test unit signoff signoff-primitives signoff-channel leaves lock \
+        sizing mc check-rings crossings datasheet clean
+
+# ============================================================================
+# Build
+# ============================================================================
+
+all: gds
+
+gds: $(GDS)
+
+# One Magic run builds an instance's layout, netlist, manifest and GDS.
+build/gds/%.gds: $(LIBRARY)
+	@mkdir -p build/log
+	@CELL=$* $(MAGIC) blocks/build_primitive.tcl > build/log/$*.log 2>&1 \
+	    || { tail -n 20 build/log/$*.log; echo "make: building $* failed"; exit 1; }
+	@echo "built $*"
+
+# Leaf cells are committed; this repaints them from their paint commands.
+leaves:
+	$(MAGIC) leaf/draw.tcl > /dev/null
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+
+test: all unit signoff
+
+unit: all
+	tclsh tests/all.tcl
+
+signoff: signoff-primitives signoff-channel
+
+# Each run is whole and timed. SIGNOFF FAIL and ERROR exit non-zero and stop
+# make; SIGNOFF OPEN exits 0 with its rows on signoff/pending.
+signoff-primitives: all
+	@start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \
+	    echo "signoff run signoff/primitives.toml took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	    exit $$status
+
+signoff-channel:
+	@start=$$(date +%s); status=0; signoff run signoff/sdd_channel.toml || status=$$?; \
+	    echo "signoff run signoff/sdd_channel.toml took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	    exit $$status
+
+# Copies the locked files. CI never calls this: signoff compares them itself.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# ============================================================================
+# Later steps of the plan
+# ============================================================================
+
+sizing mc check-rings crossings datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

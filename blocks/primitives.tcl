@@ -1,0 +1,24 @@
+# ----------------------------------------------------------------------------
+# primitives.tcl   every primitive instance that make builds
+# ----------------------------------------------------------------------------
+# One recipe an instance. The Makefile's PRIMITIVES lists the names. Each
+# recipe builds the core and wraps it in its guard ring under the listed name.
+
+set primitives {
+    mirror_n11_small {
+        tiles::mirror mirror_n11_small_core -leaf nfet_m -ratio {1 1}
+        tiles::ring   mirror_n11_small -around mirror_n11_small_core -kind psub
+    }
+    mirror_n11_large {
+        tiles::mirror mirror_n11_large_core -leaf nfet_m -ratio {4 4}
+        tiles::ring   mirror_n11_large -around mirror_n11_large_core -kind psub
+    }
+    mirror_p14_small {
+        tiles::mirror mirror_p14_small_core -leaf pfet_m -ratio {1 4}
+        tiles::ring   mirror_p14_small -around mirror_p14_small_core -kind nwell
+    }
+    mirror_p14_large {
+        tiles::mirror mirror_p14_large_core -leaf pfet_m -ratio {4 16}
+        tiles::ring   mirror_p14_large -around mirror_p14_large_core -kind nwell
+    }
+}

@@ -1,0 +1,119 @@
+.. ----------------------------------------------------------------------------
+.. channel_rules.rst   rules added to the channel's plan
+.. ----------------------------------------------------------------------------
+
+Rules added to the channel's plan
+=================================
+
+1. Scope
+--------
+
+The channel's plan is the sibling-tiles architecture document. The rules
+below are added to it for parts that are not built yet. Each rule answers a
+case of the second review of the plan, tracked as issue 7, and was then
+revised after a fresh review of the rules themselves (design review table,
+section 4). Each part carries its rule from the day that it is built. Until
+then the rule stands here and is named in the reason of the part's row in
+signoff/pending.
+
+2. Wake-up under mismatch
+-------------------------
+
+The channel must wake within 100 us with the reset element and its scaled
+pole-zero copy mismatched, not only with both ideal. The 1 % band of the
+wakeup row is split. Mismatch of the copy may take at most 0.5 % of the
+6 keV peak at 100 us after release, and hold-switch charge and bias settling
+share the rest.
+
+The hold level is taken from a replica of the reset element that carries the
+detector current, so the excursion at release stays small at both leakages.
+A fixed level that is on the fast side at 0.7 pA and at 10 pA needs an
+excursion of about 124 mV, which the fresh review showed to need a reset
+element of several thousand square microns to meet the split above.
+
+The sizing script sizes the reset element, its copy and the hold level from
+the kit's Avt. It prints the gate area and the 3 sigma residual at 100 us at
+every corner and at both leakages. A size that no area budget can hold is
+reported as such, with its figures, and not hidden.
+
+The wake-up bench prints, beside settle_us, the continuous figure
+residual_pct, which is the output's distance from its settled baseline at
+100 us after release in % of the 6 keV peak. The mismatch target that
+``make mc`` runs takes 30 fixed-seed samples of the wake-up bench at the cold
+corner and 0.7 pA, where the kit's mismatch is largest. It passes when the
+mean plus 3.9 times the sample standard deviation of residual_pct is at most
+0.5 %. The factor 3.9 is the one-sided tolerance factor that covers 3 sigma
+at 95 % confidence with 30 samples. ``make mc N=300`` runs the baseline bench
+with 300 samples as before. The wake-up samples are a second step of the
+same target with their count fixed at 30.
+
+3. Corner crossings
+-------------------
+
+Every crossing runs the noise, pulse, supply and wake-up benches, not only the
+shortest one. The crossings are listed below.
+
+=============  =======  ========  ===========  ============  ================
+Crossing       Process  VDD (V)   Temp (C)     R and C       PT code
+=============  =======  ========  ===========  ============  ================
+slow_cold      ss       3.135     -40          typical       fixed
+fast_hot_low   ff       3.135     85           typical       fixed
+rc_high_tt     tt       3.3       27           high          searched
+rc_low_tt      tt       3.3       27           low           searched
+rc_high_cold   ff       3.465     -40          high          searched
+rc_low_cold    ff       3.465     -40          low           searched
+rc_high_hot    ss       3.135     85           high          searched
+rc_low_hot     ss       3.135     85           low           searched
+=============  =======  ========  ===========  ============  ================
+
+At a resistor and capacitor crossing the PT code is first searched for
+3.6 us, and every bench then runs at that code. The fixed code is expected to
+miss the peaking_time row there by design (2.63 us and 4.79 us in the fresh
+review's arithmetic), so that miss is reported and not counted. Each figure
+is compared with the limit of its row in the locked specification. The
+power_hot_high row has no crossing of its own and is not judged there. The
+kit's resistor and capacitor libraries carry typical MOS, so each such
+crossing combines the MOS corner's library with the resistor and capacitor
+library in one deck.
+
+``make crossings`` writes the figures and the verdict of every crossing to
+a committed short report. A figure that misses its limit is mended or kept as
+a listed case in that report. The crossings run outside CI on every core of
+the machine. They are about 66 minutes of one thread in all, and about
+8.5 minutes on 8 cores.
+
+4. Start-up
+-----------
+
+The channel starts from a supply that rises from 0 V with PD held low and no
+PD edge. Any self-biased reference has a start-up path that needs no edge.
+
+A start-up bench ramps VDD from 0 V to the corner's value with PD low, at
+ileak of 0.7 pA and 10 pA. Before the ramp the bench forces the reference's
+nodes to the zero-current state with initial conditions, so a reference that
+settles into that state is caught rather than started by chance. A second
+case holds VDD at its full value from a forced zero-current state and must
+also start. Times count from the end of the ramp. At 200 us after it, the
+bench checks at OUT that the bias current is within 10 % of the active
+operating point's, that the baseline is within 1 % of the 6 keV peak of the
+active baseline, and that a 6 keV charge at 150 us gives amp6_ratio within
+2 % of 1. The active figures come from the sizing script, not from an
+operating point of the same deck, which could itself land in the
+zero-current state.
+
+In CI the start-up bench runs once at tt with the 1 ms ramp and 0.7 pA, a
+run of about 2.5 minutes of one thread, which the budget of the channel's
+sign-off takes. The 1 us ramp, the other corners and 10 pA run in
+``make crossings``. The bench's rows are the project's own, in
+signoff/sdd_channel.toml.
+
+5. Where each rule is tracked
+-----------------------------
+
+The rules are tracked in signoff/pending as follows. The wake-up rule stands
+in ``unbuilt:bench_wakeup``, ``unbuilt:mc_target`` and
+``unbuilt:sizing_script``. The crossing rule stands in
+``unbuilt:corner_crossings``. The start-up rule stands in ``unbuilt:csa`` and
+``unbuilt:bench_supply``. The locked pending list has no row of its own for
+the start-up bench, so the CSA is not counted as built until the start-up
+bench exists and meets its rows.

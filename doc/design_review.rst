@@ -1,0 +1,332 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings on the channel's plan and their cover
+.. ----------------------------------------------------------------------------
+
+Findings on the channel's plan
+==============================
+
+1. Scope
+--------
+
+This table is the project's record of the faults found in the channel's plan
+and of where each one stands. Section 2 has one row for each finding of the
+plan's design review (sibling-tiles design review, section 2). Section 3 has
+one row for each case of the second review of the plan, which is tracked as
+issue 7 and answered by the rules in Rules added to the channel's plan.
+Section 4 has the findings of the fresh review of those added rules.
+Section 5 lists the design review's smaller findings (sibling-tiles design
+review, section 3).
+
+Each row gives the failing case, the fix or the reason for none, and the test
+or run that covers it. Where nothing covers a finding yet, the row names the
+rows of signoff/pending that hold it, by key. A key ``sdd_channel:spec:ROW``
+is a row of the specification that ``signoff`` cannot judge yet, and a key
+``unbuilt:ITEM`` is a part, bench or study that does not exist yet. The table
+stands as at the end of the first step of work (sibling-tiles architecture,
+section 14).
+
+2. Findings of the design review
+--------------------------------
+
+The findings are listed below in the design review's order, which is by
+severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 9 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The noise bench reads the parallel noise too low, so the enc row could
+       pass on a channel that fails it. A current source has no noise in
+       .noise, and the kit's MOS model at 10 pA gives only part of 2qI.
+     - high
+     - The detector is a reverse-biased diode carrying ileak beside 350 fF,
+       and a diode pair with no net DC current brings the reset element's
+       noise to 2qI. The noise bench prints its series, parallel and 1/f parts
+       (sibling-tiles architecture, sections 8.1 and 8.3).
+     - Not covered yet. The hand comparison of the parallel part and the
+       trnoise comparison are not built. The rows ``sdd_channel:spec:enc``,
+       ``unbuilt:bench_noise``, ``unbuilt:bench_trnoise`` and
+       ``unbuilt:noise_hand_comparison`` hold it.
+   * - F2
+     - When power-down is released at the cold corner with 0.7 pA, a hold
+       error on the side where the reset element is cut off recovers only at
+       I / Cf, and the output takes milliseconds to settle.
+     - high
+     - Power-down lands on the fast side of the reset at every corner and
+       leakage. The pole-zero network is a scaled copy of the reset element,
+       and the hold switches are small, dummy-compensated and open after the
+       bias has settled (sibling-tiles architecture, sections 6.1 and 6.3).
+     - Not covered yet. The rows ``sdd_channel:spec:wakeup``,
+       ``unbuilt:csa``, ``unbuilt:bench_wakeup`` and
+       ``unbuilt:corner_crossings`` hold it.
+   * - F3
+     - The kit's resistor and capacitor corners move the RC product from 0.73
+       to 1.33 of typical, while the peaking_time row allows 0.85 to 1.15. No
+       temperature scheme or fixed selection restores that.
+     - high
+     - PT[3:0] selects 16 peaking times in steps of about 10 % and serves as a
+       trim. The crossings search the code that restores 3.6 us, and the time
+       constants are compensated in temperature within 8 % (sibling-tiles
+       architecture, sections 6.2 and 7.3).
+     - Not covered yet. The rows ``sdd_channel:spec:peaking_time``,
+       ``unbuilt:shaper``, ``unbuilt:bench_pulse``,
+       ``unbuilt:sizing_script`` and ``unbuilt:corner_crossings`` hold it.
+   * - F4
+     - ``signoff run signoff/primitives.toml`` with the locked limits alone
+       has no spec row, and ``signoff`` fails a spec group with no row, so CI
+       could never pass.
+     - high
+     - signoff/primitives.toml adds the project's own rows, measured by the
+       mirror bench (sibling-tiles architecture, section 10).
+     - ``signoff run signoff/primitives.toml`` in CI. Its spec group holds
+       ``mirror_ratio_small``, ``mirror_ratio_large``,
+       ``mirror_mismatch_small`` and ``mirror_mismatch_large`` for the pfet
+       1:4 mirror, and ``mirror_ratio_n11_small``,
+       ``mirror_ratio_n11_large``, ``mirror_mismatch_n11_small`` and
+       ``mirror_mismatch_n11_large`` for the nfet 1:1 mirror. All eight come
+       from benches/mirror.sp.
+   * - F5
+     - Separate transient benches for pulse, nonlinearity, power and
+       power-down current, at three corners with faults and 30 samples, came
+       to about 81 minutes on 2 cores by the design review's count. CI must
+       end within 60.
+     - high
+     - DC figures come from operating points, pulse and nonlinearity share one
+       transient, and power and power-down current share one deck. Every bench
+       has a run budget (sibling-tiles architecture, sections 8.2 and 12).
+     - CI prints the wall time of each ``signoff run``. The channel's benches
+       are not built, so the budget table is checked against those times when
+       they land. Until then the rows ``unbuilt:bench_noise``,
+       ``unbuilt:bench_pulse``, ``unbuilt:bench_supply``,
+       ``unbuilt:bench_wakeup`` and ``unbuilt:bench_baseline`` hold it.
+   * - F6
+     - The project's pending list may only narrow the locked one and add
+       ``tool:`` rows, so rows for unbuilt cells, benches and faults would
+       have been refused.
+     - high
+     - The locked pending list holds an ``unbuilt:`` row for every cell,
+       bench, fault and study of the specification (sibling-tiles
+       architecture, section 11).
+     - The lock check that every ``signoff run`` makes. The project's
+       signoff/pending keeps ``unbuilt:`` rows, and the lock check passes with
+       them.
+   * - F7
+     - Power peaks at the fast process, 85 C and 3.465 V, and no corner has
+       that combination.
+     - medium
+     - The locked row power_hot_high holds power at 85 C and 3.465 V on every
+       process corner.
+     - Not covered yet. The rows ``sdd_channel:spec:power_hot_high`` and
+       ``unbuilt:bench_supply`` hold it.
+   * - F8
+     - The default gmin of 1e-12 S across the input node's junctions adds
+       1 pA to 2.3 pA of false leakage at a node that carries 10 pA.
+     - medium
+     - Both configurations set ``options = "gmin=1e-15"`` under ``[spice]``.
+       The fix is in place.
+     - Not covered yet. The test that the reset element carries ileak within
+       2 % at 10 pA is not built. The rows ``unbuilt:csa`` and
+       ``unbuilt:bench_noise`` hold it.
+   * - F9
+     - The baseline offset is signed. With a maximum alone, a channel whose
+       offset is -20 % on every sample passes.
+     - medium
+     - The baseline_offset row has both -5 % and +5 %, and its 3 sigma
+       statistic is taken about the mean, so the mean must sit inside too.
+     - Not covered yet. The rows ``sdd_channel:spec:baseline_offset`` and
+       ``unbuilt:bench_baseline`` hold it.
+   * - F10
+     - Two steps of the plan held a week of work each, with no run to show
+       between them.
+     - medium
+     - The order of work has twelve steps of about three hours, each ending
+       with a named run (sibling-tiles architecture, section 14).
+     - Each issue names its run. The run of this first step is
+       ``signoff run signoff/primitives.toml`` in CI.
+
+3. Cases of the second review
+-----------------------------
+
+The three cases of the second review of the plan are listed below. Each one
+holds for the plan as written, and each is answered by a rule in Rules added
+to the channel's plan, sections 2 to 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 25 25
+
+   * - Case
+     - Failing case
+     - Status
+     - Covered by
+   * - 1
+     - Wake-up within 100 us relies on the reset element matching its scaled
+       pole-zero copy, and no run checks it with mismatch. At 27 C with
+       Cf = 50 fF and 0.7 pA, a hold level on the fast side at 10 pA leaves
+       about 6.5 pA of excess reset current 100 us after release. A current
+       mismatch e between element and copy then moves the output by about
+       24 % times e of the 6 keV peak. With an Avt of about 12 mV um, a
+       2 um by 2 um device gives e near 13 %. The output thus sits about 3 %
+       off at one sigma and needs about 0.7 ms to come within 1 %.
+     - Holds for the plan as written. Not built yet. A rule is added for the
+       wake-up bench and ``make mc``.
+     - Not covered yet. The rows ``unbuilt:bench_wakeup``,
+       ``unbuilt:mc_target`` and ``unbuilt:sizing_script`` hold it.
+   * - 2
+     - The corner crossings run only the shortest bench, the supply bench,
+       whose two figures are easiest to meet at slow and cold. A signal path
+       that stops working at a crossing is then recorded as closed.
+     - Holds for the plan as written. Not built yet. A rule is added that
+       every crossing runs the noise, pulse, supply and wake-up benches.
+     - Not covered yet. The row ``unbuilt:corner_crossings`` holds it.
+   * - 3
+     - No bench powers the channel up from zero supply, because every bench
+       starts from an operating point. A self-biased reference that needs a
+       PD edge to start passes every row but stays dead at power-up.
+     - Holds for the plan as written. Not built yet. A rule adds a start-up
+       bench that ramps VDD in 1 us and in 1 ms with PD low, at each corner.
+     - Not covered yet. The row ``unbuilt:csa`` holds it, because the locked
+       pending list has no row of its own for the start-up bench.
+
+Nothing was simulated for these cases, because the CSA, the shaper and the
+benches are not built. The figures of case 1 are the second review's hand
+estimates and come from no run.
+
+4. Findings on the plan additions
+---------------------------------
+
+The rules added for the second review's cases were given, with the
+specification and nothing else, to one fresh reviewer. It worked concrete
+cases and ran three small ngspice decks of its own, a behavioural CSA and
+shaper with a mismatched reset copy, a sweep of one pfet_g5v0d10v5 at tt, and
+200 mismatch samples of one 100 um2 device at three corners. It built no
+channel netlist. Its seven findings are listed below with the revision of the
+rules that answers each. "Shown" marks a finding that its numbers or runs
+show, and "by reading" one that rests on reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 45
+
+   * - Finding
+     - Failing case
+     - Basis
+     - Where it stands
+   * - A1
+     - Bounding the mismatch residual at 1 % of the 6 keV peak with a fixed
+       hold level needs a 3 sigma copy mismatch of 1 % to 4 %. With the
+       124 mV excursion that one fixed level needs at both leakages, that is
+       a reset element of about 3,500 um2 to 3,800 um2, and the whole 1 %
+       band went to mismatch alone.
+     - shown
+     - Mended in the rules. The band is split, with 0.5 % for the copy's
+       mismatch. The hold level comes from a replica of the reset element,
+       and the sizing script prints the area and the 3 sigma residual at
+       every corner and leakage (Rules added to the channel's plan,
+       section 2). Whether the split fits an area budget is not known until
+       the sizing script runs. ``unbuilt:sizing_script`` holds it.
+   * - A2
+     - Thirty samples that must all settle within 100 us bound the failure
+       rate only to about 1.7 sigma. A settling time cut off at the run
+       length has no useful sigma, and the samples sat at tt, where the
+       kit's mismatch is about a fifth lower than at the cold corner.
+     - shown
+     - Mended in the rules. ``make mc`` judges the continuous figure
+       residual_pct at the cold corner and 0.7 pA by the mean plus 3.9
+       standard deviations of 30 samples, and the baseline target's 300
+       samples stay as planned. ``unbuilt:mc_target`` and
+       ``unbuilt:bench_wakeup`` hold it.
+   * - A3
+     - The start-up check at 200 us had no reference time, named no leakage
+       and no tolerance, and checked nodes where a correct CSA is still far
+       from its final value.
+     - shown
+     - Mended in the rules. Times count from the end of the ramp, both
+       leakages run, the check is at OUT, and the tolerances are 10 % on the
+       bias current, 1 % of the 6 keV peak on the baseline and 2 % on
+       amp6_ratio (section 4 of the rules). ``unbuilt:csa`` holds it.
+   * - A4
+     - A ramp through parasitic capacitance can start a reference that has
+       no start-up path, and an operating point of the same deck can itself
+       land in the zero-current state.
+     - by reading
+     - Mended in the rules. The bench forces the zero-current state with
+       initial conditions before the ramp, adds a case at full supply from
+       that state, and takes its expected figures from the sizing script.
+       ``unbuilt:csa`` holds it.
+   * - A5
+     - Start-up rows at every corner and both ramps in CI add 9 to 19 minutes
+       of one thread and break the 35 minute budget of the channel's
+       sign-off.
+     - shown
+     - Mended in the rules. CI runs one case, tt with the 1 ms ramp and
+       0.7 pA, about 2.5 minutes of one thread. The channel's count becomes
+       about 64.5 minutes of one thread, 32 minutes on 2 cores. The other
+       cases run in ``make crossings``.
+   * - A6
+     - The crossings had no table, no rule for the PT code, no VDD for the
+       slow and cold crossing, and no time budget. At the fixed code the
+       resistor and capacitor crossings miss the peaking_time row by design.
+     - shown
+     - Mended in the rules. A table of eight crossings gives process, VDD,
+       temperature and resistor and capacitor corner. The code is searched
+       first at the resistor and capacitor crossings, the fixed code's miss
+       is reported and not counted, and the figures go to a committed
+       report. ``unbuilt:corner_crossings`` holds it.
+   * - A7
+     - The rules rode on pending rows that vanish before the rule binds. The
+       start-up bench has no locked row of its own.
+     - by reading
+     - Partly mended. The rules stand in Rules added to the channel's plan
+       and the sizing rule now rides on ``unbuilt:sizing_script``. The
+       start-up rule rides on ``unbuilt:csa`` and ``unbuilt:bench_supply``,
+       and the CSA counts as built only once the start-up bench meets its
+       rows. A locked row for the start-up bench can only come from the
+       owner of the locked pending list, so that part is not mended here.
+
+5. Smaller findings
+-------------------
+
+The design review fixed its smaller findings in the plan without a row of
+their own and gave them no severity (sibling-tiles design review, section 3).
+They are listed below with where each one stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - Fix
+     - Where it stands
+   * - Parallel make jobs raced on one manifest file.
+     - Each cell writes its own manifest, and an empty manifest fails the
+       ring check.
+     - Each cell writes its own manifest now. The ring check is not built,
+       and the row ``unbuilt:guard_ring_check`` holds it.
+   * - The half-resistor fault would not build with its taps beyond the last
+       segment.
+     - The patch scales the taps, because a crash is no catch.
+     - Not built yet. The row ``unbuilt:fault_shaper_half_res`` holds it.
+   * - The pfet selection switches conduct poorly at the slow and cold
+       crossing unless their source sits near 1.6 V or more.
+     - The plan sets that source level and sizes the switches so that their
+       on resistance moves a time constant by less than 1 % at that crossing
+       (sibling-tiles architecture, sections 6.2 and 13).
+     - Not built yet. The rows ``unbuilt:shaper`` and
+       ``unbuilt:corner_crossings`` hold it.
+   * - The sizing needed the kit's mismatch and gate capacitance of
+       pfet_g5v0d10v5.
+     - The sizing uses an Avt of about 12 mV um and a Cgs of about 2.63 fF
+       for each 5 um / 0.5 um finger in moderate inversion.
+     - Not built yet. The row ``unbuilt:sizing_script`` holds it.
+   * - The design review's first estimate left a nonlinearity margin of only
+       0.71 % at the cold corner.
+     - The pulse bench reports the nonlinearity at every corner.
+     - Not built yet. The rows ``sdd_channel:spec:nonlinearity`` and
+       ``unbuilt:bench_pulse`` hold it.

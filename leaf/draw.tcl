@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------------
+# draw.tcl   paint commands for the leaf cells
+# ----------------------------------------------------------------------------
+# Run in Magic from the project root: make leaves. Every leaf is painted box by
+# box in um and saved as leaf/NAME.mag, or in the folder LEAF_OUT names. Magic's thick-oxide layer types
+# (mvndiff, mvpdiff, mvpsubdiff, mvnsubdiff) carry the implants and the
+# thick-oxide marker into GDS.
+
+units microns
+source leaf/leaf.tcl
+set folder leaf
+if {[info exists env(LEAF_OUT)]} {
+    set folder $env(LEAF_OUT)
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc label_box {text layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    label $text c $layer
+    port make
+}
+
+proc start_leaf {name} {
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    load $name -silent
+    box 0 0 0 0
+}
+
+proc save_leaf {name} {
+    global folder
+    property generator leaf/draw.tcl
+    cellname filepath $name [file normalize $folder]
+    save
+}
+
+# ============================================================================
+# MOS leaf, one finger of W = 2 um and L = 2 um
+# ============================================================================
+# The gate runs from x 0.84 to 2.84, the channel from y 0.46 to 2.46. Source
+# and drain contacts sit 0.22 um from the gate. The gate contact sits 0.35 um
+# above the channel.
+
+proc draw_mos {name polarity dummy} {
+    start_leaf $name
+    if {$polarity eq "n"} {
+        set diff mvndiff
+        set contact mvndiffc
+    } else {
+        set diff mvpdiff
+        set contact mvpdiffc
+        paint_box nwell 0 0 3.68 3.22
+    }
+
+    # Diffusion and gate
+    paint_box $diff 0.34 0.46 3.34 2.46
+    paint_box poly  0.84 0.16 2.84 3.06
+
+    # Source and drain columns
+    foreach x {0.45 3.06} {
+        set x1 [expr {$x + 0.17}]
+        paint_box $contact $x 0.52 $x1 2.40
+        paint_box locali   $x 0.44 $x1 2.48
+        paint_box viali    $x 0.52 $x1 2.40
+        paint_box metal1   [expr {$x - 0.03}] 0.46 [expr {$x1 + 0.03}] 2.46
+    }
+
+    # Gate contact and pad
+    paint_box polycont 1.00 2.81 2.68 2.98
+    paint_box locali   0.92 2.81 2.76 2.98
+    paint_box viali    1.00 2.81 2.68 2.98
+    paint_box metal1   0.94 2.78 2.74 3.01
+
+    if {$dummy} {
+        # Gate, source and drain tied
+        paint_box metal1 0.42 0.46 0.65 3.01
+        paint_box metal1 3.03 0.46 3.26 3.01
+        paint_box metal1 0.42 2.78 3.26 3.01
+        label_box S metal1 0.42 0.46 0.65 2.46
+    } else {
+        label_box S metal1 0.42 0.46 0.65 2.46
+        label_box D metal1 3.03 0.46 3.26 2.46
+        label_box G metal1 0.94 2.78 2.74 3.01
+    }
+    save_leaf $name
+}
+
+# ============================================================================
+# Tap segments, 0.92 um square
+# ============================================================================
+
+proc draw_tap {name kind} {
+    start_leaf $name
+    if {$kind eq "psub"} {
+        paint_box mvpsubdiff 0 0 0.92 0.92
+        paint_box mvpsubdiffcont 0.375 0.375 0.545 0.545
+    } else {
+        paint_box nwell -0.34 -0.34 1.26 1.26
+        paint_box mvnsubdiff 0 0 0.92 0.92
+        paint_box mvnsubdiffcont 0.375 0.375 0.545 0.545
+    }
+    paint_box locali 0 0 0.92 0.92
+    paint_box viali  0.375 0.375 0.545 0.545
+    paint_box metal1 0 0 0.92 0.92
+    label_box T metal1 0 0 0.92 0.92
+    save_leaf $name
+}
+
+# ============================================================================
+# Leaves
+# ============================================================================
+
+draw_mos nfet_m       n 0
+draw_mos nfet_m_dummy n 1
+draw_mos pfet_m       p 0
+draw_mos pfet_m_dummy p 1
+draw_tap ptap_seg psub
+draw_tap ntap_seg nwell
+quit -noprompt

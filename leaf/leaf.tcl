@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# leaf.tcl   leaf cell facts: device, size, pins
+# ----------------------------------------------------------------------------
+# One entry a leaf. Sizes and pin places are in um from the leaf's origin,
+# and each size is a whole number of grid steps (tiles::grid). A MOS leaf's
+# pins sit on fixed tracks: the source and drain columns and the gate pad.
+# A dummy ties gate, drain and source together on its pin S.
+
+namespace eval leaf {
+    variable table [dict create]
+}
+
+# ---- MOS leaves --------------------------------------------------------------
+
+dict set leaf::table nfet_m {
+    kind     mos
+    device   sky130_fd_pr__nfet_g5v0d10v5
+    polarity n
+    w        2
+    l        2
+    size     {3.68 3.22}
+    pins     {S {metal1 {0.42 0.46 0.65 2.46}}
+              D {metal1 {3.03 0.46 3.26 2.46}}
+              G {metal1 {0.94 2.78 2.74 3.01}}}
+    dummy    nfet_m_dummy
+}
+
+dict set leaf::table nfet_m_dummy {
+    kind     dummy
+    device   sky130_fd_pr__nfet_g5v0d10v5
+    polarity n
+    w        2
+    l        2
+    size     {3.68 3.22}
+    pins     {S {metal1 {0.42 0.46 0.65 2.46}}}
+}
+
+dict set leaf::table pfet_m {
+    kind     mos
+    device   sky130_fd_pr__pfet_g5v0d10v5
+    polarity p
+    w        2
+    l        2
+    size     {3.68 3.22}
+    pins     {S {metal1 {0.42 0.46 0.65 2.46}}
+              D {metal1 {3.03 0.46 3.26 2.46}}
+              G {metal1 {0.94 2.78 2.74 3.01}}}
+    dummy    pfet_m_dummy
+}
+
+dict set leaf::table pfet_m_dummy {
+    kind     dummy
+    device   sky130_fd_pr__pfet_g5v0d10v5
+    polarity p
+    w        2
+    l        2
+    size     {3.68 3.22}
+    pins     {S {metal1 {0.42 0.46 0.65 2.46}}}
+}
+
+# ---- Tap segments --------------------------------------------------------------
+# A segment fills its square with tap, local interconnect and metal1, so
+# abutted segments merge into one ring. The n-well of ntap_seg reaches
+# 0.34 um past the square on every side.
+
+dict set leaf::table ptap_seg {
+    kind     tap
+    ring     psub
+    size     {0.92 0.92}
+    pins     {T {metal1 {0 0 0.92 0.92}}}
+}
+
+dict set leaf::table ntap_seg {
+    kind     tap
+    ring     nwell
+    size     {0.92 0.92}
+    pins     {T {metal1 {0 0 0.92 0.92}}}
+}

@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# tiles.tcl   library core: grid, placement, wires, outputs
+# ----------------------------------------------------------------------------
+# Runs inside Magic with the sky130A technology loaded. Every coordinate is in
+# um on the library's grid.
+
+package provide sibling_tiles 0.1
+
+namespace eval tiles {
+    variable home      [file dirname [file normalize [info script]]]
+    variable root      [file dirname $home]
+    variable build     build
+    variable grid      0.46
+    variable columns   48
+    variable built     [dict create]
+}
+
+source [file join $tiles::root leaf leaf.tcl]
+source [file join $tiles::home netlist.tcl]
+source [file join $tiles::home mirror.tcl]
+source [file join $tiles::home ring.tcl]
+
+# ============================================================================
+# Errors and options
+# ============================================================================
+
+proc tiles::fail {command parameter accepts} {
+    return -code error -errorcode [list TILES $parameter] \
+        "$command: bad $parameter: $accepts"
+}
+
+# Parse "-name value" pairs against the defaults, which also name the options.
+proc tiles::options {command words defaults required} {
+    if {[llength $words] % 2} {
+        tiles::fail $command options "pairs of -name value"
+    }
+    set given $defaults
+    foreach {key value} $words {
+        if {![dict exists $defaults $key]} {
+            tiles::fail $command $key "one of [join [dict keys $defaults] {, }]"
+        }
+        dict set given $key $value
+    }
+    foreach key $required {
+        if {[dict get $given $key] eq ""} {
+            tiles::fail $command $key "a value (the option is required)"
+        }
+    }
+    return $given
+}
+
+# A cell named as a leaf would replace that leaf in every later placement.
+proc tiles::check_name {command name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        tiles::fail $command NAME "a letter, then letters, digits or underscores"
+    }
+    if {[dict exists $leaf::table $name]} {
+        tiles::fail $command NAME "a name that no leaf cell has ('$name' is a leaf)"
+    }
+}
+
+# ============================================================================
+# Grid
+# ============================================================================
+
+proc tiles::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+proc tiles::snap_up {value} {
+    variable grid
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
+}
+
+proc tiles::leaf {name} {
+    return [dict get $leaf::table $name]
+}
+
+proc tiles::leaf_pin {name pin} {
+    return [lindex [dict get $leaf::table $name pins $pin] 1]
+}
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+proc tiles::new_cell {name} {
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    load $name -silent
+    box 0 0 0 0
+}
+
+proc tiles::paint_box {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc tiles::place {leaf x y} {
+    box $x $y $x $y
+    getcell $leaf child 0 0 parent $x $y
+    select clear
+}
+
+# A port is painted in the cell itself under its label, so that the label
+# lands on metal of its own cell and not on a subcell's. Magic's port command
+# fails without a message when called from inside a namespace, so it runs at
+# the global level.
+proc tiles::add_port {name layer rect} {
+    lassign $rect x0 y0 x1 y1
+    tiles::paint_box $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    uplevel #0 {port make}
+    return [list name $name layer $layer rect $rect]
+}
+
+proc tiles::via1 {x y} {
+    tiles::paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] \
+        [expr {$x + 0.16}] [expr {$y + 0.16}]
+    tiles::paint_box metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] \
+        [expr {$x + 0.16}] [expr {$y + 0.16}]
+    tiles::paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] \
+        [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc tiles::translate {rect dx dy} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+        [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# ============================================================================
+# Outputs
+# ============================================================================
+# Each file is written under a temporary name and renamed at the end, so a
+# failed command leaves no file behind and a parallel make sees whole files.
+
+proc tiles::stage {path} {
+    set temporary "$path.tmp[pid]"
+    file mkdir [file dirname $path]
+    return $temporary
+}
+
+proc tiles::write_text {path text} {
+    set temporary [tiles::stage $path]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $temporary $path]
+}
+
+proc tiles::write_mag {name} {
+    variable build
+    set folder [file join $build mag]
+    set path [file join $folder $name.mag]
+    set staging [file join $folder .staging[pid]]
+    file mkdir $staging
+    load $name -silent
+    cellname filepath $name [file normalize $staging]
+    save
+    return [list [file join $staging $name.mag] $path]
+}
+
+proc tiles::commit {name moves} {
+    variable build
+    foreach move $moves {
+        lassign $move temporary path
+        file rename -force $temporary $path
+    }
+    set staging [file join $build mag .staging[pid]]
+    if {[file isdirectory $staging] && [llength [glob -nocomplain -directory $staging *]] == 0} {
+        file delete $staging
+    }
+    cellname filepath $name [file normalize [file join $build mag]]
+}
+
+proc tiles::manifest_text {name ring} {
+    return "name $name\nring $ring\n"
+}
+
+# Writes the layout, netlist and manifest of a finished cell and records its
+# dict for the commands that wrap it.
+proc tiles::finish {name bbox ports spice ring} {
+    variable build
+    variable built
+    set result [dict create name $name bbox $bbox ports $ports]
+
+    set moves {}
+    lappend moves [tiles::write_mag $name]
+    lappend moves [tiles::write_text [file join $build spice $name.spice] $spice]
+    lappend moves [tiles::write_text [file join $build manifest $name.tcl] \
+        [tiles::manifest_text $name $ring]]
+    tiles::commit $name $moves
+
+    dict set built $name [dict merge $result [dict create spice $spice ring $ring]]
+    return $result
+}
+
+proc tiles::write_gds {name} {
+    variable build
+    set path [file join $build gds $name.gds]
+    file mkdir [file dirname $path]
+    set temporary [file join $build gds $name.tmp[pid].gds]
+    load $name -silent
+    gds write $temporary
+    file rename -force $temporary $path
+    return $path
+}

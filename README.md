@@ -1,0 +1,64 @@
+<!-- ------------------------------------------------------------------------
+  README.md   what sibling-tiles is and how to build it
+------------------------------------------------------------------------- -->
+
+# sibling-tiles
+
+## 1. What it is
+
+sibling-tiles is a Tcl library that runs inside Magic 8.3 on the SKY130 PDK
+(sky130A). It tiles hand-drawn leaf cells into analog layout primitives. Each
+primitive writes its own SPICE netlist from its parameters, so netgen compares
+the layout with what the library meant to draw. The library is proved on the
+preamplifier and shaper of a silicon drift detector readout channel, laid out
+whole.
+
+The primitives built today are the guard ring (`tiles::ring`) and the
+interdigitated current mirror (`tiles::mirror`), from thick-oxide MOS leaf
+cells. The common-centroid pair, the capacitor and resistor arrays and the
+channel follow. signoff/pending lists every part that is not built or not met.
+
+## 2. Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the project's root.
+
+    make          builds every GDS and netlist under build/
+    make test     builds, runs the unit tests and both sign-off runs
+
+`make` writes build/gds/CELL.gds, build/mag/CELL.mag, build/spice/CELL.spice
+and build/manifest/CELL.tcl for each instance that the Makefile's PRIMITIVES
+lists. Nothing under build/ is committed. `.ci/run` is what CI runs. It also
+installs the Debian packages that are missing and stops with a message when a
+tool or the kit is missing.
+
+## 3. Tools the project needs
+
+The table below lists the tools. Each must be on PATH, and PDK_ROOT must hold
+sky130A.
+
+| tool | use |
+|---|---|
+| magic 8.3 | runs the library, writes .mag and GDS |
+| netgen, klayout | used by `signoff` for LVS and DRC |
+| ngspice | benches and unit tests |
+| tclsh 8.6 | unit tests |
+| signoff | the project's sign-off |
+
+`signoff` is the project's sign-off. `make test` runs
+`signoff run signoff/primitives.toml` and `signoff run signoff/sdd_channel.toml`
+whole. Only a run whose last line is SIGNOFF PASS is signed off. A run that
+ends SIGNOFF OPEN has failed items, each held by a row of signoff/pending.
+
+## 4. Folders
+
+The folders follow the flow of data, from leaf cells to signed-off layout.
+
+| folder | contents |
+|---|---|
+| leaf/ | leaf cells (.mag), their paint commands (draw.tcl) and facts (leaf.tcl) |
+| tiles/ | the library, loaded with `package require sibling_tiles` |
+| blocks/ | the recipe of every built instance and the script that builds one |
+| benches/ | ngspice decks that print `name = number` |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | tcltest suites, inputs in tests/cases |
+| doc/ | the design review table and the rules added to the plan |
