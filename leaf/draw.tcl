@@ -42,9 +42,9 @@ proc save_leaf {name} {
 # ============================================================================
 # MOS leaf, one finger of W = 2 um and L = 2 um
 # ============================================================================
-# The gate runs from x 0.84 to 2.84, the channel from y 0.46 to 2.46. Source
-# and drain contacts sit 0.22 um from the gate. The gate contact sits 0.35 um
-# above the channel.
+# The gate runs from x 0.84 to 2.84, the channel from y 0.46 to 2.46. The
+# source and drain columns are centred on the grid lines x 0.69 and 2.99, and
+# the gate pad on y 2.99, which puts their contacts 0.065 um from the gate.
 
 proc draw_mos {name polarity dummy} {
     start_leaf $name
@@ -59,10 +59,10 @@ proc draw_mos {name polarity dummy} {
 
     # Diffusion and gate
     paint_box $diff 0.34 0.46 3.34 2.46
-    paint_box poly  0.84 0.16 2.84 3.06
+    paint_box poly  0.84 0.16 2.84 3.155
 
     # Source and drain columns
-    foreach x {0.45 3.06} {
+    foreach x {0.605 2.905} {
         set x1 [expr {$x + 0.17}]
         paint_box $contact $x 0.52 $x1 2.40
         paint_box locali   $x 0.44 $x1 2.48
@@ -71,21 +71,21 @@ proc draw_mos {name polarity dummy} {
     }
 
     # Gate contact and pad
-    paint_box polycont 1.00 2.81 2.68 2.98
-    paint_box locali   0.92 2.81 2.76 2.98
-    paint_box viali    1.00 2.81 2.68 2.98
-    paint_box metal1   0.94 2.78 2.74 3.01
+    paint_box polycont 1.00 2.905 2.68 3.075
+    paint_box locali   0.92 2.905 2.76 3.075
+    paint_box viali    1.00 2.905 2.68 3.075
+    paint_box metal1   0.94 2.875 2.74 3.105
 
     if {$dummy} {
         # Gate, source and drain tied
-        paint_box metal1 0.42 0.46 0.65 3.01
-        paint_box metal1 3.03 0.46 3.26 3.01
-        paint_box metal1 0.42 2.78 3.26 3.01
-        label_box S metal1 0.42 0.46 0.65 2.46
+        paint_box metal1 0.575 0.46 0.805 3.105
+        paint_box metal1 2.875 0.46 3.105 3.105
+        paint_box metal1 0.575 2.875 3.105 3.105
+        label_box S metal1 0.575 0.46 0.805 2.46
     } else {
-        label_box S metal1 0.42 0.46 0.65 2.46
-        label_box D metal1 3.03 0.46 3.26 2.46
-        label_box G metal1 0.94 2.78 2.74 3.01
+        label_box S metal1 0.575 0.46 0.805 2.46
+        label_box D metal1 2.875 0.46 3.105 2.46
+        label_box G metal1 0.94 2.875 2.74 3.105
     }
     save_leaf $name
 }

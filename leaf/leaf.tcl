@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # leaf.tcl   leaf cell facts: device, size, pins
 # ----------------------------------------------------------------------------
-# One entry a leaf. Sizes and pin places are in um from the leaf's origin,
-# and each size is a whole number of grid steps (tiles::grid). A MOS leaf's
-# pins sit on fixed tracks: the source and drain columns and the gate pad.
+# One entry a leaf. Sizes and pin places are in um from the leaf's origin.
+# Each size is a whole number of grid steps of 0.23 um (tiles::grid), and
+# each pin is centred on grid lines. A MOS leaf's pins are the source column
+# on x 0.69, the drain column on x 2.99 and the gate pad on y 2.99.
 # A dummy ties gate, drain and source together on its pin S.
 
 namespace eval leaf {
@@ -19,9 +20,9 @@ dict set leaf::table nfet_m {
     w        2
     l        2
     size     {3.68 3.22}
-    pins     {S {metal1 {0.42 0.46 0.65 2.46}}
-              D {metal1 {3.03 0.46 3.26 2.46}}
-              G {metal1 {0.94 2.78 2.74 3.01}}}
+    pins     {S {metal1 {0.575 0.46 0.805 2.46}}
+              D {metal1 {2.875 0.46 3.105 2.46}}
+              G {metal1 {0.94 2.875 2.74 3.105}}}
     dummy    nfet_m_dummy
 }
 
@@ -32,7 +33,7 @@ dict set leaf::table nfet_m_dummy {
     w        2
     l        2
     size     {3.68 3.22}
-    pins     {S {metal1 {0.42 0.46 0.65 2.46}}}
+    pins     {S {metal1 {0.575 0.46 0.805 2.46}}}
 }
 
 dict set leaf::table pfet_m {
@@ -42,9 +43,9 @@ dict set leaf::table pfet_m {
     w        2
     l        2
     size     {3.68 3.22}
-    pins     {S {metal1 {0.42 0.46 0.65 2.46}}
-              D {metal1 {3.03 0.46 3.26 2.46}}
-              G {metal1 {0.94 2.78 2.74 3.01}}}
+    pins     {S {metal1 {0.575 0.46 0.805 2.46}}
+              D {metal1 {2.875 0.46 3.105 2.46}}
+              G {metal1 {0.94 2.875 2.74 3.105}}}
     dummy    pfet_m_dummy
 }
 
@@ -55,7 +56,7 @@ dict set leaf::table pfet_m_dummy {
     w        2
     l        2
     size     {3.68 3.22}
-    pins     {S {metal1 {0.42 0.46 0.65 2.46}}}
+    pins     {S {metal1 {0.575 0.46 0.805 2.46}}}
 }
 
 # ---- Tap segments --------------------------------------------------------------

@@ -1,58 +1,59 @@
 magic
 tech sky130A
-timestamp 1797956244
+magscale 1 2
+timestamp 1797958383
 << checkpaint >>
-rect -630 -630 998 952
+rect -1260 -1260 1996 1904
 << nwell >>
-rect 0 0 368 322
+rect 0 0 736 644
 << mvpmos >>
-rect 84 46 284 246
+rect 168 92 568 492
 << mvpdiff >>
-rect 34 240 84 246
-rect 34 52 45 240
-rect 62 52 84 240
-rect 34 46 84 52
-rect 284 240 334 246
-rect 284 52 306 240
-rect 323 52 334 240
-rect 284 46 334 52
+rect 68 480 168 492
+rect 68 104 121 480
+rect 155 104 168 480
+rect 68 92 168 104
+rect 568 480 668 492
+rect 568 104 581 480
+rect 615 104 668 480
+rect 568 92 668 104
 << mvpdiffc >>
-rect 45 52 62 240
-rect 306 52 323 240
+rect 121 104 155 480
+rect 581 104 615 480
 << poly >>
-rect 84 298 284 306
-rect 84 281 100 298
-rect 268 281 284 298
-rect 84 246 284 281
-rect 84 16 284 46
+rect 168 615 568 631
+rect 168 581 200 615
+rect 536 581 568 615
+rect 168 492 568 581
+rect 168 32 568 92
 << polycont >>
-rect 100 281 268 298
+rect 200 581 536 615
 << locali >>
-rect 92 281 100 298
-rect 268 281 276 298
-rect 45 240 62 248
-rect 45 44 62 52
-rect 306 240 323 248
-rect 306 44 323 52
+rect 184 581 200 615
+rect 536 581 552 615
+rect 121 480 155 496
+rect 121 88 155 104
+rect 581 480 615 496
+rect 581 88 615 104
 << viali >>
-rect 100 281 268 298
-rect 45 52 62 240
-rect 306 52 323 240
+rect 200 581 536 615
+rect 121 104 155 480
+rect 581 104 615 480
 << metal1 >>
-rect 42 298 326 301
-rect 42 281 100 298
-rect 268 281 326 298
-rect 42 278 326 281
-rect 42 240 65 278
-rect 42 52 45 240
-rect 62 52 65 240
-rect 42 46 65 52
-rect 303 240 326 278
-rect 303 52 306 240
-rect 323 52 326 240
-rect 303 46 326 52
+rect 115 615 621 621
+rect 115 581 200 615
+rect 536 581 621 615
+rect 115 575 621 581
+rect 115 480 161 575
+rect 115 104 121 480
+rect 155 104 161 480
+rect 115 92 161 104
+rect 575 480 621 575
+rect 575 104 581 480
+rect 615 104 621 480
+rect 575 92 621 104
 << labels >>
-rlabel metal1 42 46 65 246 0 S
+rlabel metal1 115 92 161 492 0 S
 port 1 nsew
 << properties >>
 string generator leaf/draw.tcl

@@ -91,4 +91,59 @@ test leaves-committed-untouched {a repaint into LEAF_OUT leaves the committed fi
     set changed
 } -result {}
 
+# ============================================================================
+# Grid
+# ============================================================================
+# The library's procedures only define themselves when sourced, so tclsh can
+# read tiles::grid without Magic.
+
+source [file join $tests::root tiles tiles.tcl]
+
+proc on_grid {value} {
+    set steps [expr {$value / $tiles::grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# The centre line along a pin's longer side, which is the track it sits on.
+proc pin_track {rect} {
+    lassign $rect x0 y0 x1 y1
+    if {$y1 - $y0 >= $x1 - $x0} {
+        return [list x [expr {($x0 + $x1) / 2.0}]]
+    }
+    return [list y [expr {($y0 + $y1) / 2.0}]]
+}
+
+test leaves-sizes-on-grid {every leaf size is a whole number of grid steps} -body {
+    set off {}
+    dict for {name facts} $leaf::table {
+        foreach value [dict get $facts size] {
+            if {![on_grid $value]} {
+                lappend off "$name $value"
+            }
+        }
+    }
+    set off
+} -result {}
+
+test leaves-pins-on-tracks {every pin is centred on a grid line along its length} -body {
+    set off {}
+    dict for {name facts} $leaf::table {
+        dict for {pin place} [dict get $facts pins] {
+            lassign [pin_track [lindex $place 1]] axis value
+            if {![on_grid $value]} {
+                lappend off "$name $pin $axis $value"
+            }
+        }
+    }
+    set off
+} -result {}
+
+test leaves-pin-track-both-orders {a tall pin takes its x centre and a wide pin its y centre} -body {
+    list [pin_track {0.575 0.46 0.805 2.46}] [pin_track {0.94 2.875 2.74 3.105}]
+} -result {{x 0.69} {y 2.99}}
+
+test leaves-off-grid-pin-found {a pin centred 0.01 um off its track is found} -body {
+    list [on_grid 0.69] [on_grid 0.70] [on_grid 0.68]
+} -result {1 0 0}
+
 tests::finish

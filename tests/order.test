@@ -36,8 +36,8 @@ proc layout_order {name leaf} {
     set width [lindex [dict get $leaf::table $leaf size] 0]
     lassign [tiles::leaf_pin $leaf D] pin_x0 - pin_x1 -
     set drain_x [expr {($pin_x0 + $pin_x1) / 2.0}]
-    set pitch [tests::steps $tiles::grid]
-    set first_track [tests::steps [expr {$tiles::grid / 2.0}]]
+    set pitch [tests::steps $tiles::pitch]
+    set first_track [tests::steps [expr {$tiles::pitch / 2.0}]]
 
     set vias [dict create]
     foreach rect [dict get $mag rects via1] {

@@ -60,7 +60,7 @@ proc tiles::interdigitate {ratio} {
 # its own: the ring that wraps the mirror ties it.
 
 proc tiles::mirror {name args} {
-    variable grid
+    variable pitch
     variable columns
     set command "tiles::mirror"
     tiles::check_name $command $name
@@ -102,11 +102,11 @@ proc tiles::mirror {name args} {
 
     # Tracks and row
     set tracks [expr {$devices + 1}]
-    set row_y [expr {$grid * ($tracks + 1)}]
+    set row_y [expr {$pitch * ($tracks + 1)}]
     set total [expr {[llength $order] * $width}]
     set track_y {}
     for {set track 0} {$track < $tracks} {incr track} {
-        lappend track_y [expr {$grid * $track + $grid / 2.0}]
+        lappend track_y [expr {$pitch * $track + $pitch / 2.0}]
     }
 
     # Leaves

@@ -44,7 +44,7 @@ proc tiles::ring {name args} {
     }
     set segment_leaf [expr {$kind eq "psub" ? "ptap_seg" : "ntap_seg"}]
     set segment [lindex [dict get [tiles::leaf $segment_leaf] size] 0]
-    set gap [expr {3 * $grid}]
+    set gap [expr {6 * $grid}]
     lassign [dict get $inner bbox] ix0 iy0 ix1 iy1
 
     # Ring size, in segments

@@ -2,7 +2,8 @@
 # tiles.tcl   library core: grid, placement, wires, outputs
 # ----------------------------------------------------------------------------
 # Runs inside Magic with the sky130A technology loaded. Every coordinate is in
-# um on the library's grid.
+# um. Leaf sizes and pin centres lie on the grid of 0.23 um, and metal2 tracks
+# run at the pitch of two grid steps.
 
 package provide sibling_tiles 0.1
 
@@ -10,7 +11,8 @@ namespace eval tiles {
     variable home      [file dirname [file normalize [info script]]]
     variable root      [file dirname $home]
     variable build     build
-    variable grid      0.46
+    variable grid      0.23
+    variable pitch     0.46
     variable columns   48
     variable built     [dict create]
 }
@@ -62,17 +64,6 @@ proc tiles::check_name {command name} {
 # ============================================================================
 # Grid
 # ============================================================================
-
-proc tiles::on_grid {value} {
-    variable grid
-    set steps [expr {$value / $grid}]
-    return [expr {abs($steps - round($steps)) < 1e-6}]
-}
-
-proc tiles::snap_up {value} {
-    variable grid
-    return [expr {ceil($value / $grid - 1e-6) * $grid}]
-}
 
 proc tiles::leaf {name} {
     return [dict get $leaf::table $name]
