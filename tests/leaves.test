@@ -95,14 +95,9 @@ test leaves-committed-untouched {a repaint into LEAF_OUT leaves the committed fi
 # Grid
 # ============================================================================
 # The library's procedures only define themselves when sourced, so tclsh can
-# read tiles::grid without Magic.
+# use tiles::on_grid without Magic.
 
 source [file join $tests::root tiles tiles.tcl]
-
-proc on_grid {value} {
-    set steps [expr {$value / $tiles::grid}]
-    return [expr {abs($steps - round($steps)) < 1e-6}]
-}
 
 # The centre line along a pin's longer side, which is the track it sits on.
 proc pin_track {rect} {
@@ -117,7 +112,7 @@ test leaves-sizes-on-grid {every leaf size is a whole number of grid steps} -bod
     set off {}
     dict for {name facts} $leaf::table {
         foreach value [dict get $facts size] {
-            if {![on_grid $value]} {
+            if {![tiles::on_grid $value]} {
                 lappend off "$name $value"
             }
         }
@@ -130,7 +125,7 @@ test leaves-pins-on-tracks {every pin is centred on a grid line along its length
     dict for {name facts} $leaf::table {
         dict for {pin place} [dict get $facts pins] {
             lassign [pin_track [lindex $place 1]] axis value
-            if {![on_grid $value]} {
+            if {![tiles::on_grid $value]} {
                 lappend off "$name $pin $axis $value"
             }
         }
@@ -143,7 +138,7 @@ test leaves-pin-track-both-orders {a tall pin takes its x centre and a wide pin 
 } -result {{x 0.69} {y 2.99}}
 
 test leaves-off-grid-pin-found {a pin centred 0.01 um off its track is found} -body {
-    list [on_grid 0.69] [on_grid 0.70] [on_grid 0.68]
+    list [tiles::on_grid 0.69] [tiles::on_grid 0.70] [tiles::on_grid 0.68]
 } -result {1 0 0}
 
 tests::finish

@@ -65,6 +65,24 @@ test parameters-mirror-name {a mirror name that is no identifier is refused} -bo
          [tests::rejected {tiles::mirror "" -leaf nfet_m -ratio {1 4}}]
 } -result [lrepeat 3 {{TILES NAME} {tiles::mirror: bad NAME: a letter, then letters, digits or underscores} {nothing written}}]
 
+# The off-grid leaves are copies of nfet_m 0.01 um wider or taller, added to
+# the table for their case only.
+test parameters-leaf-off-grid {a leaf whose width is off the grid is refused} -setup {
+    dict set leaf::table off_grid_m [dict replace [dict get $leaf::table nfet_m] size {3.69 3.22}]
+} -body {
+    tests::rejected {tiles::mirror m -leaf off_grid_m -ratio {1 4}}
+} -cleanup {
+    dict unset leaf::table off_grid_m
+} -result {{TILES -leaf} {tiles::mirror: bad -leaf: a leaf whose size is whole grid steps of 0.23 um, not 3.69 x 3.22} {nothing written}}
+
+test parameters-leaf-off-grid-height {a leaf whose height is off the grid is refused} -setup {
+    dict set leaf::table off_grid_m [dict replace [dict get $leaf::table nfet_m] size {3.68 3.23}]
+} -body {
+    tests::rejected {tiles::mirror m -leaf off_grid_m -ratio {1 4}}
+} -cleanup {
+    dict unset leaf::table off_grid_m
+} -result {{TILES -leaf} {tiles::mirror: bad -leaf: a leaf whose size is whole grid steps of 0.23 um, not 3.68 x 3.23} {nothing written}}
+
 # A ratio with a leading zero is read by Tcl as octal, so 010 would give 8
 # units. The library may refuse it or read it as 10, not as 8.
 test parameters-ratio-leading-zero {a ratio of 010 is refused or read as 10 units} -body {

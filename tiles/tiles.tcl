@@ -65,6 +65,12 @@ proc tiles::check_name {command name} {
 # Grid
 # ============================================================================
 
+proc tiles::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
 proc tiles::leaf {name} {
     return [dict get $leaf::table $name]
 }
