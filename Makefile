@@ -37,11 +37,15 @@ build/gds/%.gds: $(LIBRARY)
 leaves:
 	$(MAGIC) leaf/draw.tcl > /dev/null
 
+# The sizing report is committed; this writes it again from the kit's models.
+sizing:
+	tclsh sizing/sizing.tcl --out build/sizing --report sizing/report.md
+
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
 
-test: all unit signoff
+test: all sizing unit signoff
 
 unit: all
 	tclsh tests/all.tcl
@@ -68,7 +72,7 @@ lock:
 # Later steps of the plan
 # ============================================================================
 
-sizing mc check-rings crossings datasheet:
+mc check-rings crossings datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -22,7 +22,7 @@ or run that covers it. Where nothing covers a finding yet, the row names the
 rows of signoff/pending that hold it, by key. A key ``sdd_channel:spec:ROW``
 is a row of the specification that ``signoff`` cannot judge yet, and a key
 ``unbuilt:ITEM`` is a part, bench or study that does not exist yet. The table
-stands as at the end of the first step of work (sibling-tiles architecture,
+stands as at the end of the second step of work (sibling-tiles architecture,
 section 14).
 
 2. Findings of the design review
@@ -74,9 +74,17 @@ severity.
        trim. The crossings search the code that restores 3.6 us, and the time
        constants are compensated in temperature within 8 % (sibling-tiles
        architecture, sections 6.2 and 7.3).
-     - Not covered yet. The rows ``sdd_channel:spec:peaking_time``,
-       ``unbuilt:shaper``, ``unbuilt:bench_pulse``,
-       ``unbuilt:sizing_script`` and ``unbuilt:corner_crossings`` hold it.
+     - Partly covered. The sizing report (section 5)
+       gives the spread of a plain and a compensated time constant over
+       temperature at each of the kit's resistor and capacitor corners, the
+       PT[3:0] table and the trim code at each corner. The kit's model moves
+       the RC product from 0.79 to 1.23 of typical, not 0.73 to 1.33, and
+       the compensated spread is at most 3.4 %. The tests
+       sizing-code-table, sizing-trim-code, sizing-spread,
+       sizing-xhigh-ratio-model and the listed miss sizing-xhigh-ratio-plan
+       cover the arithmetic. The rows ``sdd_channel:spec:peaking_time``,
+       ``unbuilt:shaper``, ``unbuilt:bench_pulse`` and
+       ``unbuilt:corner_crossings`` hold the rest.
    * - F4
      - ``signoff run signoff/primitives.toml`` with the locked limits alone
        has no spec row, and ``signoff`` fails a spec group with no row, so CI
@@ -122,8 +130,11 @@ severity.
      - medium
      - The locked row power_hot_high holds power at 85 C and 3.465 V on every
        process corner.
-     - Not covered yet. The rows ``sdd_channel:spec:power_hot_high`` and
-       ``unbuilt:bench_supply`` hold it.
+     - Partly covered. The sizing report's power budget takes each branch
+       at 85 C and 3.465 V with the bias reference's rise there, 252 uW
+       against 350 uW. The test sizing-verdict-limit covers its verdict.
+       The rows ``sdd_channel:spec:power_hot_high`` and
+       ``unbuilt:bench_supply`` hold the simulated figure.
    * - F8
      - The default gmin of 1e-12 S across the input node's junctions adds
        1 pA to 2.3 pA of false leakage at a node that carries 10 pA.
@@ -176,8 +187,11 @@ to the channel's plan, sections 2 to 4.
        off at one sigma and needs about 0.7 ms to come within 1 %.
      - Holds for the plan as written. Not built yet. A rule is added for the
        wake-up bench and ``make mc``.
-     - Not covered yet. The rows ``unbuilt:bench_wakeup``,
-       ``unbuilt:mc_target`` and ``unbuilt:sizing_script`` hold it.
+     - Not covered yet. The sizing report sizes the reset element
+       (100 um2), its copy and the hold offset, and gives a worst 3 sigma
+       residual of 0.435 % at cold and 10 pA. The rows
+       ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold the
+       simulated check.
    * - 2
      - The corner crossings run only the shortest bench, the supply bench,
        whose two figures are easiest to meet at slow and cold. A signal path
@@ -229,8 +243,10 @@ show, and "by reading" one that rests on reading alone.
        mismatch. The hold level comes from a replica of the reset element,
        and the sizing script prints the area and the 3 sigma residual at
        every corner and leakage (Rules added to the channel's plan,
-       section 2). Whether the split fits an area budget is not known until
-       the sizing script runs. ``unbuilt:sizing_script`` holds it.
+       section 2). The sizing report fits the split with a reset element of
+       2 um by 50 um and a copy of eight such devices, a worst residual of
+       0.435 % by its arithmetic. The wake-up bench has not checked it, and
+       ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold it.
    * - A2
      - Thirty samples that must all settle within 100 us bound the failure
        rate only to about 1.7 sigma. A settling time cut off at the run
@@ -284,7 +300,8 @@ show, and "by reading" one that rests on reading alone.
        start-up bench has no locked row of its own.
      - by reading
      - Partly mended. The rules stand in Rules added to the channel's plan
-       and the sizing rule now rides on ``unbuilt:sizing_script``. The
+       and the sizing rule rode on ``unbuilt:sizing_script`` until the
+       sizing report printed its figures. The
        start-up rule rides on ``unbuilt:csa`` and ``unbuilt:bench_supply``,
        and the CSA counts as built only once the start-up bench meets its
        rows. A locked row for the start-up bench can only come from the
@@ -324,7 +341,11 @@ They are listed below with where each one stands.
        pfet_g5v0d10v5.
      - The sizing uses an Avt of about 12 mV um and a Cgs of about 2.63 fF
        for each 5 um / 0.5 um finger in moderate inversion.
-     - Not built yet. The row ``unbuilt:sizing_script`` holds it.
+     - The sizing report takes both from the kit's model. The finger's Cgg
+       is 2.53 fF at tt (test sizing-finger-cgg checks it against 2.63 fF
+       within 10 %). The kit's mismatch gives 16.1 mV um for the input
+       finger and 13.6 mV um for the reset element, above the review's
+       12 mV um, and the sizing uses the kit's figures.
    * - The design review's first estimate left a nonlinearity margin of only
        0.71 % at the cold corner.
      - The pulse bench reports the nonlinearity at every corner.

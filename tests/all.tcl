@@ -25,6 +25,7 @@ set suites {
     grid        magic
     leaves      tclsh
     bench       tclsh
+    sizing      tclsh
 }
 
 proc suite_command {name host} {

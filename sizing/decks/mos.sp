@@ -1,0 +1,122 @@
+mos: device figures of the channel at one corner
+* ----------------------------------------------------------------------------
+* mos.sp   device figures of the channel at one corner
+* ----------------------------------------------------------------------------
+* The sizing script fills each placeholder and runs the deck in its own folder.
+
+@LIBRARY@
+.temp @TEMP@
+.options gmin=1e-15
+.param vdd=@VDD@
+
+* ---- Input finger, gate sweep ----------------------------------------------
+Vsource_sweep  source_sweep  0  {vdd}
+Vdrain_sweep   drain_sweep   0  {vdd-1.6}
+Vgate_sweep    gate_sweep    0  {vdd-1}
+Xsweep drain_sweep gate_sweep source_sweep source_sweep sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
+
+* ---- Input finger at the design current, for noise -------------------------
+* The gate voltage comes from the sweep. The drain is held by a noiseless
+* inductor, so inoise is the finger's own.
+Vsource_noise  source_noise  0             {vdd}
+Vinput         gate_noise    0             dc {vdd-1} ac 1
+Xnoise drain_noise gate_noise source_noise source_noise sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
+Lhold          drain_noise   drain_hold    1e9
+Vdrain_noise   drain_hold    0             {vdd-1.6}
+
+* ---- Reset element: source at the CSA output, drain at the input -----------
+Ireset         0             reset_source  10p
+Vreset_gate    reset_gate    0             1.2
+Vreset_drain   reset_drain   0             1.0
+Xreset reset_drain reset_gate reset_source reset_source sky130_fd_pr__pfet_g5v0d10v5 w=@RESET_W@ l=@RESET_L@
+
+* ---- Hold switches, on and off ---------------------------------------------
+Vhold          hold          0             1.6
+Vswitch_body   switch_body   0             {vdd}
+Vswitch_on     switch_on     0             0
+Vswitch_off    switch_off    0             {vdd}
+Xwide_on   hold switch_on  hold switch_body sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+Xwide_off  hold switch_off hold switch_body sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+Xsmall_on  hold switch_on  hold switch_body sky130_fd_pr__pfet_g5v0d10v5 w=@SWITCH_W@ l=0.5
+Xsmall_off hold switch_off hold switch_body sky130_fd_pr__pfet_g5v0d10v5 w=@SWITCH_W@ l=0.5
+
+* ---- Resistors and capacitor at typical R and C ----------------------------
+Vxhigh_short   xhigh_short   0             0.1
+Xxhigh_short   xhigh_short   0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_SHORT@
+Vxhigh_long    xhigh_long    0             0.1
+Xxhigh_long    xhigh_long    0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_LONG@
+Viso           iso           0             0.1
+Xiso           iso           0  0 sky130_fd_pr__res_iso_pw l=@ISO_L@
+Vmim_small     mim_small     0             dc 0 ac 1
+Xmim_small     mim_small     0  sky130_fd_pr__cap_mim_m3_1 w=@MIM_SMALL@ l=@MIM_SMALL@
+Vmim_large     mim_large     0             dc 0 ac 1
+Xmim_large     mim_large     0  sky130_fd_pr__cap_mim_m3_1 w=@MIM_LARGE@ l=@MIM_LARGE@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ---- Gate sweep --------------------------------------------------------------
+save @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+dc Vgate_sweep @SWEEP_START@ @SWEEP_STOP@ -0.01
+let sweep_id  = @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[id]
+let sweep_gm  = @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let sweep_cgg = @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+wrdata sweep.txt sweep_id sweep_gm sweep_cgg
+meas dc gate_found find v-sweep when sweep_id=@IFINGER@
+alter Vinput dc = $&gate_found
+save all
+
+* ---- Operating points --------------------------------------------------------
+op
+let input_id  = abs(@m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[id])
+let input_gm  = @m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let input_cgg = @m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+let reset_high_gm  = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let reset_high_gds = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let reset_high_id  = abs(@m.xreset.msky130_fd_pr__pfet_g5v0d10v5[id])
+let reset_high_vs  = v(reset_source)
+let wide_on   = @m.xwide_on.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xwide_on.msky130_fd_pr__pfet_g5v0d10v5[qd]
+let wide_off  = @m.xwide_off.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xwide_off.msky130_fd_pr__pfet_g5v0d10v5[qd]
+let small_on  = @m.xsmall_on.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xsmall_on.msky130_fd_pr__pfet_g5v0d10v5[qd]
+let small_off = @m.xsmall_off.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xsmall_off.msky130_fd_pr__pfet_g5v0d10v5[qd]
+let switch_wide_fc  = abs(wide_on - wide_off) * 1e15
+let switch_small_fc = abs(small_on - small_off) * 1e15
+print input_id input_gm input_cgg
+print reset_high_gm reset_high_gds reset_high_id reset_high_vs
+print switch_wide_fc switch_small_fc
+
+alter Ireset dc = 0.7p
+op
+let reset_low_gm  = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let reset_low_gds = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let reset_low_id  = abs(@m.xreset.msky130_fd_pr__pfet_g5v0d10v5[id])
+let reset_low_vs  = v(reset_source)
+print reset_low_gm reset_low_gds reset_low_id reset_low_vs
+
+* ---- Input noise ---------------------------------------------------------------
+noise v(drain_noise) Vinput dec 10 1 10meg
+setplot previous
+wrdata noise.txt inoise_spectrum
+
+* ---- Resistors and capacitor over temperature ---------------------------------
+setplot const
+foreach t @TEMPERATURES@
+  set temp = $t
+  op
+  let xhigh_short = 0.1 / abs(i(Vxhigh_short))
+  let xhigh_long  = 0.1 / abs(i(Vxhigh_long))
+  let iso_r       = 0.1 / abs(i(Viso))
+  echo "xhigh_short@$t = $&xhigh_short"
+  echo "xhigh_long@$t = $&xhigh_long"
+  echo "iso@$t = $&iso_r"
+  ac lin 1 1k 1k
+  let mim_small_c = abs(imag(i(Vmim_small))) / (2 * pi * 1000)
+  let mim_large_c = abs(imag(i(Vmim_large))) / (2 * pi * 1000)
+  echo "mim_small@$t = $&mim_small_c"
+  echo "mim_large@$t = $&mim_large_c"
+end
+echo "deck_end = 1"
+.endc
+.end

@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------------
+# physics.tcl   noise, timing and mismatch arithmetic of the sizing
+# ----------------------------------------------------------------------------
+
+namespace eval sizing {
+    variable q          1.602176634e-19
+    variable boltzmann  1.380649e-23
+    variable zero_c     273.15
+    variable pair_ev    3.62
+    variable fwhm_sigma 2.354820045
+}
+
+proc sizing::fail {message} {
+    return -code error -errorcode {SIZING} "sizing: $message"
+}
+
+proc sizing::require_number {name value} {
+    if {![string is double -strict $value]} {
+        fail "$name: expected a number, got '$value'"
+    }
+    return $value
+}
+
+proc sizing::thermal_voltage {celsius} {
+    variable q
+    variable boltzmann
+    variable zero_c
+    return [expr {$boltzmann * ($celsius + $zero_c) / $q}]
+}
+
+# ============================================================================
+# Energy resolution
+# ============================================================================
+
+# Electronic ENC in electrons from a line's FWHM in eV. The Fano spread of a
+# line at energy_ev is removed first; a pulser line has energy 0.
+proc sizing::enc_from_fwhm {fwhm_ev energy_ev fano} {
+    variable pair_ev
+    variable fwhm_sigma
+    foreach {name value} [list fwhm $fwhm_ev energy $energy_ev fano $fano] {
+        require_number $name $value
+        if {$value < 0} {
+            fail "$name: expected zero or more, got $value"
+        }
+    }
+    set fano_fwhm [expr {$fwhm_sigma * sqrt($fano * $energy_ev * $pair_ev)}]
+    if {$fano_fwhm >= $fwhm_ev} {
+        fail "fwhm: $fwhm_ev eV is not above the Fano width $fano_fwhm eV"
+    }
+    set electronic [expr {sqrt($fwhm_ev ** 2 - $fano_fwhm ** 2)}]
+    return [expr {$electronic / $fwhm_sigma / $pair_ev}]
+}
+
+proc sizing::fano_fwhm {energy_ev fano} {
+    variable pair_ev
+    variable fwhm_sigma
+    return [expr {$fwhm_sigma * sqrt($fano * $energy_ev * $pair_ev)}]
+}
+
+# ============================================================================
+# Shaper weighting
+# ============================================================================
+# CR-(RC)^n with equal time constants tau = peaking / n. With x = omega tau
+# the squared transfer is x^2 / (1 + x^2)^(n+1). Each integral runs on a
+# logarithmic grid, which holds the 1/f integrand near x = 0 as well.
+
+proc sizing::shaper_integral {order power} {
+    set total 0.0
+    set step  0.005
+    for {set u -40.0} {$u <= 40.0} {set u [expr {$u + $step}]} {
+        set x [expr {exp($u)}]
+        set value [expr {$x ** ($power + 1) / (1.0 + $x * $x) ** ($order + 1)}]
+        set total [expr {$total + $value * $step}]
+    }
+    return $total
+}
+
+proc sizing::peak_factor {order} {
+    set factorial 1
+    for {set k 2} {$k <= $order} {incr k} {
+        set factorial [expr {$factorial * $k}]
+    }
+    return [expr {double($order) ** $order * exp(-$order) / $factorial}]
+}
+
+proc sizing::check_order {order} {
+    if {![string is integer -strict $order] || $order < 1 || $order > 7} {
+        fail "order: expected an integer from 1 to 7, got '$order'"
+    }
+}
+
+# ENC in electrons of a white current noise density (A^2/Hz, one-sided).
+proc sizing::enc_parallel {density peaking order} {
+    variable q
+    check_order $order
+    require_number density $density
+    if {$density < 0} {
+        fail "density: expected zero or more, got $density"
+    }
+    set tau      [expr {$peaking / $order}]
+    set variance [expr {$density * $tau / (2 * acos(-1)) * [shaper_integral $order 0]}]
+    return [expr {sqrt($variance) / ($q * [peak_factor $order])}]
+}
+
+# ENC of a white voltage noise density (V^2/Hz) across total capacitance.
+proc sizing::enc_series {density capacitance peaking order} {
+    variable q
+    check_order $order
+    set tau      [expr {$peaking / $order}]
+    set variance [expr {$density * $capacitance ** 2 / (2 * acos(-1) * $tau) \
+                        * [shaper_integral $order 2]}]
+    return [expr {sqrt($variance) / ($q * [peak_factor $order])}]
+}
+
+# ENC of a flicker voltage density coefficient / f^slope (V^2/Hz at 1 Hz).
+proc sizing::enc_flicker {coefficient slope capacitance peaking order} {
+    variable q
+    check_order $order
+    set tau      [expr {$peaking / $order}]
+    set scale    [expr {(2 * acos(-1) * $tau) ** ($slope - 1)}]
+    set variance [expr {$coefficient * $capacitance ** 2 * $scale \
+                        * [shaper_integral $order [expr {2 - $slope}]]}]
+    return [expr {sqrt($variance) / ($q * [peak_factor $order])}]
+}
+
+proc sizing::quadrature {args} {
+    set sum 0.0
+    foreach value $args {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# ============================================================================
+# Picking a worst
+# ============================================================================
+
+# The key of the greatest (or least) value of a dict of key and number.
+proc sizing::extreme {values sense} {
+    if {$sense ni {greatest least}} {
+        fail "sense: expected greatest or least, got '$sense'"
+    }
+    if {[dict size $values] == 0} {
+        fail "values: nothing to pick from"
+    }
+    set best_key   ""
+    set best_value ""
+    dict for {key value} $values {
+        require_number $key $value
+        if {$best_key eq ""
+            || ($sense eq "greatest" && $value > $best_value)
+            || ($sense eq "least" && $value < $best_value)} {
+            set best_key   $key
+            set best_value $value
+        }
+    }
+    return $best_key
+}
+
+# 'meets' when a figure is at most its limit, 'misses' otherwise.
+proc sizing::verdict {value limit} {
+    require_number value $value
+    require_number limit $limit
+    if {$value <= $limit} {
+        return meets
+    }
+    return misses
+}
+
+# ============================================================================
+# Spread and tables
+# ============================================================================
+
+# Spread of a set of values in %, as greatest over least less one.
+proc sizing::spread_pct {values} {
+    set greatest [tcl::mathfunc::max {*}$values]
+    set least    [tcl::mathfunc::min {*}$values]
+    if {$least <= 0} {
+        fail "spread: values must be positive, got $least"
+    }
+    return [expr {($greatest / $least - 1) * 100}]
+}
+
+# Interpolated y at x in a table of {x y} rows sorted by x, on log scales.
+proc sizing::interpolate_log {rows x} {
+    set previous ""
+    foreach row $rows {
+        lassign $row row_x row_y
+        if {$previous ne ""} {
+            lassign $previous last_x last_y
+            if {($x - $last_x) * ($x - $row_x) <= 0 && $row_x != $last_x} {
+                set fraction [expr {(log($x) - log($last_x)) / (log($row_x) - log($last_x))}]
+                return [expr {exp(log($last_y) + $fraction * (log($row_y) - log($last_y)))}]
+            }
+        }
+        set previous $row
+    }
+    fail "interpolate: $x lies outside the table"
+}
+
+# Peaking times of the PT code: nine steps up to the 3.6 us code, six above.
+proc sizing::code_table {shortest setting longest setting_code codes} {
+    set below [expr {($setting / $shortest) ** (1.0 / $setting_code)}]
+    set above [expr {($longest / $setting) ** (1.0 / ($codes - 1 - $setting_code))}]
+    set table {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {$code <= $setting_code} {
+            lappend table [expr {$setting / $below ** ($setting_code - $code)}]
+        } else {
+            lappend table [expr {$setting * $above ** ($code - $setting_code)}]
+        }
+    }
+    return [list $table $below $above]
+}
+
+# The code whose peaking time, scaled by a corner's RC ratio, is nearest the
+# target, with the peaking time it gives.
+proc sizing::trim_code {table ratio target} {
+    set best ""
+    set code 0
+    foreach peaking $table {
+        set error [expr {abs($peaking * $ratio - $target)}]
+        if {$best eq "" || $error < $best} {
+            set best       $error
+            set best_code  $code
+        }
+        incr code
+    }
+    return [list $best_code [expr {[lindex $table $best_code] * $ratio}]]
+}
+
+# ============================================================================
+# Wake-up residual
+# ============================================================================
+
+# Output residual in % of the 6 keV peak at time after release, from a
+# pole-zero mismatch (fraction) and an excursion at the CSA output, for a
+# CR-RC of time constant shaping and a CSA decay time constant decay.
+proc sizing::wakeup_residual_pct {mismatch excursion signal shaping decay time} {
+    return [expr {100.0 * $mismatch * $excursion / $signal * exp(1) \
+                  * $shaping / $decay * exp(-$time / $decay)}]
+}

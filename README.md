@@ -23,7 +23,9 @@ channel follow. signoff/pending lists every part that is not built or not met.
 Two commands do all the set-up on a fresh machine, from the project's root.
 
     make          builds every GDS and netlist under build/
-    make test     builds, runs the unit tests and both sign-off runs
+    make sizing   writes sizing/report.md again from the kit's models
+    make test     builds, writes the sizing report, runs the unit tests and
+                  both sign-off runs
 
 `make` writes build/gds/CELL.gds, build/mag/CELL.mag, build/spice/CELL.spice
 and build/manifest/CELL.tcl for each instance that the Makefile's PRIMITIVES
@@ -40,8 +42,8 @@ sky130A.
 |---|---|
 | magic 8.3 | runs the library, writes .mag and GDS |
 | netgen, klayout | used by `signoff` for LVS and DRC |
-| ngspice | benches and unit tests |
-| tclsh 8.6 | unit tests |
+| ngspice | benches, the sizing script and unit tests |
+| tclsh 8.6 | the sizing script and unit tests |
 | signoff | the project's sign-off |
 
 `signoff` is the project's sign-off. `make test` runs
@@ -58,6 +60,7 @@ The folders follow the flow of data, from leaf cells to signed-off layout.
 | leaf/ | leaf cells (.mag), their paint commands (draw.tcl) and facts (leaf.tcl) |
 | tiles/ | the library, loaded with `package require sibling_tiles` |
 | blocks/ | the recipe of every built instance and the script that builds one |
+| sizing/ | the sizing script, its ngspice decks and its generated report |
 | benches/ | ngspice decks that print `name = number` |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, inputs in tests/cases |
