@@ -9,7 +9,8 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 NGSPICE    := ngspice
 
 # Every primitive instance that make builds; recipes in blocks/primitives.tcl
-PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large
+PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large \
+              pair_input pair_small pair_large
 
 LIBRARY    := $(wildcard tiles/*.tcl) $(wildcard leaf/*.tcl) $(wildcard leaf/*.mag) \
               blocks/primitives.tcl blocks/build_primitive.tcl

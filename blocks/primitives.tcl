@@ -21,4 +21,16 @@ set primitives {
         tiles::mirror mirror_p14_large_core -leaf pfet_m -ratio {4 16}
         tiles::ring   mirror_p14_large -around mirror_p14_large_core -kind nwell
     }
+    pair_input {
+        tiles::pair   pair_input_core -leaf pfet_in -units 64 -pattern ABBA/BAAB
+        tiles::ring   pair_input -around pair_input_core -kind nwell
+    }
+    pair_small {
+        tiles::pair   pair_small_core -leaf pfet_in -units 4 -pattern ABBA
+        tiles::ring   pair_small -around pair_small_core -kind nwell
+    }
+    pair_large {
+        tiles::pair   pair_large_core -leaf pfet_in -units 32 -pattern ABBA/BAAB
+        tiles::ring   pair_large -around pair_large_core -kind nwell
+    }
 }

@@ -114,7 +114,7 @@ The rules are tracked in signoff/pending as follows. The wake-up rule stands
 in ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target``. Its sizing part is met
 by the sizing report, section 6, which prints the reset element's area and
 the 3 sigma residual at every corner and leakage. The crossing rule stands in
-``unbuilt:corner_crossings``. The start-up rule stands in ``unbuilt:csa`` and
-``unbuilt:bench_supply``. The locked pending list has no row of its own for
-the start-up bench, so the CSA is not counted as built until the start-up
-bench exists and meets its rows.
+``unbuilt:corner_crossings``. The start-up rule stands in ``unbuilt:bench_startup``, the
+locked pending list's row for the start-up bench, and in ``unbuilt:csa``,
+since the CSA is not counted as built until the start-up bench exists and
+meets its rows.

@@ -205,8 +205,8 @@ to the channel's plan, sections 2 to 4.
        PD edge to start passes every row but stays dead at power-up.
      - Holds for the plan as written. Not built yet. A rule adds a start-up
        bench that ramps VDD in 1 us and in 1 ms with PD low, at each corner.
-     - Not covered yet. The row ``unbuilt:csa`` holds it, because the locked
-       pending list has no row of its own for the start-up bench.
+     - Not covered yet. The rows ``unbuilt:bench_startup`` and
+       ``unbuilt:csa`` hold it.
 
 Nothing was simulated for these cases, because the CSA, the shaper and the
 benches are not built. The figures of case 1 are the second review's hand
@@ -299,13 +299,13 @@ show, and "by reading" one that rests on reading alone.
      - The rules rode on pending rows that vanish before the rule binds. The
        start-up bench has no locked row of its own.
      - by reading
-     - Partly mended. The rules stand in Rules added to the channel's plan
+     - Mended. The rules stand in Rules added to the channel's plan
        and the sizing rule rode on ``unbuilt:sizing_script`` until the
        sizing report printed its figures. The
        start-up rule rides on ``unbuilt:csa`` and ``unbuilt:bench_supply``,
        and the CSA counts as built only once the start-up bench meets its
-       rows. A locked row for the start-up bench can only come from the
-       owner of the locked pending list, so that part is not mended here.
+       rows. The locked pending list now has the row
+       ``unbuilt:bench_startup``, which holds the start-up bench itself.
 
 5. Smaller findings
 -------------------

@@ -91,6 +91,50 @@ proc draw_mos {name polarity dummy} {
 }
 
 # ============================================================================
+# Input leaf, one finger of W = 5 um and L = 0.5 um
+# ============================================================================
+# The gate runs from x 0.90 to 1.40 and the channel from y 0.46 to 5.46. The
+# source and drain columns are centred on the grid lines x 0.69 and 1.61, and
+# the gate pad on y 5.98, which leaves 0.125 um from each contact to the gate.
+
+proc draw_input {name dummy} {
+    start_leaf $name
+    paint_box nwell 0 0 2.30 6.21
+
+    # Diffusion and gate
+    paint_box mvpdiff 0.34 0.46 1.96 5.46
+    paint_box poly    0.90 0.16 1.40 6.145
+
+    # Source and drain columns
+    foreach x {0.605 1.525} {
+        set x1 [expr {$x + 0.17}]
+        paint_box mvpdiffc $x 0.52 $x1 5.40
+        paint_box locali   $x 0.44 $x1 5.48
+        paint_box viali    $x 0.52 $x1 5.40
+        paint_box metal1   [expr {$x - 0.03}] 0.46 [expr {$x1 + 0.03}] 5.46
+    }
+
+    # Gate contact and pad
+    paint_box polycont 1.065 5.895 1.235 6.065
+    paint_box locali   0.985 5.895 1.315 6.065
+    paint_box viali    1.065 5.895 1.235 6.065
+    paint_box metal1   0.90  5.865 1.40  6.095
+
+    if {$dummy} {
+        # Gate, source and drain tied
+        paint_box metal1 0.575 0.46 0.805 6.095
+        paint_box metal1 1.495 0.46 1.725 6.095
+        paint_box metal1 0.575 5.865 1.725 6.095
+        label_box S metal1 0.575 0.46 0.805 5.46
+    } else {
+        label_box S metal1 0.575 0.46 0.805 5.46
+        label_box D metal1 1.495 0.46 1.725 5.46
+        label_box G metal1 0.90 5.865 1.40 6.095
+    }
+    save_leaf $name
+}
+
+# ============================================================================
 # Tap segments, 0.92 um square
 # ============================================================================
 
@@ -119,6 +163,8 @@ draw_mos nfet_m       n 0
 draw_mos nfet_m_dummy n 1
 draw_mos pfet_m       p 0
 draw_mos pfet_m_dummy p 1
+draw_input pfet_in       0
+draw_input pfet_in_dummy 1
 draw_tap ptap_seg psub
 draw_tap ntap_seg nwell
 quit -noprompt

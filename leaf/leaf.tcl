@@ -59,6 +59,33 @@ dict set leaf::table pfet_m_dummy {
     pins     {S {metal1 {0.575 0.46 0.805 2.46}}}
 }
 
+# ---- Input leaves ------------------------------------------------------------
+# The CSA's input finger. Source column on x 0.69, drain column on x 1.61 and
+# gate pad on y 5.98.
+
+dict set leaf::table pfet_in {
+    kind     mos
+    device   sky130_fd_pr__pfet_g5v0d10v5
+    polarity p
+    w        5
+    l        0.5
+    size     {2.30 6.21}
+    pins     {S {metal1 {0.575 0.46 0.805 5.46}}
+              D {metal1 {1.495 0.46 1.725 5.46}}
+              G {metal1 {0.90 5.865 1.40 6.095}}}
+    dummy    pfet_in_dummy
+}
+
+dict set leaf::table pfet_in_dummy {
+    kind     dummy
+    device   sky130_fd_pr__pfet_g5v0d10v5
+    polarity p
+    w        5
+    l        0.5
+    size     {2.30 6.21}
+    pins     {S {metal1 {0.575 0.46 0.805 5.46}}}
+}
+
 # ---- Tap segments --------------------------------------------------------------
 # A segment fills its square with tap, local interconnect and metal1, so
 # abutted segments merge into one ring. The n-well of ntap_seg reaches

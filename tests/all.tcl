@@ -26,6 +26,8 @@ set suites {
     leaves      tclsh
     bench       tclsh
     sizing      tclsh
+    pair        magic
+    pair_bench  tclsh
 }
 
 proc suite_command {name host} {

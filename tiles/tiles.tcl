@@ -20,6 +20,7 @@ namespace eval tiles {
 source [file join $tiles::root leaf leaf.tcl]
 source [file join $tiles::home netlist.tcl]
 source [file join $tiles::home mirror.tcl]
+source [file join $tiles::home pair.tcl]
 source [file join $tiles::home ring.tcl]
 
 # ============================================================================
@@ -96,9 +97,13 @@ proc tiles::paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc tiles::place {leaf x y} {
+# A flipped leaf is turned upside down within its own box.
+proc tiles::place {leaf x y {flipped 0}} {
     box $x $y $x $y
     getcell $leaf child 0 0 parent $x $y
+    if {$flipped} {
+        upsidedown
+    }
     select clear
 }
 

@@ -13,10 +13,10 @@ the layout with what the library meant to draw. The library is proved on the
 preamplifier and shaper of a silicon drift detector readout channel, laid out
 whole.
 
-The primitives built today are the guard ring (`tiles::ring`) and the
-interdigitated current mirror (`tiles::mirror`), from thick-oxide MOS leaf
-cells. The common-centroid pair, the capacitor and resistor arrays and the
-channel follow. signoff/pending lists every part that is not built or not met.
+The primitives built today are the guard ring (`tiles::ring`), the
+interdigitated current mirror (`tiles::mirror`) and the common-centroid pair
+(`tiles::pair`), from thick-oxide MOS leaf cells. The capacitor and resistor
+arrays and the channel follow. signoff/pending lists every part that is not built or not met.
 
 ## 2. Set-up and use
 
