@@ -11,6 +11,9 @@ NGSPICE    := ngspice
 # Every primitive instance that make builds; recipes in blocks/primitives.tcl
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large
 
+# MIM capacitor arrays
+PRIMITIVES += cap_csa cap_shaper cap_small cap_large
+
 LIBRARY    := $(wildcard tiles/*.tcl) $(wildcard leaf/*.tcl) $(wildcard leaf/*.mag) \
               blocks/primitives.tcl blocks/build_primitive.tcl
 GDS        := $(PRIMITIVES:%=build/gds/%.gds)

@@ -22,3 +22,24 @@ set primitives {
         tiles::ring   mirror_p14_large -around mirror_p14_large_core -kind nwell
     }
 }
+
+# ---- MIM capacitor arrays --------------------------------------------------
+# cap_csa holds Cf and the pole-zero copy of eight units, cap_shaper the
+# shaper's two 2.00 pF capacitors (sizing report, sections 5 and 6).
+
+dict set primitives cap_csa {
+    tiles::cap_array cap_csa_core -units {1 8}
+    tiles::ring      cap_csa -around cap_csa_core -kind psub
+}
+dict set primitives cap_shaper {
+    tiles::cap_array cap_shaper_core -units {40 40}
+    tiles::ring      cap_shaper -around cap_shaper_core -kind psub
+}
+dict set primitives cap_small {
+    tiles::cap_array cap_small_core -units {1 2}
+    tiles::ring      cap_small -around cap_small_core -kind psub
+}
+dict set primitives cap_large {
+    tiles::cap_array cap_large_core -units {4 16}
+    tiles::ring      cap_large -around cap_large_core -kind psub
+}

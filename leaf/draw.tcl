@@ -112,6 +112,34 @@ proc draw_tap {name kind} {
 }
 
 # ============================================================================
+# MIM capacitor leaf, one plate of 4.84 um square
+# ============================================================================
+# The MIM contact is drawn 0.6 um inside the plate and its metal4 pad 0.06 um
+# past the contact. A dummy's metal4 runs right to a via3 on the strip, 0.1
+# um clear of the plate, which ties both plates together.
+
+proc draw_cap {name dummy} {
+    start_leaf $name
+
+    # Bottom plate strip, plate and contact
+    paint_box metal3 0    1.12 5.98 6.24
+    paint_box mimcap 0.57 1.26 5.41 6.10
+    paint_box mimcc  1.17 1.86 4.81 5.50
+    paint_box metal4 1.11 1.80 4.87 5.56
+
+    if {$dummy} {
+        # Top plate tied to the strip
+        paint_box metal4 4.87 3.47 5.88 3.89
+        paint_box via3   5.51 3.52 5.83 3.84
+        label_box B metal3 0 1.12 5.98 6.24
+    } else {
+        label_box C metal4 1.11 1.80 4.87 5.56
+        label_box B metal3 0 1.12 5.98 6.24
+    }
+    save_leaf $name
+}
+
+# ============================================================================
 # Leaves
 # ============================================================================
 
@@ -121,4 +149,8 @@ draw_mos pfet_m       p 0
 draw_mos pfet_m_dummy p 1
 draw_tap ptap_seg psub
 draw_tap ntap_seg nwell
+
+# MIM capacitor leaves
+draw_cap cap_unit       0
+draw_cap cap_unit_dummy 1
 quit -noprompt

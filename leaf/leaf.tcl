@@ -77,3 +77,33 @@ dict set leaf::table ntap_seg {
     size     {0.92 0.92}
     pins     {T {metal1 {0 0 0.92 0.92}}}
 }
+
+# ---- MIM capacitor leaves ----------------------------------------------------
+# The plate is 4.84 um square, centred in the leaf. Its metal3 bottom plate
+# runs the full width in a strip from y 1.12 to 6.24, so leaves abutted in a
+# row share one strip. Rows stand 2.24 um apart, and the top plates' metal4
+# fingers run midway, 0.97 um from either strip. With rows 1.32 um apart
+# the fingers came 0.51 um from the strips, and their fringe to the bottom
+# plate put cap_csa's ratio 1.2 % low. The top plate reaches metal4 through
+# the MIM contact under pad C. A dummy ties its top plate down to its strip
+# on pin B.
+
+dict set leaf::table cap_unit {
+    kind     cap
+    device   sky130_fd_pr__cap_mim_m3_1
+    w        4.84
+    l        4.84
+    size     {5.98 7.36}
+    pins     {C {metal4 {1.11 1.80 4.87 5.56}}
+              B {metal3 {0 1.12 5.98 6.24}}}
+    dummy    cap_unit_dummy
+}
+
+dict set leaf::table cap_unit_dummy {
+    kind     dummy
+    device   sky130_fd_pr__cap_mim_m3_1
+    w        4.84
+    l        4.84
+    size     {5.98 7.36}
+    pins     {B {metal3 {0 1.12 5.98 6.24}}}
+}

@@ -25,6 +25,8 @@ set suites {
     grid        magic
     leaves      tclsh
     bench       tclsh
+    cap_array   magic
+    cap_bench   tclsh
     sizing      tclsh
 }
 

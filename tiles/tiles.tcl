@@ -206,3 +206,9 @@ proc tiles::write_gds {name} {
     file rename -force $temporary $path
     return $path
 }
+
+# ============================================================================
+# Capacitor array
+# ============================================================================
+
+source [file join $tiles::home cap_array.tcl]

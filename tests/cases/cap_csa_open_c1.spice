@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* cap_csa_open_c1.spice   cap_csa with the top plate of Cf left open
+* ----------------------------------------------------------------------------
+* cap_bench.test includes it in place of the built cap_csa. C1 reaches no
+* plate, so the bench measures no capacitance on it.
+
+.subckt cap_csa C1 C2 BOTTOM B
+X1 open BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X2 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X3 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X4 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X5 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X6 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X7 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X8 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X9 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+.ends cap_csa
