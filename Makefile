@@ -11,6 +11,9 @@ NGSPICE    := ngspice
 # Every primitive instance that make builds; recipes in blocks/primitives.tcl
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large
 
+# Resistor arrays
+PRIMITIVES += res_shaper res_small res_large
+
 LIBRARY    := $(wildcard tiles/*.tcl) $(wildcard leaf/*.tcl) $(wildcard leaf/*.mag) \
               blocks/primitives.tcl blocks/build_primitive.tcl
 GDS        := $(PRIMITIVES:%=build/gds/%.gds)

@@ -22,3 +22,21 @@ set primitives {
         tiles::ring   mirror_p14_large -around mirror_p14_large_core -kind nwell
     }
 }
+
+# ---- Resistor arrays ---------------------------------------------------------
+# res_shaper carries the PT[3:0] taps of the sizing report's code table
+# (section 5). res_small and res_large are a small and a large size.
+
+dict set primitives res_shaper {
+    tiles::res_array res_shaper_core -segments 94 \
+        -taps {9 11 14 17 21 24 28 33 38 43 50 57 65 74 84 94}
+    tiles::ring      res_shaper -around res_shaper_core -kind psub
+}
+dict set primitives res_small {
+    tiles::res_array res_small_core -segments 4 -taps {1 2 3}
+    tiles::ring      res_small -around res_small_core -kind psub
+}
+dict set primitives res_large {
+    tiles::res_array res_large_core -segments 32 -taps {8 16 24}
+    tiles::ring      res_large -around res_large_core -kind psub
+}

@@ -112,6 +112,49 @@ proc draw_tap {name kind} {
 }
 
 # ============================================================================
+# Resistor segments, xhigh_po of W = 0.35 um
+# ============================================================================
+# The body is xres between two xpc contact ends of 2.16 um. Each end carries a
+# column of li to metal1 contacts under its pin. The dummy's tap column lies
+# 0.515 um from its body, past the 0.48 um that poly resistors keep from
+# diffusion.
+
+proc draw_res {name dummy} {
+    start_leaf $name
+    set centre [expr {$dummy ? 1.38 : 0.46}]
+    set left   [expr {$centre - 0.175}]
+    set right  [expr {$centre + 0.175}]
+
+    # Body and contact ends
+    paint_box xpc  $left 0.135 $right 2.295
+    paint_box xres $left 2.295 $right 7.135
+    paint_box xpc  $left 7.135 $right 9.295
+
+    # End pads
+    foreach {y0 y1} {0.46 1.84 7.59 8.97} {
+        paint_box viali  [expr {$centre - 0.085}] [expr {$y0 + 0.06}] \
+            [expr {$centre + 0.085}] [expr {$y1 - 0.06}]
+        paint_box metal1 [expr {$centre - 0.115}] $y0 [expr {$centre + 0.115}] $y1
+    }
+
+    if {$dummy} {
+        # Tap column, tied to both ends
+        paint_box mvpsubdiff     0.23  0.46 0.69  8.97
+        paint_box mvpsubdiffcont 0.375 0.52 0.545 8.91
+        paint_box locali         0.23  0.46 0.69  8.97
+        paint_box viali          0.375 0.52 0.545 8.91
+        paint_box metal1         0.23  0.46 0.69  8.97
+        paint_box metal1         0.23  0.46 1.495 1.84
+        paint_box metal1         0.23  7.59 1.495 8.97
+        label_box B metal1 0.23 0.46 0.69 8.97
+    } else {
+        label_box R0 metal1 0.345 0.46 0.575 1.84
+        label_box R1 metal1 0.345 7.59 0.575 8.97
+    }
+    save_leaf $name
+}
+
+# ============================================================================
 # Leaves
 # ============================================================================
 
@@ -121,4 +164,6 @@ draw_mos pfet_m       p 0
 draw_mos pfet_m_dummy p 1
 draw_tap ptap_seg psub
 draw_tap ntap_seg nwell
+draw_res res_seg       0
+draw_res res_seg_dummy 1
 quit -noprompt

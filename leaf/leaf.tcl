@@ -77,3 +77,34 @@ dict set leaf::table ntap_seg {
     size     {0.92 0.92}
     pins     {T {metal1 {0 0 0.92 0.92}}}
 }
+
+# ---- Resistor segments -------------------------------------------------------
+# One xhigh_po body of W = 0.35 um, drawn 4.84 um long between its contact
+# ends. Magic extracts l as the drawn body plus 0.16 um, the length that the
+# kit's model takes for this device, so l below is that extracted length. Each contact end is
+# 2.16 um of poly contact, the shortest that the kit's rules allow. The pins
+# R0 (bottom end) and R1 (top end) sit on x 0.46, the body's centre line.
+# The dummy ties both ends to a p-tap column on x 0.46, at its left, so its
+# ends and body are all on the substrate, which the psub ring labels B. Its
+# body lies on x 1.38, which keeps the body pitch of 0.92 um when the dummy
+# abuts a segment on its right.
+
+dict set leaf::table res_seg {
+    kind     res
+    device   sky130_fd_pr__res_xhigh_po_0p35
+    w        0.35
+    l        5
+    size     {0.92 9.43}
+    pins     {R0 {metal1 {0.345 0.46 0.575 1.84}}
+              R1 {metal1 {0.345 7.59 0.575 8.97}}}
+    dummy    res_seg_dummy
+}
+
+dict set leaf::table res_seg_dummy {
+    kind     dummy
+    device   sky130_fd_pr__res_xhigh_po_0p35
+    w        0.35
+    l        5
+    size     {1.84 9.43}
+    pins     {B {metal1 {0.23 0.46 0.69 8.97}}}
+}

@@ -28,6 +28,9 @@ set suites {
     sizing      tclsh
 }
 
+# Resistor array
+lappend suites res_array magic res_bench tclsh
+
 proc suite_command {name host} {
     global env tests_folder
     set file [file join $tests_folder $name.test]

@@ -29,3 +29,10 @@ proc tiles::netlist::subckt {name ports lines {comments {}}} {
     append text ".ends $name\n"
     return $text
 }
+
+# One kit resistor line for a leaf, ends and body by net name.
+proc tiles::netlist::resistor {instance leaf end0 end1 body} {
+    set facts [tiles::leaf $leaf]
+    return [format "X%s %s %s %s %s L=%s W=%s" $instance $end0 $end1 $body \
+        [dict get $facts device] [dict get $facts l] [dict get $facts w]]
+}

@@ -206,3 +206,9 @@ proc tiles::write_gds {name} {
     file rename -force $temporary $path
     return $path
 }
+
+# ============================================================================
+# Resistor array
+# ============================================================================
+
+source [file join $tiles::home res_array.tcl]

@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* res_array_errors_falling.sp   ideal strings, greatest tap error first
+* ----------------------------------------------------------------------------
+* Stand-ins for the resistor arrays in the res_array bench, in kOhm. The
+* resistance from A to tap k is tk (1 + e) of N. The errors e, in %, are
+* +3, +1, -2 (res_small), +2, -1, +0.5 (res_large) and +1.5 at T1, -0.5 at
+* T15 and 0 between (res_shaper).
+
+.subckt res_small A T1 T2 T3 Z B
+R1 A  T1 1.03k
+R2 T1 T2 0.99k
+R3 T2 T3 0.92k
+R4 T3 Z  1.06k
+.ends res_small
+
+.subckt res_large A T1 T2 T3 Z B
+R1 A  T1 8.16k
+R2 T1 T2 7.68k
+R3 T2 T3 8.28k
+R4 T3 Z  7.88k
+.ends res_large
+
+.subckt res_shaper A T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Z B
+R1  A   T1  9.135k
+R2  T1  T2  1.865k
+R3  T2  T3  3k
+R4  T3  T4  3k
+R5  T4  T5  4k
+R6  T5  T6  3k
+R7  T6  T7  4k
+R8  T7  T8  5k
+R9  T8  T9  5k
+R10 T9  T10 5k
+R11 T10 T11 7k
+R12 T11 T12 7k
+R13 T12 T13 8k
+R14 T13 T14 9k
+R15 T14 T15 9.58k
+R16 T15 Z   10.42k
+.ends res_shaper

@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* res_array_open_tap.sp   ideal strings, res_small's T2 left open
+* ----------------------------------------------------------------------------
+* Stand-ins for the resistor arrays in the res_array bench, in kOhm, with
+* every tap exact. res_small's T2 reaches nothing inside the string, so
+* ngspice drops that node and the bench cannot read its ratio.
+
+.subckt res_small A T1 T2 T3 Z B
+R1 A  T1 1k
+R2 T1 T3 2k
+R3 T3 Z  1k
+.ends res_small
+
+.subckt res_large A T1 T2 T3 Z B
+R1 A  T1 8k
+R2 T1 T2 8k
+R3 T2 T3 8k
+R4 T3 Z  8k
+.ends res_large
+
+.subckt res_shaper A T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Z B
+R1  A   T1  9k
+R2  T1  T2  2k
+R3  T2  T3  3k
+R4  T3  T4  3k
+R5  T4  T5  4k
+R6  T5  T6  3k
+R7  T6  T7  4k
+R8  T7  T8  5k
+R9  T8  T9  5k
+R10 T9  T10 5k
+R11 T10 T11 7k
+R12 T11 T12 7k
+R13 T12 T13 8k
+R14 T13 T14 9k
+R15 T14 T15 10k
+R16 T15 Z   10k
+.ends res_shaper
