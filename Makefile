@@ -10,10 +10,9 @@ NGSPICE    := ngspice
 
 # Every primitive instance that make builds; recipes in blocks/primitives.tcl
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large \
-              pair_input pair_small pair_large
-
-# MIM capacitor arrays
-PRIMITIVES += cap_csa cap_shaper cap_small cap_large
+              pair_input pair_small pair_large \
+              cap_csa cap_shaper cap_small cap_large \
+              res_shaper res_small res_large
 
 LIBRARY    := $(wildcard tiles/*.tcl) $(wildcard leaf/*.tcl) $(wildcard leaf/*.mag) \
               blocks/primitives.tcl blocks/build_primitive.tcl

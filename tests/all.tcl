@@ -32,6 +32,9 @@ set suites {
     pair_bench  tclsh
 }
 
+# Resistor array
+lappend suites res_array magic res_bench tclsh
+
 proc suite_command {name host} {
     global env tests_folder
     set file [file join $tests_folder $name.test]

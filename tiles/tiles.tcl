@@ -22,6 +22,8 @@ source [file join $tiles::home netlist.tcl]
 source [file join $tiles::home mirror.tcl]
 source [file join $tiles::home pair.tcl]
 source [file join $tiles::home ring.tcl]
+source [file join $tiles::home cap_array.tcl]
+source [file join $tiles::home res_array.tcl]
 
 # ============================================================================
 # Errors and options
@@ -211,9 +213,3 @@ proc tiles::write_gds {name} {
     file rename -force $temporary $path
     return $path
 }
-
-# ============================================================================
-# Capacitor array
-# ============================================================================
-
-source [file join $tiles::home cap_array.tcl]
