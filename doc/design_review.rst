@@ -78,11 +78,16 @@ severity.
        gives the spread of a plain and a compensated time constant over
        temperature at each of the kit's resistor and capacitor corners, the
        PT[3:0] table and the trim code at each corner. The kit's model moves
-       the RC product from 0.79 to 1.23 of typical, not 0.73 to 1.33, and
-       the compensated spread is at most 3.4 %. The tests
+       the RC product from 0.69 to 1.39 of typical, and the compensated
+       spread at the 3.6 us code is at most 2.5 %. At a trim code far from
+       that code the res_iso_pw share moves, and the spread reaches 14.6 %
+       at the high R and C corner, which the shaper must mend. ngspice holds
+       the xhigh_po flat over temperature, since it applies no model card to
+       a voltage-dependent resistor, so the sizing applies the kit's cards
+       itself and signoff's benches cannot see the drift. The tests
        sizing-code-table, sizing-trim-code, sizing-spread,
-       sizing-xhigh-ratio-model and the listed miss sizing-xhigh-ratio-plan
-       cover the arithmetic. The rows ``sdd_channel:spec:peaking_time``,
+       sizing-xhigh-ratio-model, sizing-xhigh-ratio-plan and
+       sizing-card-scale cover the arithmetic. The rows ``sdd_channel:spec:peaking_time``,
        ``unbuilt:shaper``, ``unbuilt:bench_pulse`` and
        ``unbuilt:corner_crossings`` hold the rest.
    * - F4
@@ -188,8 +193,8 @@ to the channel's plan, sections 2 to 4.
      - Holds for the plan as written. Not built yet. A rule is added for the
        wake-up bench and ``make mc``.
      - Not covered yet. The sizing report sizes the reset element
-       (100 um2), its copy and the hold offset, and gives a worst 3 sigma
-       residual of 0.435 % at cold and 10 pA. The rows
+       (200 um2), its copy and the hold offset, and gives a worst 3 sigma
+       residual of 0.419 % at cold and 10 pA. The rows
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold the
        simulated check.
    * - 2
@@ -244,8 +249,8 @@ show, and "by reading" one that rests on reading alone.
        and the sizing script prints the area and the 3 sigma residual at
        every corner and leakage (Rules added to the channel's plan,
        section 2). The sizing report fits the split with a reset element of
-       2 um by 50 um and a copy of eight such devices, a worst residual of
-       0.435 % by its arithmetic. The wake-up bench has not checked it, and
+       10 um by 20 um and a copy of eight such devices, a worst residual of
+       0.419 % by its arithmetic. The wake-up bench has not checked it, and
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold it.
    * - A2
      - Thirty samples that must all settle within 100 us bound the failure
@@ -342,9 +347,9 @@ They are listed below with where each one stands.
      - The sizing uses an Avt of about 12 mV um and a Cgs of about 2.63 fF
        for each 5 um / 0.5 um finger in moderate inversion.
      - The sizing report takes both from the kit's model. The finger's Cgg
-       is 2.53 fF at tt (test sizing-finger-cgg checks it against 2.63 fF
-       within 10 %). The kit's mismatch gives 16.1 mV um for the input
-       finger and 13.6 mV um for the reset element, above the review's
+       is 2.72 fF at tt (test sizing-finger-cgg checks it against 2.63 fF
+       within 10 %). The kit's mismatch gives 18.5 mV um for the input
+       finger and 18.9 mV um for the reset element, above the review's
        12 mV um, and the sizing uses the kit's figures.
    * - The design review's first estimate left a nonlinearity margin of only
        0.71 % at the cold corner.

@@ -32,8 +32,8 @@ namespace eval sizing::design {
     variable finger_candidates {8 12 16 24 32 40 48 56 64 80 96 112 128 160 192 224 256}
 
     # ---- Reset element, pole-zero copy and hold switches -----------------------
-    variable reset_w          2
-    variable reset_l          50
+    variable reset_w          10
+    variable reset_l          20
     variable copy_count       8
     variable switch_w         0.42
     variable dummy_residual   0.2
@@ -56,6 +56,7 @@ namespace eval sizing::design {
     variable setting_code     9
     variable shaper_f         2e-12
     variable unit_f           50e-15
+    variable unit_side        4.84
     variable segment_short    2
     variable segment_long     10
     variable iso_l            100

@@ -5,6 +5,16 @@
 namespace eval sizing::kit {
     variable decks [file join [file dirname [file normalize [info script]]] decks]
     variable ngspice ngspice
+
+    # R and C library of each corner, with its resistor and capacitor
+    # parameter sets.
+    variable rc_corners {
+        res_typical__cap_typical  {nom  nom}
+        res_high__cap_high        {high high}
+        res_low__cap_low          {low  low}
+        res_high__cap_low         {high low}
+        res_low__cap_high         {low  high}
+    }
 }
 
 # ============================================================================
@@ -15,31 +25,93 @@ proc sizing::kit::models {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         sizing::fail "PDK_ROOT is not set"
     }
-    return [file join $::env(PDK_ROOT) sky130A libs.tech ngspice]
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 }
 
-# Library lines of one MOS process and one R and C corner, as the kit's own
-# .lib sections compose them, so that the two can be crossed.
+# Library lines of one MOS process and one R and C corner, taken from the
+# kit's combined models as signoff takes them, so that the sizing and the
+# benches simulate the same devices. The kit also has an older model set
+# under libs.tech/ngspice, whose xhigh_po reads about 25 % lower.
 proc sizing::kit::library {process rc {mismatch 0}} {
+    variable rc_corners
     set models [models]
     if {$process ni {tt ff ss sf fs}} {
         sizing::fail "process: expected tt, ff, ss, sf or fs, got '$process'"
     }
+    if {![dict exists $rc_corners $rc]} {
+        sizing::fail "rc: expected one of [join [dict keys $rc_corners] {, }], got '$rc'"
+    }
+    lassign [dict get $rc_corners $rc] res cap
+    set continuous [file join $models continuous]
     set files [list \
+        [file join $continuous parameters_fet_$process.spice] \
+        [file join $continuous parameters_res_$res.spice] \
+        [file join $continuous parameters_cap_$cap.spice]]
+    foreach part {global fet bjt diodes resistors capacitors} {
+        lappend files [file join $continuous models_$part.spice]
+    }
+    lappend files \
         [file join $models corners $process.spice] \
-        [file join $models r+c $rc.spice] \
-        [file join $models r+c ${rc}__lin.spice] \
-        [file join $models corners $process specialized_cells.spice]]
+        [file join $models corners $process specialized_cells.spice] \
+        [file join $models rescap $rc.spice] \
+        [file join $models rescap ${rc}__lin.spice]
     foreach file $files {
         if {![file readable $file]} {
             sizing::fail "kit model file $file is missing"
         }
     }
-    set lines [list ".param mc_mm_switch=$mismatch" ".param mc_pr_switch=0"]
+    set lines [list ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" \
+        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
     foreach file $files {
         lappend lines ".include \"$file\""
     }
     return [join $lines "\n"]
+}
+
+# Sheet resistance of xhigh_po at an R and C corner, from the kit's
+# resistor parameters with corner_factor = 1.
+proc sizing::kit::xhigh_sheet {rc} {
+    variable rc_corners
+    if {![dict exists $rc_corners $rc]} {
+        sizing::fail "rc: expected one of [join [dict keys $rc_corners] {, }], got '$rc'"
+    }
+    set file [file join [models] continuous parameters_res_[lindex [dict get $rc_corners $rc] 0].spice]
+    if {![file readable $file]} {
+        sizing::fail "kit model file $file is missing"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([0-9.eE+-]+)\s*\+\s*corner_factor\s*\*\s*([0-9.eE+-]+)\}} \
+            $text -> base step]} {
+        sizing::fail "$file: no xhigh_po sheet resistance in a form the sizing reads"
+    }
+    return [expr {$base + $step}]
+}
+
+# Temperature cards of xhigh_po's body and contact ends, as the kit's model
+# writes them, with the body's tc1 taken at a sheet resistance. ngspice
+# applies no model card's coefficients to a resistor whose value depends on
+# its voltage, as the body's does, so the sizing applies them itself.
+proc sizing::kit::xhigh_cards {sheet} {
+    set file [file join [models] continuous models_resistors.spice]
+    if {![file readable $file]} {
+        sizing::fail "kit model file $file is missing"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "\\.subckt\\s+sky130_fd_pr__res_xhigh_po\\s.*?\\.ends" $text section]
+        || ![regexp "\\.model resbody r tc1 = \\{($number)-($number)\\*sw_sky130_fd_pr__res_xhigh_po_rs\\} tc2 = ($number) tnom = ($number)" \
+            $section -> base slope body_tc2 body_tnom]
+        || ![regexp "\\.model reshead r tc1 = ($number) tc2 = ($number) tnom = ($number)" \
+            $section -> head_tc1 head_tc2 head_tnom]} {
+        sizing::fail "$file: no xhigh_po temperature cards in a form the sizing reads"
+    }
+    return [dict create \
+        body [list [expr {$base - $slope * $sheet}] $body_tc2 $body_tnom] \
+        head [list $head_tc1 $head_tc2 $head_tnom]]
 }
 
 # ============================================================================

@@ -235,24 +235,39 @@ proc sizing::noise_budget {device} {
 
 # Per run: xhigh_po segment end and per-um resistance, iso_pw resistance and
 # MIM area and perimeter capacitance, each at every temperature.
-proc sizing::passives {run} {
+# The xhigh_po's ends and body are measured at 27 C and carried to each
+# temperature by the kit's own cards (kit::xhigh_cards), which ngspice does
+# not apply to this resistor.
+proc sizing::passives {run library} {
     namespace upvar design temperatures temperatures segment_short short \
         segment_long long mim_small small mim_large large
+    set cards [kit::xhigh_cards [kit::xhigh_sheet $library]]
+    set r_short [get $run xhigh_short@27]
+    set r_long  [get $run xhigh_long@27]
+    set per_um  [expr {($r_long - $r_short) / ($long - $short)}]
+    set end     [expr {$r_short - $short * $per_um}]
     set result [dict create]
     foreach t $temperatures {
-        set r_short [get $run xhigh_short@$t]
-        set r_long  [get $run xhigh_long@$t]
-        set per_um  [expr {($r_long - $r_short) / ($long - $short)}]
         set c_small [get $run mim_small@$t]
         set c_large [get $run mim_large@$t]
         # C = area w^2 + perimeter 4 w, from the two square plates.
         set perimeter [expr {($c_small * $large ** 2 - $c_large * $small ** 2) \
             / (4.0 * $small * $large ** 2 - 4.0 * $large * $small ** 2)}]
         set area [expr {($c_small - 4 * $perimeter * $small) / $small ** 2}]
-        dict set result $t [dict create end [expr {$r_short - $short * $per_um}] \
-            per_um $per_um iso [get $run iso@$t] area $area perimeter $perimeter]
+        dict set result $t [dict create \
+            end    [expr {$end * [card_scale [dict get $cards head] $t]}] \
+            per_um [expr {$per_um * [card_scale [dict get $cards body] $t]}] \
+            iso [get $run iso@$t] area $area perimeter $perimeter]
     }
     return $result
+}
+
+# Resistance at temp over resistance at 27 C, for a card {tc1 tc2 tnom}.
+proc sizing::card_scale {card temp} {
+    lassign $card tc1 tc2 tnom
+    set at   [expr {1 + $tc1 * ($temp - $tnom) + $tc2 * ($temp - $tnom) ** 2}]
+    set room [expr {1 + $tc1 * (27 - $tnom) + $tc2 * (27 - $tnom) ** 2}]
+    return [expr {$at / $room}]
 }
 
 proc sizing::segment_r {passive length} {
@@ -460,9 +475,10 @@ proc sizing::report {out file} {
         CR-RC, which meets the $enc_limit e- row. The $enc_stretch e- stretch row needs a higher order."
 
     # ---- 4. Power budget --------------------------------------------------------
-    set passives_typ [passives mos_tt]
+    set passives_typ [passives mos_tt res_typical__cap_typical]
     set segment_length 5
-    set side [unit_side [dict get $passives_typ 27] $unit_f]
+    set side $design::unit_side
+    set exact_side [unit_side [dict get $passives_typ 27] $unit_f]
     set share [best_share $passives_typ $segment_length $side]
     set comp_typ [compensated $passives_typ $passives_typ $share $segment_length $side]
     set hot_t [dict get $worst_point temp]
@@ -501,15 +517,22 @@ proc sizing::report {out file} {
     set plain_ratio [expr {[segment_r [dict get $passives_typ -40] $segment_length] \
         / [segment_r [dict get $passives_typ 85] $segment_length]}]
     lappend lines "" "## 5. Peaking time" ""
+    set cards [kit::xhigh_cards [kit::xhigh_sheet res_typical__cap_typical]]
+    lassign [dict get $cards body] body_tc1 body_tc2 body_tnom
+    lassign [dict get $cards head] head_tc1 head_tc2
     lappend lines "A plain xhigh_po and MIM time constant changes by a ratio of\
         [fmt %.3f $plain_ratio] from -40 C to 85 C in the kit's model (run mos_tt). The\
-        model of res_xhigh_po_0p35 puts tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body and\
-        none on the contact ends, and the MIM model has no temperature term. The plan's\
-        1.36 (sibling-tiles architecture, section 13, R1) assumed tc1 = -2.47e-3. The\
-        kit's general xhigh_po subcircuit carries a model card with tc1 = -1.47e-3 less\
-        5e-7 times its var_mult times the sheet resistance, which gives -2.47e-3 only\
-        for a var_mult of 1, and none of its elements uses that card. The plain spread\
-        still exceeds the 8 % allowed."
+        kit's xhigh_po model puts tc1 = [fmt %.3g $body_tc1] (-1.47e-3 less 5e-7 times the\
+        sheet resistance) and tc2 = [fmt %.3g $body_tc2] on the body about $body_tnom C, and\
+        tc1 = [fmt %.3g $head_tc1] and tc2 = [fmt %.3g $head_tc2] on the contact ends. The MIM\
+        model has no temperature term. This agrees with the plan's 1.36\
+        (sibling-tiles architecture, section 13, R1), and exceeds the 8 % allowed."
+    lappend lines "" "ngspice applies no model card's coefficients to a resistor whose value\
+        depends on its voltage, which the xhigh_po body is. The runs here therefore\
+        measure the xhigh_po at 27 C and carry it to each temperature with the\
+        kit's cards. Every bench that signoff runs sees the xhigh_po flat over\
+        temperature, so signoff cannot judge the peaking time's drift, and the\
+        res_iso_pw below shows its own drift there uncompensated."
     lappend lines "" "The time constant is therefore compensated by putting res_iso_pw, a\
         p-well resistor in deep n-well with a positive temperature coefficient, in\
         series with the xhigh_po. At 27 C the xhigh_po carries [fmt %.1f [expr {$share * 100}]] %\
@@ -521,7 +544,7 @@ proc sizing::report {out file} {
     set comp_spreads  {}
     dict for {name library} $rc_corners {
         set run rc_$name
-        set passives_c [passives $run]
+        set passives_c [passives $run $library]
         set comp [compensated $passives_c $passives_typ $share $segment_length $side]
         set plain {}
         dict for {t passive} $passives_c {
@@ -576,7 +599,9 @@ proc sizing::report {out file} {
         segments (W = 0.35 um, L = $segment_length um,\
         [fmt %.1f [expr {$r_segment / 1e3}]] kOhm each) tapped by PT\[3:0\], on\
         $units MIM units of [fmt %.1f [expr {$c_typ * 1e15}]] fF\
-        ([fmt %.2f $side] um square plates, [fmt %.2f [expr {$c_total * 1e12}]] pF).\
+        ([fmt %.2f $side] um square plates, [fmt %.2f [expr {$c_total * 1e12}]] pF),\
+        the leaf cap_unit, against [fmt %.2f $exact_side] um for exactly\
+        [fmt %.0f [expr {$unit_f * 1e15}]] fF.\
         The iso_pw is [fmt %.0f [expr {$r_iso / $iso_unit * 100}]] um of a W = 2.65 um\
         resistor at [fmt %.0f [expr {$iso_unit / 1e3}]] kOhm a 100 um. The codes step by\
         [fmt %.1f [expr {($below - 1) * 100}]] % up to code $setting_code, the 3.6 us setting,\
@@ -586,6 +611,7 @@ proc sizing::report {out file} {
     lappend lines {*}[table_lines {code "PT[3:0]" "target (us)" "xhigh_po segments" "made (us)" "error (%)"} $code_rows]
 
     set rows {}
+    set trim_spreads [dict create]
     dict for {name library} $rc_corners {
         set passives_c [dict get $rc_passives $name]
         set peaks {}
@@ -606,12 +632,21 @@ proc sizing::report {out file} {
             $trim [format %04b $trim] [fmt %.2f [expr {$made * 1e6}]] \
             [fmt %.2f [expr {[tcl::mathfunc::min {*}$over] * 1e6}]] \
             [fmt %.2f [expr {[tcl::mathfunc::max {*}$over] * 1e6}]] [fmt %.1f [spread_pct $over]]]
+        dict set trim_spreads $name [spread_pct $over]
     }
     lappend lines "" "At each R and C corner the code below restores 3.6 us at 27 C. The last\
         columns give that code's peaking time over temperature, since the iso_pw share\
         differs from code to code."
     lappend lines ""
     lappend lines {*}[table_lines [list "R and C corner" run "code $setting_code (us)" "trim code" "PT\[3:0\]" "trimmed (us)" "least over T (us)" "greatest over T (us)" "spread (%)"] $rows]
+    set widest [extreme $trim_spreads greatest]
+    lappend lines "" "A trim code far from code $setting_code changes the iso_pw share, and the\
+        compensation with it. The widest spread is\
+        [fmt %.1f [dict get $trim_spreads $widest]] % at the $widest corner, which\
+        [verdict [dict get $trim_spreads $widest] 8.0] the 8 % allowed. The shaper must\
+        therefore keep the share at every code, with res_iso_pw in the tapped string in\
+        proportion to the xhigh_po or with the code selecting capacitance. That choice\
+        is left to the shaper."
 
     # ---- 6. Wake-up -------------------------------------------------------------
     set sigma_input [mismatch_sigma input]

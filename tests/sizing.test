@@ -160,7 +160,7 @@ test sizing-kit-missing-model {a missing kit model file fails and names the file
     set ::env(PDK_ROOT) [tests::folder nokit]
     set code [catch {sizing::kit::library tt res_typical__cap_typical} message]
     set ::env(PDK_ROOT) $saved
-    list $code [string match "*kit model file*corners/tt.spice is missing" $message]
+    list $code [string match "*kit model file*continuous/parameters_fet_tt.spice is missing" $message]
 } -result {1 1}
 
 test sizing-kit-unknown-process {an unknown process fails} -body {
@@ -180,22 +180,47 @@ test sizing-runs {every deck of the sizing runs and reads back} -body {
 } -result {0 {}}
 
 test sizing-xhigh-ratio-plan {plain xhigh_po time constant, -40 C over 85 C, is the plan's 1.36 within 3 %} -body {
-    set passives [sizing::passives rc_typical]
+    set passives [sizing::passives rc_typical res_typical__cap_typical]
     set ratio [expr {[sizing::segment_r [dict get $passives -40] 5] / [sizing::segment_r [dict get $passives 85] 5]}]
     near $ratio 1.36 [expr {0.03 * 1.36}]
 } -result 1
 
-test sizing-xhigh-ratio-model {plain xhigh_po ratio matches the model's tc1 and tc2 by hand, 1.198 within 1 %} -body {
-    # Body of a 5 um segment, 28.57 kOhm, carries tc1 -1.47e-3 and tc2 2.7e-6
-    # about 27 C; the 588 Ohm of contact ends carries none.
-    set body 28571.0
-    set ends 588.0
-    set cold [expr {$body * (1 - 1.47e-3 * -67 + 2.7e-6 * 67 ** 2) + $ends}]
-    set hot  [expr {$body * (1 - 1.47e-3 * 58 + 2.7e-6 * 58 ** 2) + $ends}]
-    set passives [sizing::passives rc_typical]
+test sizing-xhigh-ratio-model {plain xhigh_po ratio matches the kit's cards by hand, 1.358 within 1 %} -body {
+    # A 5 um segment: body 2000 x 4.94 / 0.271 = 36.4 kOhm with tc1 -2.47e-3
+    # and tc2 2.7e-6, ends 2 x 110 Ohm with tc1 -4.3e-4 and tc2 -1.3e-5,
+    # both about 25 C.
+    proc scale {tc1 tc2 temp} {
+        expr {(1 + $tc1 * ($temp - 25) + $tc2 * ($temp - 25) ** 2) / (1 + $tc1 * 2 + $tc2 * 4)}
+    }
+    set body 36437.0
+    set ends 221.0
+    set cold [expr {$body * [scale -2.47e-3 2.7e-6 -40] + $ends * [scale -4.3e-4 -1.3e-5 -40]}]
+    set hot  [expr {$body * [scale -2.47e-3 2.7e-6 85] + $ends * [scale -4.3e-4 -1.3e-5 85]}]
+    set passives [sizing::passives rc_typical res_typical__cap_typical]
     set ratio [expr {[sizing::segment_r [dict get $passives -40] 5] / [sizing::segment_r [dict get $passives 85] 5]}]
     near $ratio [expr {$cold / $hot}] [expr {0.01 * $cold / $hot}]
 } -result 1
+
+test sizing-card-scale {a card of tc1 -2.47e-3 about 25 C scales 85 C to 0.8657 of 27 C} -body {
+    near [sizing::card_scale {-2.47e-3 2.7e-6 25} 85] [expr {(1 - 2.47e-3 * 60 + 2.7e-6 * 3600) / (1 - 2.47e-3 * 2 + 2.7e-6 * 4)}] 1e-12
+} -result 1
+
+test sizing-sheet-corners {the kit's xhigh_po sheet is 2000, 2300 and 1700 Ohm at nominal, high and low} -body {
+    list [sizing::kit::xhigh_sheet res_typical__cap_typical] [sizing::kit::xhigh_sheet res_high__cap_low] \
+        [sizing::kit::xhigh_sheet res_low__cap_high]
+} -result {2000.0 2300.0 1700.0}
+
+test sizing-cards-garbled {a resistor model file without the xhigh_po cards fails} -body {
+    set saved $::env(PDK_ROOT)
+    set root [tests::folder garbled_kit]
+    set folder [file join $root sky130A libs.tech combined continuous]
+    file mkdir $folder
+    tests::write_text [file join $folder models_resistors.spice] ".subckt sky130_fd_pr__res_xhigh_po r0 r1 sub\n.model resbody r tc1 = garbled\n.ends\n"
+    set ::env(PDK_ROOT) $root
+    set code [catch {sizing::kit::xhigh_cards 2000} message]
+    set ::env(PDK_ROOT) $saved
+    list $code [string match "*no xhigh_po temperature cards*" $message]
+} -result {1 1}
 
 test sizing-decay-hand {CSA decay n UT Cf / I at 10 pA: 183 us at -40 C and 281 us at 85 C within 5 %} -body {
     lassign [sizing::reset_decay mos_cold high -40] n cold
@@ -208,7 +233,7 @@ test sizing-finger-cgg {input finger Cgg at the design current is the review's 2
 } -result 1
 
 test sizing-mim-unit {a 50 fF MIM unit from the fitted plate matches the kit's 4 um plate scaled by area and perimeter} -body {
-    set passives [sizing::passives rc_typical]
+    set passives [sizing::passives rc_typical res_typical__cap_typical]
     set passive [dict get $passives 27]
     set side [sizing::unit_side $passive 50e-15]
     list [expr {[sizing::unit_c $passive $side] >= 50e-15}] \

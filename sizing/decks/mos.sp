@@ -46,7 +46,11 @@ Xxhigh_short   xhigh_short   0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_SHO
 Vxhigh_long    xhigh_long    0             0.1
 Xxhigh_long    xhigh_long    0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_LONG@
 Viso           iso           0             0.1
-Xiso           iso           0  0 sky130_fd_pr__res_iso_pw l=@ISO_L@
+* The iso_pw's current is read on its low side, where ngspice reports it,
+* and its deep n-well sits at 3.3 V.
+Viso_sense     iso_low       0             0
+Viso_well      iso_well      0             3.3
+Xiso           iso           iso_low  iso_well sky130_fd_pr__res_iso_pw l=@ISO_L@
 Vmim_small     mim_small     0             dc 0 ac 1
 Xmim_small     mim_small     0  sky130_fd_pr__cap_mim_m3_1 w=@MIM_SMALL@ l=@MIM_SMALL@
 Vmim_large     mim_large     0             dc 0 ac 1
@@ -107,7 +111,7 @@ foreach t @TEMPERATURES@
   op
   let xhigh_short = 0.1 / abs(i(Vxhigh_short))
   let xhigh_long  = 0.1 / abs(i(Vxhigh_long))
-  let iso_r       = 0.1 / abs(i(Viso))
+  let iso_r       = 0.1 / abs(i(Viso_sense))
   echo "xhigh_short@$t = $&xhigh_short"
   echo "xhigh_long@$t = $&xhigh_long"
   echo "iso@$t = $&iso_r"

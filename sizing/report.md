@@ -16,33 +16,33 @@ The input is pfet_g5v0d10v5 with fingers of W = 5 um and L = 0.5 um, at a drain 
 
 | corner | run | Cgg a finger (fF) | gm/ID (1/V) | white gamma | flicker at 1 Hz, one finger (V^2/Hz) | flicker slope |
 |---|---|---|---|---|---|---|
-| tt | mos_tt | 2.53 | 17.3 | 0.35 | 1.99e-11 | 0.88 |
-| cold | mos_cold | 2.30 | 20.7 | 0.30 | 1.79e-11 | 0.88 |
-| hot | mos_hot | 2.71 | 14.8 | 0.39 | 2.27e-11 | 0.88 |
+| tt | mos_tt | 2.72 | 17.6 | 0.37 | 1.96e-11 | 0.88 |
+| cold | mos_cold | 2.58 | 21.4 | 0.34 | 1.77e-11 | 0.88 |
+| hot | mos_hot | 2.81 | 15.0 | 0.39 | 2.18e-11 | 0.88 |
 
 The finger count was swept at a fixed 40 uA with the gate sweep of run mos_tt, for CR-RC at 3.6 us. The total input capacitance is the 350 fF anode, Cf of 50 fF, an estimate of 20 fF of wiring and the gate.
 
 | fingers | Cgg (fF) | gm (uS) | series white (e-) | 1/f (e-) | both (e-) |
 |---|---|---|---|---|---|
-| 8 | 25 | 476 | 4.94 | 16.07 | 16.81 |
-| 12 | 36 | 530 | 4.79 | 13.44 | 14.27 |
-| 16 | 47 | 565 | 4.75 | 11.91 | 12.82 |
-| 24 | 67 | 608 | 4.78 | 10.15 | 11.22 |
-| 32 | 87 | 636 | 4.86 | 9.14 | 10.36 |
-| 40 | 106 | 655 | 4.97 | 8.49 | 9.84 |
-| 48 | 125 | 670 | 5.09 | 8.03 | 9.51 |
-| 56 | 143 | 682 | 5.22 | 7.69 | 9.29 |
-| 64 | 162 | 691 | 5.35 | 7.43 | 9.15 |
-| 80 | 198 | 707 | 5.63 | 7.06 | 9.02 |
-| 96 | 234 | 720 | 5.90 | 6.81 | 9.01 |
-| 112 | 269 | 730 | 6.18 | 6.65 | 9.08 |
-| 128 | 304 | 738 | 6.45 | 6.54 | 9.18 |
-| 160 | 374 | 753 | 7.00 | 6.41 | 9.49 |
-| 192 | 442 | 764 | 7.55 | 6.35 | 9.86 |
-| 224 | 509 | 773 | 8.09 | 6.34 | 10.28 |
-| 256 | 576 | 781 | 8.63 | 6.36 | 10.72 |
+| 8 | 26 | 492 | 5.00 | 15.95 | 16.72 |
+| 12 | 38 | 549 | 4.85 | 13.36 | 14.22 |
+| 16 | 49 | 586 | 4.81 | 11.86 | 12.80 |
+| 24 | 71 | 630 | 4.86 | 10.13 | 11.24 |
+| 32 | 92 | 656 | 4.97 | 9.16 | 10.42 |
+| 40 | 113 | 673 | 5.10 | 8.52 | 9.93 |
+| 48 | 134 | 686 | 5.25 | 8.08 | 9.64 |
+| 56 | 154 | 695 | 5.41 | 7.75 | 9.45 |
+| 64 | 174 | 702 | 5.57 | 7.51 | 9.35 |
+| 80 | 213 | 713 | 5.89 | 7.16 | 9.27 |
+| 96 | 252 | 721 | 6.22 | 6.94 | 9.32 |
+| 112 | 291 | 728 | 6.55 | 6.79 | 9.43 |
+| 128 | 329 | 733 | 6.87 | 6.69 | 9.59 |
+| 160 | 404 | 740 | 7.52 | 6.59 | 10.00 |
+| 192 | 478 | 746 | 8.17 | 6.56 | 10.47 |
+| 224 | 552 | 751 | 8.81 | 6.56 | 10.98 |
+| 256 | 624 | 755 | 9.44 | 6.60 | 11.52 |
 
-The white series noise is least at 16 fingers, the 1/f noise at 224 fingers and their sum at 96. The design takes 64 fingers (W = 320 um), 0.14 e- above that least sum for 33 % less gate area, with 162 fF of gate capacitance, a drain current of 39.9 uA and gm = 690 uS at tt (run mos_tt).
+The white series noise is least at 16 fingers, the 1/f noise at 192 fingers and their sum at 80. The design takes 64 fingers (W = 320 um), 0.07 e- above that least sum for 20 % less gate area, with 174 fF of gate capacitance, a drain current of 39.9 uA and gm = 700 uS at tt (run mos_tt).
 
 ## 3. Noise budget
 
@@ -50,17 +50,17 @@ The ENC parts at 10 pA and 3.6 us are below, for the input device only. The para
 
 | shaper | corner | run | series (e-) | 1/f (e-) | detector (e-) | parallel (e-) | total (e-) |
 |---|---|---|---|---|---|---|---|
-| CR-(RC)^1 | tt | mos_tt | 5.4 | 7.4 | 20.4 | 28.8 | 30.2 |
-| CR-(RC)^1 | cold | mos_cold | 4.4 | 6.8 | 20.4 | 28.8 | 29.9 |
-| CR-(RC)^1 | hot | mos_hot | 6.2 | 8.1 | 20.4 | 28.8 | 30.6 |
-| CR-(RC)^2 | tt | mos_tt | 5.2 | 7.2 | 17.0 | 24.0 | 25.6 |
-| CR-(RC)^2 | cold | mos_cold | 4.2 | 6.7 | 17.0 | 24.0 | 25.2 |
+| CR-(RC)^1 | tt | mos_tt | 5.6 | 7.5 | 20.4 | 28.8 | 30.3 |
+| CR-(RC)^1 | cold | mos_cold | 4.8 | 7.0 | 20.4 | 28.8 | 30.0 |
+| CR-(RC)^1 | hot | mos_hot | 6.2 | 8.0 | 20.4 | 28.8 | 30.5 |
+| CR-(RC)^2 | tt | mos_tt | 5.4 | 7.3 | 17.0 | 24.0 | 25.6 |
+| CR-(RC)^2 | cold | mos_cold | 4.6 | 6.8 | 17.0 | 24.0 | 25.3 |
 | CR-(RC)^2 | hot | mos_hot | 6.0 | 7.8 | 17.0 | 24.0 | 25.9 |
-| CR-(RC)^3 | tt | mos_tt | 5.4 | 7.2 | 15.3 | 21.6 | 23.4 |
-| CR-(RC)^3 | cold | mos_cold | 4.4 | 6.6 | 15.3 | 21.6 | 23.0 |
-| CR-(RC)^3 | hot | mos_hot | 6.2 | 7.8 | 15.3 | 21.6 | 23.8 |
+| CR-(RC)^3 | tt | mos_tt | 5.6 | 7.3 | 15.3 | 21.6 | 23.5 |
+| CR-(RC)^3 | cold | mos_cold | 4.8 | 6.8 | 15.3 | 21.6 | 23.1 |
+| CR-(RC)^3 | hot | mos_hot | 6.3 | 7.7 | 15.3 | 21.6 | 23.8 |
 
-CR-(RC)^1 has a worst total of 30.6 e- and meets the 40.0 e- row and misses the 27.0 e- stretch row. CR-(RC)^2 has a worst total of 25.9 e- and meets the 40.0 e- row and meets the 27.0 e- stretch row. CR-(RC)^3 has a worst total of 23.8 e- and meets the 40.0 e- row and meets the 27.0 e- stretch row.
+CR-(RC)^1 has a worst total of 30.5 e- and meets the 40.0 e- row and misses the 27.0 e- stretch row. CR-(RC)^2 has a worst total of 25.9 e- and meets the 40.0 e- row and meets the 27.0 e- stretch row. CR-(RC)^3 has a worst total of 23.8 e- and meets the 40.0 e- row and meets the 27.0 e- stretch row.
 
 The figures hold for one input device. Where the CSA is built on a differential input pair, the second device adds its own series and 1/f noise, and the worst CR-RC total becomes 32.2 e-.
 
@@ -68,79 +68,83 @@ Each further integrator is one more amplifier of 5 uA, and the peak of the impul
 
 ## 4. Power budget
 
-Every branch is mirrored from one reference whose current is proportional to absolute temperature over the compensated resistor of section 5. At 85 C its current is 1.175 times the tt value: 1.193 from temperature and 0.985 from the resistor (run mos_tt). The kit's ff and ss libraries keep resistors typical, so the process corner does not move this current to first order. The table gives each branch at tt and at 85 C and 3.465 V (design review, F7).
+Every branch is mirrored from one reference whose current is proportional to absolute temperature over the compensated resistor of section 5. At 85 C its current is 1.172 times the tt value: 1.193 from temperature and 0.982 from the resistor (run mos_tt). The kit's ff and ss libraries keep resistors typical, so the process corner does not move this current to first order. The table gives each branch at tt and at 85 C and 3.465 V (design review, F7).
 
 | branch | current at tt (uA) | power at tt (uW) | power at worst point (uW) |
 |---|---|---|---|
-| csa_input | 40.0 | 132.0 | 162.8 |
+| csa_input | 40.0 | 132.0 | 162.4 |
 | csa_output | 6.0 | 19.8 | 24.4 |
-| shaper | 10.0 | 33.0 | 40.7 |
+| shaper | 10.0 | 33.0 | 40.6 |
 | bias | 6.0 | 19.8 | 24.4 |
-| total | 62.0 | 204.6 | 252.4 |
+| total | 62.0 | 204.6 | 251.7 |
 
-The worst point draws 252 uW against the 350.0 uW limit. CR-(RC)^2 and CR-(RC)^3 add 20 uW a stage there, for 273 uW and 293 uW.
+The worst point draws 252 uW against the 350.0 uW limit. CR-(RC)^2 and CR-(RC)^3 add 20 uW a stage there, for 272 uW and 292 uW.
 
 ## 5. Peaking time
 
-A plain xhigh_po and MIM time constant changes by a ratio of 1.198 from -40 C to 85 C in the kit's model (run mos_tt). The model of res_xhigh_po_0p35 puts tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body and none on the contact ends, and the MIM model has no temperature term. The plan's 1.36 (sibling-tiles architecture, section 13, R1) assumed tc1 = -2.47e-3. The kit's general xhigh_po subcircuit carries a model card with tc1 = -1.47e-3 less 5e-7 times its var_mult times the sheet resistance, which gives -2.47e-3 only for a var_mult of 1, and none of its elements uses that card. The plain spread still exceeds the 8 % allowed.
+A plain xhigh_po and MIM time constant changes by a ratio of 1.362 from -40 C to 85 C in the kit's model (run mos_tt). The kit's xhigh_po model puts tc1 = -0.00247 (-1.47e-3 less 5e-7 times the sheet resistance) and tc2 = 2.7e-06 on the body about 25 C, and tc1 = -0.00043 and tc2 = -1.3e-05 on the contact ends. The MIM model has no temperature term. This agrees with the plan's 1.36 (sibling-tiles architecture, section 13, R1), and exceeds the 8 % allowed.
 
-The time constant is therefore compensated by putting res_iso_pw, a p-well resistor in deep n-well with a positive temperature coefficient, in series with the xhigh_po. At 27 C the xhigh_po carries 70.3 % of the resistance, the share that gives the least spread over temperature at typical R and C. The table gives the time constant over temperature relative to 27 C at typical R and C, plain and compensated, at each R and C corner.
+ngspice applies no model card's coefficients to a resistor whose value depends on its voltage, which the xhigh_po body is. The runs here therefore measure the xhigh_po at 27 C and carry it to each temperature with the kit's cards. Every bench that signoff runs sees the xhigh_po flat over temperature, so signoff cannot judge the peaking time's drift, and the res_iso_pw below shows its own drift there uncompensated.
+
+The time constant is therefore compensated by putting res_iso_pw, a p-well resistor in deep n-well with a positive temperature coefficient, in series with the xhigh_po. At 27 C the xhigh_po carries 58.0 % of the resistance, the share that gives the least spread over temperature at typical R and C. The table gives the time constant over temperature relative to 27 C at typical R and C, plain and compensated, at each R and C corner.
 
 | R and C corner | run | plain at 27 C | plain spread (%) | compensated at 27 C | at -40 C | at 85 C | compensated spread (%) |
 |---|---|---|---|---|---|---|---|
-| typical | rc_typical | 1.000 | 19.8 | 1.000 | 1.016 | 1.016 | 1.6 |
-| high | rc_high | 1.229 | 19.6 | 1.232 | 1.249 | 1.252 | 1.7 |
-| low | rc_low | 0.791 | 20.0 | 0.789 | 0.803 | 0.800 | 1.7 |
-| r_high | rc_r_high | 0.870 | 19.6 | 0.918 | 0.921 | 0.943 | 3.0 |
-| r_low | rc_r_low | 1.114 | 20.0 | 1.045 | 1.078 | 1.046 | 3.4 |
+| typical | rc_typical | 1.000 | 36.2 | 1.000 | 1.018 | 1.018 | 1.8 |
+| high | rc_high | 1.332 | 38.8 | 1.390 | 1.411 | 1.421 | 2.2 |
+| low | rc_low | 0.728 | 33.7 | 0.686 | 0.704 | 0.694 | 2.5 |
+| r_high | rc_r_high | 0.985 | 38.8 | 1.028 | 1.043 | 1.051 | 2.2 |
+| r_low | rc_r_low | 0.984 | 33.7 | 0.928 | 0.951 | 0.938 | 2.5 |
 
-Spread is the greatest over the least value less one, over -40, -20, 0, 27, 50, 85 C. The compensated spread is at most 3.4 % against 8 %. The R and C corners move the product from 0.789 to 1.232 of typical, which the PT code trims.
+Spread is the greatest over the least value less one, over -40, -20, 0, 27, 50, 85 C. The compensated spread is at most 2.5 % against 8 %. The R and C corners move the product from 0.686 to 1.390 of typical, which the PT code trims.
 
-The shaper's time constant is a res_iso_pw of 545 kOhm in series with a string of xhigh_po segments (W = 0.35 um, L = 5 um, 29.2 kOhm each) tapped by PT[3:0], on 40 MIM units of 50.0 fF (4.84 um square plates, 2.00 pF). The iso_pw is 381 um of a W = 2.65 um resistor at 143 kOhm a 100 um. The codes step by 9.4 % up to code 9, the 3.6 us setting, and by 10.6 % above it. The table gives each code at typical R and C, 27 C (run mos_tt).
+The shaper's time constant is a res_iso_pw of 744 kOhm in series with a string of xhigh_po segments (W = 0.35 um, L = 5 um, 36.7 kOhm each) tapped by PT[3:0], on 40 MIM units of 49.8 fF (4.84 um square plates, 1.99 pF), the leaf cap_unit, against 4.85 um for exactly 50 fF. The iso_pw is 473 um of a W = 2.65 um resistor at 157 kOhm a 100 um. The codes step by 9.4 % up to code 9, the 3.6 us setting, and by 10.6 % above it. The table gives each code at typical R and C, 27 C (run mos_tt).
 
 | code | PT[3:0] | target (us) | xhigh_po segments | made (us) | error (%) |
 |---|---|---|---|---|---|
-| 0 | 0000 | 1.60 | 9 | 1.616 | +1.02 |
-| 1 | 0001 | 1.75 | 11 | 1.733 | -1.02 |
-| 2 | 0010 | 1.92 | 14 | 1.908 | -0.41 |
-| 3 | 0011 | 2.10 | 17 | 2.083 | -0.64 |
-| 4 | 0100 | 2.29 | 21 | 2.316 | +0.97 |
-| 5 | 0101 | 2.51 | 24 | 2.491 | -0.76 |
-| 6 | 0110 | 2.75 | 28 | 2.725 | -0.82 |
-| 7 | 0111 | 3.01 | 33 | 3.017 | +0.34 |
-| 8 | 1000 | 3.29 | 38 | 3.308 | +0.56 |
-| 9 | 1001 | 3.60 | 43 | 3.600 | +0.00 |
-| 10 | 1010 | 3.98 | 50 | 4.008 | +0.65 |
-| 11 | 1011 | 4.41 | 57 | 4.417 | +0.24 |
-| 12 | 1100 | 4.87 | 65 | 4.884 | +0.19 |
-| 13 | 1101 | 5.39 | 74 | 5.409 | +0.30 |
-| 14 | 1110 | 5.97 | 84 | 5.992 | +0.44 |
-| 15 | 1111 | 6.60 | 94 | 6.575 | -0.37 |
+| 0 | 0000 | 1.60 | 2 | 1.628 | +1.74 |
+| 1 | 0001 | 1.75 | 4 | 1.774 | +1.31 |
+| 2 | 0010 | 1.92 | 6 | 1.920 | +0.21 |
+| 3 | 0011 | 2.10 | 8 | 2.066 | -1.46 |
+| 4 | 0100 | 2.29 | 11 | 2.285 | -0.40 |
+| 5 | 0101 | 2.51 | 14 | 2.504 | -0.25 |
+| 6 | 0110 | 2.75 | 17 | 2.723 | -0.87 |
+| 7 | 0111 | 3.01 | 21 | 3.016 | +0.31 |
+| 8 | 1000 | 3.29 | 25 | 3.308 | +0.55 |
+| 9 | 1001 | 3.60 | 29 | 3.600 | +0.00 |
+| 10 | 1010 | 3.98 | 34 | 3.965 | -0.44 |
+| 11 | 1011 | 4.41 | 40 | 4.403 | -0.06 |
+| 12 | 1100 | 4.87 | 46 | 4.842 | -0.67 |
+| 13 | 1101 | 5.39 | 54 | 5.426 | +0.62 |
+| 14 | 1110 | 5.97 | 61 | 5.937 | -0.48 |
+| 15 | 1111 | 6.60 | 70 | 6.595 | -0.08 |
 
 At each R and C corner the code below restores 3.6 us at 27 C. The last columns give that code's peaking time over temperature, since the iso_pw share differs from code to code.
 
 | R and C corner | run | code 9 (us) | trim code | PT[3:0] | trimmed (us) | least over T (us) | greatest over T (us) | spread (%) |
 |---|---|---|---|---|---|---|---|---|
-| typical | rc_typical | 3.60 | 9 | 1001 | 3.60 | 3.60 | 3.66 | 1.7 |
-| high | rc_high | 4.43 | 7 | 0111 | 3.72 | 3.69 | 3.85 | 4.5 |
-| low | rc_low | 2.84 | 11 | 1011 | 3.49 | 3.48 | 3.60 | 3.6 |
-| r_high | rc_r_high | 3.31 | 10 | 1010 | 3.66 | 3.66 | 3.73 | 1.9 |
-| r_low | rc_r_low | 3.76 | 9 | 1001 | 3.76 | 3.75 | 3.87 | 3.2 |
+| typical | rc_typical | 3.60 | 9 | 1001 | 3.60 | 3.60 | 3.68 | 2.2 |
+| high | rc_high | 5.00 | 5 | 0101 | 3.54 | 3.36 | 3.85 | 14.6 |
+| low | rc_low | 2.47 | 13 | 1101 | 3.80 | 3.65 | 4.10 | 12.1 |
+| r_high | rc_r_high | 3.70 | 9 | 1001 | 3.70 | 3.70 | 3.77 | 1.9 |
+| r_low | rc_r_low | 3.34 | 10 | 1010 | 3.70 | 3.68 | 3.86 | 4.8 |
+
+A trim code far from code 9 changes the iso_pw share, and the compensation with it. The widest spread is 14.6 % at the high corner, which misses the 8 % allowed. The shaper must therefore keep the share at every code, with res_iso_pw in the tapped string in proportion to the xhigh_po or with the code selecting capacitance. That choice is left to the shaper.
 
 ## 6. Wake-up
 
-Cf is one MIM unit of 50 fF, so 6 keV (0.266 fC) steps the CSA output by 5.31 mV. The reset element is a pfet_g5v0d10v5 of W = 2 um and L = 50 um (100 um2 of gate) with its source at the CSA output, its drain at the input and a fixed gate, so that its incremental resistance is n UT / I. The pole-zero copy is 8 such devices (800 um2) on the same gate, across 8 MIM units. The decay time constant Cf / (gm + gds) at each corner and leakage is below.
+Cf is one MIM unit of 50 fF, so 6 keV (0.266 fC) steps the CSA output by 5.31 mV. The reset element is a pfet_g5v0d10v5 of W = 10 um and L = 20 um (200 um2 of gate) with its source at the CSA output, its drain at the input and a fixed gate, so that its incremental resistance is n UT / I. The pole-zero copy is 8 such devices (1600 um2) on the same gate, across 8 MIM units. The decay time constant Cf / (gm + gds) at each corner and leakage is below.
 
 | corner | run | leakage | n | tau (us) | output level at gate 1.2 V (V) |
 |---|---|---|---|---|---|
-| tt | mos_tt | 0.7 pA | 1.77 | 3313 | 1.790 |
-| tt | mos_tt | 10 pA | 1.82 | 235 | 1.913 |
-| cold | mos_cold | 0.7 pA | 1.75 | 2556 | 1.934 |
-| cold | mos_cold | 10 pA | 1.81 | 182 | 2.029 |
-| hot | mos_hot | 0.7 pA | 1.79 | 4006 | 1.670 |
-| hot | mos_hot | 10 pA | 1.84 | 284 | 1.819 |
+| tt | mos_tt | 0.7 pA | 1.78 | 3335 | 1.711 |
+| tt | mos_tt | 10 pA | 1.79 | 232 | 1.835 |
+| cold | mos_cold | 0.7 pA | 1.78 | 2593 | 1.895 |
+| cold | mos_cold | 10 pA | 1.80 | 181 | 1.991 |
+| hot | mos_hot | 0.7 pA | 1.78 | 3976 | 1.556 |
+| hot | mos_hot | 10 pA | 1.79 | 277 | 1.703 |
 
-The kit's mismatch was drawn for 200 instances of each device in one operating point at tt with a fixed seed (run mismatch_tt). The input finger gives a threshold sigma of 7.18 mV, an Avt of 16.1 mV um for a pair. The reset element gives 0.96 mV, an Avt of 13.6 mV um. Each sigma is the drain current's sigma over gm, so it also carries the current factor's mismatch, and it stands above the design review's figure of about 12 mV um (sibling-tiles design review, section 3). The residual below uses the reset element's own sigma.
+The kit's mismatch was drawn for 200 instances of each device in one operating point at tt with a fixed seed (run mismatch_tt). The input finger gives a threshold sigma of 8.26 mV, an Avt of 18.5 mV um for a pair. The reset element gives 0.94 mV, an Avt of 18.9 mV um. Each sigma is the drain current's sigma over gm, so it also carries the current factor's mismatch, and it stands above the design review's figure of about 12 mV um (sibling-tiles design review, section 3). The residual below uses the reset element's own sigma.
 
 In power-down the CSA input and output are held, the output at the level of a replica of the reset element plus an offset toward the fast side. The offset is the replica's 3 sigma mismatch plus the hold pedestal, so the first excursion turns the reset element on at every corner and leakage. On release the bias starts first, the input hold opens once the bias has settled, and the output hold opens last, so the amplifier holds its output while the input switch's charge lands. The hold switches are W = 0.42 um, L = 0.5 um pfets with half-size dummies, and the pedestal takes 20 % of each switch's half charge as left after the dummy, a design allowance.
 
@@ -149,21 +153,21 @@ The channel charge that a hold switch releases when it opens at 1.6 V is below, 
 | corner | run | W = 1 um (fC) | W = 0.42 um (fC) | half of it in 6 keV charges | after dummy (fC) |
 |---|---|---|---|---|---|
 | tt | mos_tt | 0.40 | 0.18 | 0.3 | 0.018 |
-| cold | mos_cold | 0.36 | 0.18 | 0.3 | 0.018 |
-| hot | mos_hot | 0.43 | 0.18 | 0.3 | 0.018 |
+| cold | mos_cold | 0.31 | 0.15 | 0.3 | 0.015 |
+| hot | mos_hot | 0.48 | 0.21 | 0.4 | 0.021 |
 
 The residual at 100 us after release follows from the copy's 3 sigma mismatch, the worst excursion and the CSA decay. The channel rule allows 0.5 % of the 6 keV peak (Rules added to the channel's plan, section 2).
 
 | corner | leakage | hold offset (mV) | worst excursion (mV) | copy mismatch, 3 sigma (%) | residual (% of 6 keV) |
 |---|---|---|---|---|---|
-| tt | 0.7 pA | 4.45 | 8.89 | 6.70 | 0.032 |
-| tt | 10 pA | 4.45 | 8.89 | 6.52 | 0.297 |
-| cold | 0.7 pA | 4.43 | 8.86 | 8.69 | 0.053 |
-| cold | 10 pA | 4.43 | 8.86 | 8.40 | 0.435 |
-| hot | 0.7 pA | 4.44 | 8.89 | 5.54 | 0.022 |
-| hot | 10 pA | 4.44 | 8.89 | 5.40 | 0.219 |
+| tt | 0.7 pA | 4.37 | 8.74 | 6.54 | 0.031 |
+| tt | 10 pA | 4.37 | 8.74 | 6.48 | 0.293 |
+| cold | 0.7 pA | 4.30 | 8.59 | 8.41 | 0.049 |
+| cold | 10 pA | 4.30 | 8.59 | 8.32 | 0.419 |
+| hot | 0.7 pA | 4.43 | 8.86 | 5.48 | 0.022 |
+| hot | 10 pA | 4.43 | 8.86 | 5.44 | 0.224 |
 
-The worst residual is 0.435 %, which meets the 0.5 % split.
+The worst residual is 0.419 %, which meets the 0.5 % split.
 
 ## 7. Runs
 
