@@ -61,8 +61,8 @@ dict set primitives cap_large {
 # (section 5). res_small and res_large are a small and a large size.
 
 dict set primitives res_shaper {
-    tiles::res_array res_shaper_core -segments 94 \
-        -taps {9 11 14 17 21 24 28 33 38 43 50 57 65 74 84 94}
+    tiles::res_array res_shaper_core -segments 70 \
+        -taps {2 4 6 8 11 14 17 21 25 29 34 40 46 54 61 70}
     tiles::ring      res_shaper -around res_shaper_core -kind psub
 }
 dict set primitives res_small {

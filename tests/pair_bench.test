@@ -78,13 +78,13 @@ test pair-bench-sense {a 2 mV step on GB reads as +2 mV of offset within 2 %} -b
 } -result {2 mV}
 
 # Pelgrom: sigma = Avt / sqrt(W L) for the pair's difference, with the kit's
-# Avt of 16.1 mV um for a pair that the sizing report draws (section 6) and
+# Avt of 18.5 mV um for a pair that the sizing report draws (section 6) and
 # W L = 2.5 um2 a unit. The sigma of 30 samples spreads by about 13 %, and
 # the sizing draws Avt at another current, so the cases allow 35 %: a
 # figure off by two falls outside.
 foreach {cell units} {input 64 small 4 large 32} {
     test pair-bench-sigma-$cell "$cell pair: offset sigma of 30 samples within 35 % of Avt over the root of its area" -body {
-        set hand [expr {16.1 / sqrt(2.5 * $units)}]
+        set hand [expr {18.5 / sqrt(2.5 * $units)}]
         set sigma [sigma_of offset_${cell}_mv]
         expr {abs($sigma / $hand - 1) <= 0.35 ? "agrees" : "sigma $sigma mV, hand $hand mV"}
     } -result agrees

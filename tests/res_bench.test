@@ -89,6 +89,22 @@ test res_bench-extremes-rising {least error on the first tap and greatest on the
     extremes_of [stub_output res_array_errors_rising.sp]
 } -result $wanted
 
+# The shaper's code errors weight each tap error by its code's xhigh_po
+# share, 0.0898 at T1 (2 segments) and 0.7506 at T15 (61 segments).
+proc code_extremes {case} {
+    set output [stub_output $case]
+    list [format %.4f [tests::figure $output code_error_max_shaper_pct]] \
+         [format %.4f [tests::figure $output code_error_min_shaper_pct]]
+}
+
+test res_bench-code-extremes-falling {shaper code errors: +1.5 % at T1 weighs 0.1347, -0.5 % at T15 weighs -0.3753} -body {
+    code_extremes res_array_errors_falling.sp
+} -result {0.1347 -0.3753}
+
+test res_bench-code-extremes-rising {shaper code errors: +1.5 % at T15 weighs 1.1259, -0.5 % at T1 weighs -0.0449} -body {
+    code_extremes res_array_errors_rising.sp
+} -result {1.1259 -0.0449}
+
 test res_bench-ratio-from-stub {a stand-in's ratio prints as its resistance from A over N} -body {
     format %.6f [tests::figure [stub_output res_array_errors_falling.sp] ratio_small_t2]
 } -result 0.505000
@@ -118,7 +134,7 @@ test res_bench-no-operating-point {with no operating point every extreme prints 
 # voltage coefficient moves the ratios: it reads up to 0.08 % low with the
 # whole 3.3 V across the string (signoff sim at tt on the schematic). A
 # tolerance of 0.2 % is 2.5 times that. The nearest fault it must catch is
-# a swap of res_shaper's T15 and Z, taps 84 and 94, which differ by 12 %; a
+# a swap of res_shaper's T15 and Z, taps 61 and 70, which differ by 13 %; a
 # factor of 2 is 100 %.
 
 foreach {cell instance} {res_small small res_large large res_shaper shaper} {

@@ -21,20 +21,20 @@ Vloop A Z 0
 .ends res_large
 
 .subckt res_shaper A T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Z B
-R1  A   T1  9k
+R1  A   T1  2k
 R2  T1  T2  2k
-R3  T2  T3  3k
-R4  T3  T4  3k
-R5  T4  T5  4k
+R3  T2  T3  2k
+R4  T3  T4  2k
+R5  T4  T5  3k
 R6  T5  T6  3k
-R7  T6  T7  4k
-R8  T7  T8  5k
-R9  T8  T9  5k
-R10 T9  T10 5k
-R11 T10 T11 7k
-R12 T11 T12 7k
-R13 T12 T13 8k
-R14 T13 T14 9k
-R15 T14 T15 10k
-R16 T15 Z   10k
+R7  T6  T7  3k
+R8  T7  T8  4k
+R9  T8  T9  4k
+R10 T9  T10 4k
+R11 T10 T11 5k
+R12 T11 T12 6k
+R13 T12 T13 6k
+R14 T13 T14 8k
+R15 T14 T15 7k
+R16 T15 Z   9k
 .ends res_shaper
