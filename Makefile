@@ -7,6 +7,7 @@ PDK_ROOT   ?= /opt/pdk
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 NGSPICE    := ngspice
+PYTHON_EXE ?= python3
 
 # Every primitive instance that make builds; recipes in blocks/primitives.tcl
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large \
@@ -48,10 +49,14 @@ sizing:
 # Tests and sign-off
 # ============================================================================
 
-test: all sizing unit signoff
+test: all sizing unit check-rings signoff
 
 unit: all
 	tclsh tests/all.tcl
+
+# Every built cell inside its guard ring, read from the GDS and manifests.
+check-rings: all
+	$(PYTHON_EXE) checks/guard_rings.py $(GDS:%=--gds %) --manifests build/manifest
 
 signoff: signoff-primitives signoff-channel
 
@@ -75,7 +80,7 @@ lock:
 # Later steps of the plan
 # ============================================================================
 
-mc check-rings crossings datasheet:
+mc crossings datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -329,8 +329,9 @@ They are listed below with where each one stands.
    * - Parallel make jobs raced on one manifest file.
      - Each cell writes its own manifest, and an empty manifest fails the
        ring check.
-     - Each cell writes its own manifest now. The ring check is not built,
-       and the row ``unbuilt:guard_ring_check`` holds it.
+     - Each cell writes its own manifest now, and ``make check-rings``
+       fails on an empty or missing manifest folder (test
+       rings-empty-manifests).
    * - The half-resistor fault would not build with its taps beyond the last
        segment.
      - The patch scales the taps, because a crash is no catch.

@@ -30,10 +30,12 @@ set suites {
     sizing      tclsh
     pair        magic
     pair_bench  tclsh
+    res_array   magic
+    res_bench   tclsh
+    guard_rings tclsh
 }
 
 # Resistor array
-lappend suites res_array magic res_bench tclsh
 
 proc suite_command {name host} {
     global env tests_folder

@@ -25,8 +25,10 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 
     make          builds every GDS and netlist under build/
     make sizing   writes sizing/report.md again from the kit's models
-    make test     builds, writes the sizing report, runs the unit tests and
-                  both sign-off runs
+    make check-rings
+                  checks that every built cell sits inside its guard ring
+    make test     builds, writes the sizing report, runs the unit tests, the
+                  guard-ring check and both sign-off runs
 
 `make` writes build/gds/CELL.gds, build/mag/CELL.mag, build/spice/CELL.spice
 and build/manifest/CELL.tcl for each instance that the Makefile's PRIMITIVES
@@ -43,6 +45,7 @@ sky130A.
 |---|---|
 | magic 8.3 | runs the library, writes .mag and GDS |
 | netgen, klayout | used by `signoff` for LVS and DRC |
+| Python with KLayout's module | the guard-ring check; PYTHON_EXE names it, python3 by default |
 | ngspice | benches, the sizing script and unit tests |
 | tclsh 8.6 | the sizing script and unit tests |
 | signoff | the project's sign-off |
@@ -63,6 +66,7 @@ The folders follow the flow of data, from leaf cells to signed-off layout.
 | blocks/ | the recipe of every built instance and the script that builds one |
 | sizing/ | the sizing script, its ngspice decks and its generated report |
 | benches/ | ngspice decks that print `name = number` |
+| checks/ | the guard-ring check, in KLayout's Python |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | tcltest suites, inputs in tests/cases |
+| tests/ | tcltest suites, inputs in tests/cases, fault patches in tests/faults |
 | doc/ | the design review table and the rules added to the plan |
