@@ -91,20 +91,7 @@ proc tiles::cap_placement {units rows columns} {
         set step 0
         foreach index $walk {
             incr step
-            set best -1
-            set best_shortfall -1e9
-            for {set device 0} {$device < $devices} {incr device} {
-                set count [lindex $pairs $device]
-                set placed [lindex $used $device]
-                if {$placed >= $count} {
-                    continue
-                }
-                set shortfall [expr {double($step) * $count / $half - $placed}]
-                if {$shortfall > $best_shortfall + 1e-9} {
-                    set best $device
-                    set best_shortfall $shortfall
-                }
-            }
+            set best [tiles::most_short $pairs $used $step $half]
             lset used $best [expr {[lindex $used $best] + 1}]
             lset places $index [expr {$best + 1}]
             lset places [expr {$total - 1 - $index}] [expr {$best + 1}]

@@ -23,20 +23,7 @@ proc tiles::interdigitate {ratio} {
     # Left half
     set left {}
     for {set step 1} {$step <= $half} {incr step} {
-        set best -1
-        set best_shortfall -1e9
-        for {set device 0} {$device < $devices} {incr device} {
-            set count [lindex $pairs $device]
-            set placed [lindex $used $device]
-            if {$placed >= $count} {
-                continue
-            }
-            set shortfall [expr {double($step) * $count / $half - $placed}]
-            if {$shortfall > $best_shortfall + 1e-9} {
-                set best $device
-                set best_shortfall $shortfall
-            }
-        }
+        set best [tiles::most_short $pairs $used $step $half]
         lset used $best [expr {[lindex $used $best] + 1}]
         lappend left [expr {$best + 1}]
     }
@@ -49,6 +36,25 @@ proc tiles::interdigitate {ratio} {
         }
     }
     return [concat $left $centre [lreverse $left]]
+}
+
+# The device furthest behind an even share of places at a step, of those
+# with places left; the first such device on a tie.
+proc tiles::most_short {counts used step total} {
+    set best -1
+    set best_shortfall -1e9
+    set device 0
+    foreach count $counts placed $used {
+        if {$placed < $count} {
+            set shortfall [expr {double($step) * $count / $total - $placed}]
+            if {$shortfall > $best_shortfall + 1e-9} {
+                set best $device
+                set best_shortfall $shortfall
+            }
+        }
+        incr device
+    }
+    return $best
 }
 
 # ============================================================================
@@ -69,15 +75,7 @@ proc tiles::mirror {name args} {
     set ratio [dict get $options -ratio]
 
     # Parameters
-    set mos_leaves {}
-    dict for {key facts} $leaf::table {
-        if {[dict get $facts kind] eq "mos"} {
-            lappend mos_leaves $key
-        }
-    }
-    if {$leaf ni $mos_leaves} {
-        tiles::fail $command -leaf "a MOS leaf ([join $mos_leaves {, }])"
-    }
+    tiles::check_mos_leaf $command $leaf
     if {[catch {llength $ratio} length] || $length < 2} {
         tiles::fail $command -ratio "a list of two or more whole numbers of at least 1"
     }

@@ -54,15 +54,7 @@ proc tiles::pair {name args} {
     set pattern [dict get $options -pattern]
 
     # Parameters
-    set mos_leaves {}
-    dict for {key facts} $leaf::table {
-        if {[dict get $facts kind] eq "mos"} {
-            lappend mos_leaves $key
-        }
-    }
-    if {$leaf ni $mos_leaves} {
-        tiles::fail $command -leaf "a MOS leaf ([join $mos_leaves {, }])"
-    }
+    tiles::check_mos_leaf $command $leaf
     if {![dict exists $patterns $pattern]} {
         tiles::fail $command -pattern "one of [join [dict keys $patterns] {, }]"
     }

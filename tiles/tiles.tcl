@@ -64,6 +64,18 @@ proc tiles::check_name {command name} {
     }
 }
 
+proc tiles::check_mos_leaf {command leaf} {
+    set mos_leaves {}
+    dict for {key facts} $leaf::table {
+        if {[dict get $facts kind] eq "mos"} {
+            lappend mos_leaves $key
+        }
+    }
+    if {$leaf ni $mos_leaves} {
+        tiles::fail $command -leaf "a MOS leaf ([join $mos_leaves {, }])"
+    }
+}
+
 # ============================================================================
 # Grid
 # ============================================================================
