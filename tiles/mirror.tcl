@@ -93,11 +93,7 @@ proc tiles::mirror {name args} {
 
     set facts [tiles::leaf $leaf]
     set dummy [dict get $facts dummy]
-    lassign [dict get $facts size] width height
-    if {![tiles::on_grid $width] || ![tiles::on_grid $height]} {
-        tiles::fail $command -leaf \
-            "a leaf whose size is whole grid steps of $tiles::grid um, not $width x $height"
-    }
+    lassign [tiles::check_leaf_grid $command $leaf] width height
     set devices [llength $ratio]
     set order [concat 0 [tiles::interdigitate $ratio] 0]
     set ring [expr {[dict get $facts polarity] eq "n" ? "psub" : "nwell"}]

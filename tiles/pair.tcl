@@ -77,11 +77,7 @@ proc tiles::pair {name args} {
 
     set facts [tiles::leaf $leaf]
     set dummy [dict get $facts dummy]
-    lassign [dict get $facts size] width height
-    if {![tiles::on_grid $width] || ![tiles::on_grid $height]} {
-        tiles::fail $command -leaf \
-            "a leaf whose size is whole grid steps of $tiles::grid um, not $width x $height"
-    }
+    lassign [tiles::check_leaf_grid $command $leaf] width height
     set ring [expr {[dict get $facts polarity] eq "n" ? "psub" : "nwell"}]
     set rows [tiles::pair_rows $units $pattern]
 

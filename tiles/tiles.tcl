@@ -86,6 +86,17 @@ proc tiles::on_grid {value} {
     return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
+# A leaf's size, which must be whole grid steps on both sides.
+proc tiles::check_leaf_grid {command leaf} {
+    variable grid
+    lassign [dict get [tiles::leaf $leaf] size] width height
+    if {![tiles::on_grid $width] || ![tiles::on_grid $height]} {
+        tiles::fail $command -leaf \
+            "a leaf whose size is whole grid steps of $grid um, not $width x $height"
+    }
+    return [list $width $height]
+}
+
 proc tiles::leaf {name} {
     return [dict get $leaf::table $name]
 }
