@@ -92,8 +92,8 @@ let min_shaper = vecmin(low_shaper)
 
 * The shaper's tap errors weighted by the xhigh_po share of each code's
 * resistance, n / (n + 20.27), with the 744 kOhm res_iso_pw over the
-* 36.7 kOhm segment of the sizing report (section 5). A tap that could not
-* be read keeps its 1000 %.
+* 36.7 kOhm segment of the first sizing, to which res_shaper is built. A
+* tap that could not be read keeps its 1000 %.
 let share_shaper = vector(15) * 0
 let share_shaper[0]  = 0.0898
 let share_shaper[1]  = 0.1648

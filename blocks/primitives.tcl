@@ -36,8 +36,11 @@ set primitives {
 }
 
 # ---- MIM capacitor arrays --------------------------------------------------
-# cap_csa holds Cf and the pole-zero copy of eight units, cap_shaper the
-# shaper's two 2.00 pF capacitors (sizing report, sections 5 and 6).
+# cap_csa holds Cf and the pole-zero copy of eight units, cap_shaper two
+# 2.00 pF capacitors, as the first sizing took them. The sizing report now
+# takes a copy of 28 units, and C_s of 2 units against C_i of 120 (sections
+# 3 and 4). The CSA and shaper steps rebuild both (signoff/pending,
+# unbuilt:csa and unbuilt:shaper).
 
 dict set primitives cap_csa {
     tiles::cap_array cap_csa_core -units {1 8}
@@ -57,8 +60,11 @@ dict set primitives cap_large {
 }
 
 # ---- Resistor arrays ---------------------------------------------------------
-# res_shaper carries the PT[3:0] taps of the sizing report's code table
-# (section 5). res_small and res_large are a small and a large size.
+# res_shaper carries the PT[3:0] taps of the first sizing's code table, 5 um
+# segments in series with res_iso_pw. The sizing report now takes R_s as a
+# string of 50 um segments alone (section 6), and the shaper step rebuilds
+# it (signoff/pending, unbuilt:shaper). res_small and res_large are a small
+# and a large size.
 
 dict set primitives res_shaper {
     tiles::res_array res_shaper_core -segments 70 \

@@ -112,7 +112,7 @@ signoff/sdd_channel.toml.
 
 The rules are tracked in signoff/pending as follows. The wake-up rule stands
 in ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target``. Its sizing part is met
-by the sizing report, section 6, which prints the reset element's area and
+by the sizing report, section 7, which prints the reset element's area and
 the 3 sigma residual at every corner and leakage. The crossing rule stands in
 ``unbuilt:corner_crossings``. The start-up rule stands in ``unbuilt:bench_startup``, the
 locked pending list's row for the start-up bench, and in ``unbuilt:csa``,

@@ -15,15 +15,17 @@ one row for each case of the second review of the plan, which is tracked as
 issue 7 and answered by the rules in Rules added to the channel's plan.
 Section 4 has the findings of the fresh review of those added rules.
 Section 5 lists the design review's smaller findings (sibling-tiles design
-review, section 3).
+review, section 3). Section 6 has the findings of the design review of the
+channel's circuit plan (sibling-tiles design review, section 4).
 
 Each row gives the failing case, the fix or the reason for none, and the test
 or run that covers it. Where nothing covers a finding yet, the row names the
 rows of signoff/pending that hold it, by key. A key ``sdd_channel:spec:ROW``
 is a row of the specification that ``signoff`` cannot judge yet, and a key
-``unbuilt:ITEM`` is a part, bench or study that does not exist yet. The table
-stands as at the end of the second step of work (sibling-tiles architecture,
-section 14).
+``unbuilt:ITEM`` is a part, bench or study that does not exist yet. A part
+not built yet names the step of the order of work that builds it
+(sibling-tiles architecture, section 14). The table stands as at the sizing
+for the shaper's noise, the first half of step 5.
 
 2. Findings of the design review
 --------------------------------
@@ -74,22 +76,22 @@ severity.
        trim. The crossings search the code that restores 3.6 us, and the time
        constants are compensated in temperature within 8 % (sibling-tiles
        architecture, sections 6.2 and 7.3).
-     - Partly covered. The sizing report (section 5)
-       gives the spread of a plain and a compensated time constant over
-       temperature at each of the kit's resistor and capacitor corners, the
-       PT[3:0] table and the trim code at each corner. The kit's model moves
-       the RC product from 0.69 to 1.39 of typical, and the compensated
-       spread at the 3.6 us code is at most 2.5 %. At a trim code far from
-       that code the res_iso_pw share moves, and the spread reaches 14.6 %
-       at the high R and C corner, which the shaper must mend. ngspice holds
-       the xhigh_po flat over temperature, since it applies no model card to
-       a voltage-dependent resistor, so the sizing applies the kit's cards
-       itself and signoff's benches cannot see the drift. The tests
-       sizing-code-table, sizing-trim-code, sizing-spread,
+     - Partly covered. The sizing report (section 6) gives the PT[3:0]
+       table of both strings, the true spread of every code over
+       temperature at each of the kit's resistor and capacitor corners, at
+       most 7.0 % against 8 %, and the trim code of each corner searched at
+       27 C and held at -40 C and 85 C. ngspice holds the xhigh_po flat over
+       temperature, since it applies no model card to a voltage-dependent
+       resistor, so the sizing applies the kit's cards itself. The tests
+       sizing-code-table, sizing-trim-code, sizing-trim-nearest-orders,
+       sizing-spread, sizing-spread-limit, sizing-crrc-equal,
+       sizing-crrc-unequal, sizing-setting-peaking, sizing-drift-true,
        sizing-xhigh-ratio-model, sizing-xhigh-ratio-plan and
-       sizing-card-scale cover the arithmetic. The rows ``sdd_channel:spec:peaking_time``,
-       ``unbuilt:shaper``, ``unbuilt:bench_pulse`` and
-       ``unbuilt:corner_crossings`` hold the rest.
+       sizing-card-scale cover the arithmetic. The shaper and ``make
+       pt-drift`` come in step 7, and the rows
+       ``sdd_channel:spec:peaking_time``, ``unbuilt:shaper``,
+       ``unbuilt:bench_pulse`` and ``unbuilt:corner_crossings`` hold the
+       rest.
    * - F4
      - ``signoff run signoff/primitives.toml`` with the locked limits alone
        has no spec row, and ``signoff`` fails a spec group with no row, so CI
@@ -135,9 +137,10 @@ severity.
      - medium
      - The locked row power_hot_high holds power at 85 C and 3.465 V on every
        process corner.
-     - Partly covered. The sizing report's power budget takes each branch
-       at 85 C and 3.465 V with the bias reference's rise there, 252 uW
-       against 350 uW. The test sizing-verdict-limit covers its verdict.
+     - Partly covered. The sizing report's power budget (section 8) takes
+       each branch at 85 C and 3.465 V with the bias reference's rise
+       there, 236 uW against 350 uW. The tests sizing-power-hand and
+       sizing-verdict-limit cover its arithmetic and verdict.
        The rows ``sdd_channel:spec:power_hot_high`` and
        ``unbuilt:bench_supply`` hold the simulated figure.
    * - F8
@@ -192,9 +195,10 @@ to the channel's plan, sections 2 to 4.
        off at one sigma and needs about 0.7 ms to come within 1 %.
      - Holds for the plan as written. Not built yet. A rule is added for the
        wake-up bench and ``make mc``.
-     - Not covered yet. The sizing report sizes the reset element
-       (200 um2), its copy and the hold offset, and gives a worst 3 sigma
-       residual of 0.419 % at cold and 10 pA. The rows
+     - Not covered yet. The sizing report (section 7) sizes the reset
+       element (200 um2), its copy of 28 such devices and the hold offset,
+       and gives a worst 3 sigma residual of 0.450 % at cold and 10 pA. The
+       rows
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold the
        simulated check.
    * - 2
@@ -249,8 +253,8 @@ show, and "by reading" one that rests on reading alone.
        and the sizing script prints the area and the 3 sigma residual at
        every corner and leakage (Rules added to the channel's plan,
        section 2). The sizing report fits the split with a reset element of
-       10 um by 20 um and a copy of eight such devices, a worst residual of
-       0.419 % by its arithmetic. The wake-up bench has not checked it, and
+       10 um by 20 um and a copy of 28 such devices, a worst residual of
+       0.450 % by its arithmetic. The wake-up bench has not checked it, and
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold it.
    * - A2
      - Thirty samples that must all settle within 100 us bound the failure
@@ -357,3 +361,154 @@ They are listed below with where each one stands.
      - The pulse bench reports the nonlinearity at every corner.
      - Not built yet. The rows ``sdd_channel:spec:nonlinearity`` and
        ``unbuilt:bench_pulse`` hold it.
+
+6. Findings on the channel's circuit plan
+----------------------------------------
+
+The design review of the channel's circuit plan found five faults and three
+smaller points (sibling-tiles design review, section 4). Each is listed
+below with the fix in the plan, the test or run of the sizing that covers
+it now, and the step of the order of work that covers the rest
+(sibling-tiles architecture, section 14). Steps 5 to 8 are the CSA, the
+bias, the shaper and power-down. The sizing figures come from ``make
+sizing``, which writes sizing/report.md, and the tests named are in
+tests/sizing.test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The shaper's first resistor sits at a virtual ground that takes N
+       times the input charge, so its 4kT / R reaches the input divided by
+       N squared. With N = 8 and 1.99 pF it gave 136 e- at 27 C against
+       the 40 e- row.
+     - high
+     - N, C_s and the 60 keV swing are sized together so that the part
+       sqrt(0.924 x 4kT x C_s) / (N q) is at most 10 e- at 85 C, and the
+       noise budget of the channel is a table by part (sibling-tiles
+       architecture, sections 6.1 and 6.2, R7).
+     - Covered by the sizing. The report (sections 3 to 5) takes C_s as
+       2 cap_unit leaves (99.6 fF drawn) and N = 28, the least N that
+       holds the part on the extracted unit, 9.78 e- at 85 C. The 60 keV
+       swing of 0.746 V fits the first stage's room of 1.043 V at
+       3.135 V. The channel's total is 35.2 e- at the hot corner. The tests
+       sizing-resistor-closed-form, sizing-resistor-copies,
+       sizing-least-copies-limit, sizing-part-limit and sizing-chosen-part
+       cover the arithmetic and its limit. The noise bench's enc_shaper_e
+       against the report comes with the shaper in step 7, held by
+       ``unbuilt:shaper``, ``unbuilt:bench_noise`` and
+       ``sdd_channel:spec:enc``.
+   * - G2
+     - The kit's res_iso_pw has no operating point when a current feeds it,
+       and with both ends held its branch currents break Kirchhoff's law.
+       The temperature compensation and the bias resistor used it.
+     - high
+     - res_iso_pw is not used. The integrating resistors and the bias
+       resistor are n-diffusion (res_generic_nd), which ngspice solves with
+       its temperature card (sibling-tiles architecture, sections 4, 6.2
+       and 6.4, R8).
+     - Covered by the sizing for the model. The report (section 4) gives
+       res_generic_nd over temperature at every R and C corner and its
+       junction capacitance, and the sizing fails whenever a run's ratio
+       leaves the kit's card by more than 0.5 %. The runs iso_fed and
+       iso_held keep the failing cases (report, section 9). The tests
+       sizing-nd-hand, sizing-nd-flat, sizing-nd-cards-garbled and
+       sizing-integrator-ladder cover it. The res_nd leaf and its rows
+       come with the bias in step 6, held by ``unbuilt:leaf_cells`` and
+       ``unbuilt:csa``.
+   * - G3
+     - At the high R and C corner the chip's RC factor is 1.411 at -40 C,
+       but ngspice, which leaves xhigh_po flat, sees 1.272. A trim search
+       run at each temperature measures the tool's error and gives one
+       corner two codes.
+     - medium
+     - The trim code is searched at 27 C and held at -40 C and 85 C, and
+       every crossing away from 27 C scales the xhigh_po bodies as ``make
+       pt-drift`` does (sibling-tiles architecture, sections 6.2 and 7.3).
+     - Covered by the sizing for the arithmetic. The report (section 6)
+       searches each R and C corner's code at 27 C and holds it, with the
+       xhigh_po carried by the kit's cards, and gives the 3.6 us code as
+       signoff sees it, 0.951 and 1.043 of its 27 C value at -40 C and
+       85 C. The tests sizing-drift-true, sizing-drift-signoff and
+       sizing-trim-code cover it. ``make pt-drift`` and the crossings come
+       with the shaper in step 7 and in step 11, held by
+       ``unbuilt:shaper`` and ``unbuilt:corner_crossings``.
+   * - G4
+     - With a 40 uA tail each device of the pair carries 20 uA, with about
+       half the gm of the 40 uA device that the first budget assumed, and
+       the second device adds its own series and 1/f noise.
+     - medium
+     - The tail stays at 40 uA and the budget carries the pair's figure of
+       about 33.3 e- at the hot corner (sibling-tiles architecture,
+       section 6.1).
+     - Covered by the sizing. The report (section 2) sweeps the fingers a
+       side at 20 uA a device with both devices' noise, keeps 64 fingers a
+       side, and gives the input pair with the detector and reset element
+       as 33.1 e- at the hot corner. The tests sizing-series-hand,
+       sizing-flicker-hand and sizing-finger-cgg cover the arithmetic. The
+       noise bench's series and 1/f parts against the report come with the
+       CSA in step 5, held by ``unbuilt:noise_hand_comparison`` and
+       ``unbuilt:bench_noise``.
+   * - G5
+     - The first sizing counted 100 us of decay of the copy's mismatch
+       residual from PD falling, but the output hold opens only after the
+       bias settles, so at the cold corner with 10 pA the split is missed
+       once the hold opens more than about 32 us after PD falls.
+     - medium
+     - The residual is counted from the opening of the output hold, and the
+       release order keeps it at 100 us after PD falls (sibling-tiles
+       architecture, section 6.3).
+     - Covered by the sizing for the arithmetic. The report (section 7)
+       counts the residual from an opening 20 us after PD falls, a worst
+       0.450 % at the cold corner and 10 pA, and gives the latest opening
+       that keeps 0.5 %, 39 us after PD falls. The tests
+       sizing-residual-hand, sizing-opening-limit and sizing-opening-small
+       cover it. The wake-up bench and ``make mc`` come with power-down in
+       step 8, held by ``unbuilt:bench_wakeup``, ``unbuilt:mc_target`` and
+       ``sdd_channel:spec:wakeup``.
+
+The smaller points of the same review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - Fix
+     - Where it stands
+   * - The bias factor at 85 C was 1.172 over res_iso_pw, and the power
+       table rested on it.
+     - The reference runs over res_nd, with a factor of about 1.10, and the
+       power table is written again.
+     - Covered by the sizing. The report (section 8) reads the factor from
+       the n-diffusion run, 1.100, and gives 236 uW at 85 C and 3.465 V
+       against 350 uW. The tests sizing-reference-hand and
+       sizing-power-hand cover it. The supply bench comes with the bias in
+       step 6, held by ``unbuilt:bench_supply``.
+   * - A pending row under which nothing fails must be removed, and
+       signoff's peaking time at -40 C and 85 C sees only the
+       n-diffusion's drift.
+     - No 'tool:' row is planned for the peaking time, and ``make pt-drift``
+       gates CI beside the row.
+     - The report (section 6) gives the 3.6 us code as signoff sees it,
+       3.47 us at -40 C and 3.81 us at 85 C, inside 3.06 us to 4.14 us. The
+       test sizing-drift-signoff covers it. ``make pt-drift`` comes with
+       the shaper in step 7, held by ``unbuilt:shaper``.
+   * - A hold switch's leakage into the CSA input is about 35 fA.
+     - None needed.
+     - The wake-up bench of step 8 carries the hold switches with their
+       leakage, held by ``unbuilt:bench_wakeup``.
+
+The sizing found one more point of its own. A pfet tap switch of W = 1 um
+is 53.3 kOhm at the slow and cold crossing with its source at 1.6 V, but
+1.95 MOhm at 1.35 V and off at 1.2 V. The virtual grounds therefore sit at
+1.6 V, the second stage is an inverting low-pass whose tap switches stay on
+its virtual ground, and the report (section 6) sizes the switches, W = 1 um
+on R_s and 20.5 um on R_in and R_i. The shaper of step 7 builds them, held
+by ``unbuilt:shaper``.

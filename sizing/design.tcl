@@ -14,7 +14,9 @@ namespace eval sizing::design {
     variable power_limit_uw   350.0
     variable enc_limit        40.0
     variable enc_stretch      27.0
+    variable inl_limit        1.0
     variable six_kev_ev       6000.0
+    variable top_kev_ev       60000.0
     variable vega_fwhm_ev     260.0
     variable fano             0.115
     variable corners {
@@ -25,41 +27,76 @@ namespace eval sizing::design {
     variable worst_power {temp 85 vdd 3.465 processes {tt ff ss}}
 
     # ---- CSA ------------------------------------------------------------------
+    # The pair's second input and both virtual grounds of the shaper sit at
+    # one reference, so that the reset element and its copies see the same
+    # drain. The shaper's tap switches sit on those virtual grounds, and a
+    # pfet switch conducts at the slow and cold crossing only from about
+    # 1.6 V up (sibling-tiles design review, section 3).
     variable feedback_f       50e-15
     variable wiring_f         20e-15
-    variable input_current    40e-6
+    variable pair_current     20e-6
     variable input_fingers    64
     variable finger_candidates {8 12 16 24 32 40 48 56 64 80 96 112 128 160 192 224 256}
+    variable virtual_ground   1.6
 
     # ---- Reset element, pole-zero copy and hold switches -----------------------
     variable reset_w          10
     variable reset_l          20
-    variable copy_count       8
+    variable reset_gate       1.8
     variable switch_w         0.42
     variable dummy_residual   0.2
+    variable hold_opening     20e-6
     variable wakeup_time      100e-6
     variable residual_limit   0.5
 
+    # ---- Shaper ---------------------------------------------------------------
+    # C_s and C_i are whole cap_unit leaves. Magic extracts each unit 5.8 %
+    # above its drawn value (cap_csa in the primitives' sign-off), and the
+    # copy count is sized on the extracted C_s.
+    variable resistor_limit   10.0
+    variable first_units      {2 3 4}
+    variable extracted_unit   1.058
+    variable sink_current     2.5e-6
+    variable saturation_margin 0.05
+    variable source_current   2.5e-6
+    variable second_gain      1
+    variable integrator_units {60 80 100 120 140 160 180 200 220 240}
+    variable integrator_allowance 2.5
+    variable junction_share   5.0
+    variable junction_drop    0.8
+    variable amp_current      2.5e-6
+    variable amp_fingers      8
+    variable second_bandwidth 1e6
+    variable other_allowance  3.0
+
+    # ---- Tap switches ---------------------------------------------------------
+    # Sized at the slow and cold crossing (Rules added to the channel's plan,
+    # section 3) for at most switch_share % of the shortest code's resistor.
+    variable switch_crossing  {process ss vdd 3.135 temp -40}
+    variable switch_share     1.0
+
     # ---- Branch currents at tt, in A -----------------------------------------
     variable branches {
-        csa_input   40e-6
-        csa_output  6e-6
-        shaper      10e-6
-        bias        6e-6
+        csa_input      40e-6
+        csa_output     6e-6
+        shaper_first   5e-6
+        shaper_second  5e-6
+        bias           6e-6
     }
-    variable stage_current    5e-6
 
-    # ---- Shaper and PT code ---------------------------------------------------
+    # ---- Shaper strings and PT code -------------------------------------------
     variable shortest         1.6e-6
     variable longest          6.6e-6
     variable codes            16
     variable setting_code     9
-    variable shaper_f         2e-12
-    variable unit_f           50e-15
     variable unit_side        4.84
+    variable unit_f           50e-15
+    variable xhigh_segment    50
+    variable nd_w             0.42
+    variable nd_segment       50
     variable segment_short    2
     variable segment_long     10
-    variable iso_l            100
+    variable iso_l            473
     variable mim_small        4
     variable mim_large        8
     variable temperatures     {-40 -20 0 27 50 85}

@@ -114,6 +114,26 @@ proc sizing::kit::xhigh_cards {sheet} {
         head [list $head_tc1 $head_tc2 $head_tnom]]
 }
 
+# Temperature card of the n-diffusion resistor, {tc1 tc2 tnom}, from the
+# kit's parameters and its rndiff model. ngspice applies this card, and the
+# sizing checks its runs against it.
+proc sizing::kit::nd_cards {} {
+    set file [file join [models] continuous models_resistors.spice]
+    if {![file readable $file]} {
+        sizing::fail "kit model file $file is missing"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "\\.param\\s+tc1rsn\\s*=\\s*($number)" $text -> tc1]
+        || ![regexp "\\.param\\s+tc2rsn\\s*=\\s*($number)" $text -> tc2]
+        || ![regexp "\\.model rndiff r tc1 = \\{tc1rsn\\} tc2 = \\{tc2rsn\\} \[^\n\]* tref = ($number)" $text -> tref]} {
+        sizing::fail "$file: no n-diffusion temperature card in a form the sizing reads"
+    }
+    return [list $tc1 $tc2 $tref]
+}
+
 # ============================================================================
 # Decks
 # ============================================================================
@@ -141,8 +161,10 @@ proc sizing::kit::write_deck {template folder values} {
 }
 
 # Starts every deck of a list of folders at once, one ngspice thread each,
-# and waits for all. A deck that exits non-zero fails the sizing.
-proc sizing::kit::run_decks {folders} {
+# and waits for all. A deck that exits non-zero fails the sizing, unless its
+# folder is among tolerated, a kept case whose analysis is meant to abort.
+# Such a deck must still print its end line, which kit::figures checks.
+proc sizing::kit::run_decks {folders {tolerated {}}} {
     variable ngspice
     set channels {}
     foreach folder $folders {
@@ -153,7 +175,7 @@ proc sizing::kit::run_decks {folders} {
     set failed {}
     foreach {channel folder} $channels {
         read $channel
-        if {[catch {close $channel} message]} {
+        if {[catch {close $channel} message] && $folder ni $tolerated} {
             lappend failed "$folder ($message)"
         }
     }

@@ -230,6 +230,112 @@ proc sizing::trim_code {table ratio target} {
 }
 
 # ============================================================================
+# CR-RC with unequal time constants
+# ============================================================================
+
+# Peaking time and peak of a step through CR (tau1) and RC (tau2), the peak
+# in parts of the step. Equal time constants peak at tau with 1/e.
+proc sizing::crrc_peak {tau1 tau2} {
+    require_number tau1 $tau1
+    require_number tau2 $tau2
+    if {$tau1 <= 0 || $tau2 <= 0} {
+        fail "time constants: expected more than zero, got $tau1 and $tau2"
+    }
+    if {abs($tau1 - $tau2) <= 1e-9 * $tau1} {
+        return [list $tau1 [expr {exp(-1)}]]
+    }
+    set time [expr {$tau1 * $tau2 * log($tau1 / $tau2) / ($tau1 - $tau2)}]
+    set peak [expr {$tau1 / ($tau1 - $tau2) * (exp(-$time / $tau1) - exp(-$time / $tau2))}]
+    return [list $time $peak]
+}
+
+# ============================================================================
+# Shaper noise
+# ============================================================================
+
+# ENC of the shaper's first resistor. It sits at a virtual ground that takes
+# copies times the input charge, so its 4kT / R reaches the input divided by
+# copies squared, and its time constant with the feedback capacitor is the
+# CR-RC's.
+proc sizing::resistor_enc {capacitance copies celsius} {
+    variable boltzmann
+    variable zero_c
+    require_number capacitance $capacitance
+    require_number copies $copies
+    if {$capacitance <= 0 || $copies < 1} {
+        fail "resistor: expected a capacitance above zero and one copy or more, got $capacitance and $copies"
+    }
+    set tau     1e-6
+    set density [expr {4 * $boltzmann * ($celsius + $zero_c) / ($tau / $capacitance) / $copies ** 2}]
+    return [enc_parallel $density $tau 1]
+}
+
+# The least copy count whose first-resistor ENC is at most limit.
+proc sizing::least_copies {capacitance celsius limit} {
+    require_number limit $limit
+    if {$limit <= 0} {
+        fail "limit: expected more than zero, got $limit"
+    }
+    set one [resistor_enc $capacitance 1 $celsius]
+    set copies [expr {int(ceil($one / $limit - 1e-9))}]
+    return [expr {max($copies, 1)}]
+}
+
+# ENC of the integrator's two resistors. In an inverting low-pass of gain
+# G = R_i / R_in, R_i leaves kT / C_i at OUT and R_in G kT / C_i, against
+# the signal G N q / C_s times the CR-RC peak.
+proc sizing::integrator_enc {first_capacitor integrator_capacitor copies celsius peak gain} {
+    variable q
+    variable boltzmann
+    variable zero_c
+    require_number gain $gain
+    if {$gain <= 0} {
+        fail "gain: expected more than zero, got $gain"
+    }
+    set rms [expr {sqrt((1 + $gain) * $boltzmann * ($celsius + $zero_c) / $integrator_capacitor)}]
+    return [expr {$rms * $first_capacitor / ($gain * $copies * $q * $peak)}]
+}
+
+# ENC of the second stage's amplifier. Its noise gain is 1 + G / (1 + j w
+# tau2), so (1 + G)^2 below 1 / (2 pi tau2) and 1 above, up to its
+# closed-loop bandwidth. Nothing after it shapes its noise, so the 1/f part
+# counts from 1 Hz. The signal at OUT is G N q / C_s times the CR-RC peak.
+proc sizing::second_enc {white coefficient slope bandwidth tau gain first_capacitor copies peak} {
+    variable q
+    require_number slope $slope
+    set excess [expr {(1 + $gain) ** 2 - 1}]
+    set variance [expr {$white * (acos(-1) / 2 * $bandwidth + $excess / (4 * $tau))}]
+
+    # 1/f part on a logarithmic grid from 1 Hz to the bandwidth.
+    set steps 2000
+    set span  [expr {log($bandwidth)}]
+    set step  [expr {$span / $steps}]
+    set flicker 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set f [expr {exp(($k + 0.5) * $step)}]
+        set gain_squared [expr {1 + $excess / (1 + (2 * acos(-1) * $f * $tau) ** 2)}]
+        set flicker [expr {$flicker + $coefficient * $f ** (1 - $slope) * $gain_squared * $step}]
+    }
+    set variance [expr {$variance + $flicker}]
+    return [expr {sqrt($variance) / ($gain * $copies * $q / $first_capacitor * $peak)}]
+}
+
+# ============================================================================
+# Bias reference
+# ============================================================================
+
+# Current of a reference proportional to absolute temperature over a
+# resistor, at celsius relative to 27 C, from the resistor's own ratio.
+proc sizing::reference_factor {celsius resistor_ratio} {
+    variable zero_c
+    require_number resistor_ratio $resistor_ratio
+    if {$resistor_ratio <= 0} {
+        fail "resistor ratio: expected more than zero, got $resistor_ratio"
+    }
+    return [expr {($celsius + $zero_c) / (27 + $zero_c) / $resistor_ratio}]
+}
+
+# ============================================================================
 # Wake-up residual
 # ============================================================================
 
@@ -239,4 +345,14 @@ proc sizing::trim_code {table ratio target} {
 proc sizing::wakeup_residual_pct {mismatch excursion signal shaping decay time} {
     return [expr {100.0 * $mismatch * $excursion / $signal * exp(1) \
                   * $shaping / $decay * exp(-$time / $decay)}]
+}
+
+# Latest opening of the output hold after PD falls that keeps the residual at
+# time after PD falls within limit. The residual decays from the opening.
+proc sizing::latest_opening {mismatch excursion signal shaping decay time limit} {
+    set start [wakeup_residual_pct $mismatch $excursion $signal $shaping $decay 0.0]
+    if {$start <= $limit} {
+        return $time
+    }
+    return [expr {$time - $decay * log($start / $limit)}]
 }

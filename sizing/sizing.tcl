@@ -8,59 +8,82 @@ source [file join $sizing_folder kit.tcl]
 source [file join $sizing_folder design.tcl]
 
 namespace eval sizing {
-    variable runs    {}
-    variable figures [dict create]
+    variable runs      {}
+    variable tolerated {}
+    variable figures   [dict create]
+    variable chosen    [dict create]
 }
 
 # ============================================================================
 # Decks
 # ============================================================================
 
-proc sizing::corner_current {base temp} {
-    variable zero_c
-    return [expr {$base * ($temp + $zero_c) / (27 + $zero_c)}]
-}
-
 proc sizing::deck_values {} {
     namespace upvar design segment_short short segment_long long iso_l iso \
-        mim_small small mim_large large temperatures temperatures
+        mim_small small mim_large large temperatures temperatures nd_w nd_w \
+        nd_segment nd_l virtual_ground ground
     return [dict create SEGMENT_SHORT $short SEGMENT_LONG $long ISO_L $iso \
-        MIM_SMALL $small MIM_LARGE $large TEMPERATURES $temperatures]
+        MIM_SMALL $small MIM_LARGE $large TEMPERATURES $temperatures \
+        ND_W $nd_w ND_L $nd_l BIAS_HIGH $ground BIAS_LOW [expr {$ground - $design::junction_drop}]]
 }
 
-proc sizing::write_decks {out} {
+# Resistors, capacitors and the kept res_iso_pw cases. These run first,
+# because the bias currents of the MOS decks follow the n-diffusion resistor.
+proc sizing::write_passive_decks {out} {
     variable runs
-    namespace upvar design corners corners rc_corners rc_corners \
-        input_current input_current input_fingers fingers reset_w reset_w \
-        reset_l reset_l switch_w switch_w mismatch_count count \
-        mismatch_seed seed
-    set runs {}
-
-    # ---- One MOS deck a corner ------------------------------------------------
-    dict for {corner setting} $corners {
-        dict with setting {}
-        set current [corner_current $input_current $temp]
-        set values  [deck_values]
-        dict set values LIBRARY     [kit::library $process res_typical__cap_typical]
-        dict set values TEMP        $temp
-        dict set values VDD         $vdd
-        dict set values IFINGER     [expr {$current / $fingers}]
-        dict set values RESET_W     $reset_w
-        dict set values RESET_L     $reset_l
-        dict set values SWITCH_W    $switch_w
-        dict set values SWEEP_START [expr {$vdd - 0.3}]
-        dict set values SWEEP_STOP  [expr {$vdd - 1.8}]
-        kit::write_deck mos [file join $out mos_$corner] $values
-        lappend runs mos_$corner
-    }
-
-    # ---- One R and C deck a corner of the R and C libraries -----------------
+    variable tolerated
+    namespace upvar design rc_corners rc_corners
     dict for {name library} $rc_corners {
         set values [deck_values]
         dict set values LIBRARY [kit::library tt $library]
         kit::write_deck rc [file join $out rc_$name] $values
         lappend runs rc_$name
     }
+    foreach case {iso_fed iso_held} {
+        set values [deck_values]
+        dict set values LIBRARY [kit::library tt res_typical__cap_typical]
+        kit::write_deck $case [file join $out $case] $values
+        lappend runs $case
+    }
+    lappend tolerated [file join $out iso_fed]
+}
+
+proc sizing::write_mos_decks {out} {
+    variable runs
+    namespace upvar design corners corners pair_current pair_current \
+        input_fingers fingers reset_w reset_w reset_l reset_l switch_w switch_w \
+        mismatch_count count mismatch_seed seed amp_current amp_current \
+        amp_fingers amp_fingers sink_current sink_current reset_gate reset_gate \
+        virtual_ground ground source_current source_current switch_crossing crossing
+
+    # ---- One MOS deck a corner ------------------------------------------------
+    dict for {corner setting} $corners {
+        dict with setting {}
+        set scale  [bias_scale $temp]
+        set values [deck_values]
+        dict set values LIBRARY      [kit::library $process res_typical__cap_typical]
+        dict set values TEMP         $temp
+        dict set values VDD          $vdd
+        dict set values IFINGER      [expr {$scale * $pair_current / $fingers}]
+        dict set values AMP_IFINGER  [expr {$scale * $amp_current / $amp_fingers}]
+        dict set values SINK_CURRENT [expr {$scale * $sink_current}]
+        dict set values SOURCE_CURRENT [expr {$scale * $source_current}]
+        dict set values RESET_W      $reset_w
+        dict set values RESET_L      $reset_l
+        dict set values RESET_GATE   $reset_gate
+        dict set values VIRTUAL_GROUND $ground
+        dict set values SWITCH_W     $switch_w
+        dict set values SWEEP_START  [expr {$vdd - 0.3}]
+        dict set values SWEEP_STOP   [expr {$vdd - 1.8}]
+        kit::write_deck mos [file join $out mos_$corner] $values
+        lappend runs mos_$corner
+    }
+
+    # ---- Tap switch at the slow and cold crossing ---------------------------
+    set values [dict create LIBRARY [kit::library [dict get $crossing process] res_typical__cap_typical] \
+        TEMP [dict get $crossing temp] VDD [dict get $crossing vdd] VIRTUAL_GROUND $ground]
+    kit::write_deck switch [file join $out switch_slow_cold] $values
+    lappend runs switch_slow_cold
 
     # ---- Mismatch at tt ----------------------------------------------------
     set instances {}
@@ -77,26 +100,194 @@ proc sizing::write_decks {out} {
     lappend prints "print input_gm reset_gm"
     set values [dict create LIBRARY [kit::library tt res_typical__cap_typical 1] \
         SEED $seed TEMP 27 VDD 3.3 INPUT_VSG 0.9 RESET_VSG 0.7 COUNT $count \
+        RESET_GATE $reset_gate VIRTUAL_GROUND $ground \
         INSTANCES [join $instances "\n"] PRINTS [join $prints "\n"]]
     kit::write_deck mismatch [file join $out mismatch_tt] $values
     lappend runs mismatch_tt
+}
+
+# Runs every deck: the passive ones first, then the MOS ones with the bias
+# currents that the passive runs give.
+proc sizing::run_all {out} {
+    variable runs
+    variable tolerated
+    variable figures
+    set runs      {}
+    set tolerated {}
+    set figures   [dict create]
+    write_passive_decks $out
+    kit::run_decks [lmap run $runs {file join $out $run}] $tolerated
+    read_runs $out
+    set passive $runs
+    write_mos_decks $out
+    kit::run_decks [lmap run [lrange $runs [llength $passive] end] {file join $out $run}]
+    read_runs $out
 }
 
 proc sizing::read_runs {out} {
     variable runs
     variable figures
     foreach run $runs {
-        dict set figures $run [kit::figures [file join $out $run output.txt]]
+        if {![dict exists $figures $run]} {
+            dict set figures $run [kit::figures [file join $out $run output.txt]]
+        }
     }
 }
 
 proc sizing::get {run name} {
     variable figures
+    if {![dict exists $figures $run]} {
+        fail "run $run has not been read"
+    }
     return [kit::figure [dict get $figures $run] $name $run]
 }
 
+proc sizing::pick {name} {
+    variable chosen
+    if {![dict exists $chosen $name]} {
+        fail "figure '$name' is not sized yet"
+    }
+    return [dict get $chosen $name]
+}
+
 # ============================================================================
-# Input device
+# Resistors and capacitors
+# ============================================================================
+
+# Resistance at temp over resistance at 27 C, for a card {tc1 tc2 tnom}.
+proc sizing::card_scale {card temp} {
+    lassign $card tc1 tc2 tnom
+    set at   [expr {1 + $tc1 * ($temp - $tnom) + $tc2 * ($temp - $tnom) ** 2}]
+    set room [expr {1 + $tc1 * (27 - $tnom) + $tc2 * (27 - $tnom) ** 2}]
+    return [expr {$at / $room}]
+}
+
+# Per run at every temperature: xhigh_po segment end and per-um resistance,
+# n-diffusion segment resistance and junction capacitance at the virtual
+# ground and 0.6 V below it, and MIM area and perimeter capacitance.
+# The xhigh_po's ends and body are measured at 27 C and carried to each
+# temperature by the kit's own cards (kit::xhigh_cards), which ngspice does
+# not apply to this resistor. The flat entries keep them at 27 C, as every
+# bench that signoff runs sees them.
+proc sizing::passives {run library} {
+    namespace upvar design temperatures temperatures segment_short short \
+        segment_long long mim_small small mim_large large
+    set cards [kit::xhigh_cards [kit::xhigh_sheet $library]]
+    set r_short [get $run xhigh_short@27]
+    set r_long  [get $run xhigh_long@27]
+    set per_um  [expr {($r_long - $r_short) / ($long - $short)}]
+    set end     [expr {$r_short - $short * $per_um}]
+    set result [dict create]
+    foreach t $temperatures {
+        set c_small [get $run mim_small@$t]
+        set c_large [get $run mim_large@$t]
+        # C = area w^2 + perimeter 4 w, from the two square plates.
+        set perimeter [expr {($c_small * $large ** 2 - $c_large * $small ** 2) \
+            / (4.0 * $small * $large ** 2 - 4.0 * $large * $small ** 2)}]
+        set area [expr {($c_small - 4 * $perimeter * $small) / $small ** 2}]
+        dict set result $t [dict create \
+            end         [expr {$end * [card_scale [dict get $cards head] $t]}] \
+            per_um      [expr {$per_um * [card_scale [dict get $cards body] $t]}] \
+            flat_end    $end \
+            flat_per_um $per_um \
+            nd          [get $run nd@$t] \
+            junction    [get $run nd_junction_high@$t] \
+            junction_low [get $run nd_junction_low@$t] \
+            area $area perimeter $perimeter]
+    }
+    return $result
+}
+
+proc sizing::segment_r {passive length {flat 0}} {
+    if {$flat} {
+        return [expr {[dict get $passive flat_end] + $length * [dict get $passive flat_per_um]}]
+    }
+    return [expr {[dict get $passive end] + $length * [dict get $passive per_um]}]
+}
+
+proc sizing::unit_c {passive side} {
+    return [expr {[dict get $passive area] * $side ** 2 + 4 * [dict get $passive perimeter] * $side}]
+}
+
+# Side of a square MIM plate of the given capacitance, rounded up to 0.01 um.
+proc sizing::unit_side {passive capacitance} {
+    set a [dict get $passive area]
+    set p [expr {4 * [dict get $passive perimeter]}]
+    set side [expr {(-$p + sqrt($p * $p + 4 * $a * $capacitance)) / (2 * $a)}]
+    return [expr {ceil($side * 100 - 1e-9) / 100.0}]
+}
+
+# Ratio of the n-diffusion segment at temp to 27 C, checked against the
+# kit's card: ngspice must apply it, or the compensation is not simulated.
+proc sizing::nd_ratio {passives temp} {
+    set ratio [expr {[dict get $passives $temp nd] / [dict get $passives 27 nd]}]
+    set hand  [card_scale [kit::nd_cards] $temp]
+    if {abs($ratio / $hand - 1) > 0.005} {
+        fail "res_generic_nd at $temp C reads [format %.4f $ratio] of 27 C where its card gives\
+            [format %.4f $hand]; ngspice no longer applies the card"
+    }
+    return $ratio
+}
+
+# Pole and delay of the integrator: an inverting low-pass whose input and
+# feedback resistors are equal strings of count n-diffusion segments, with
+# C_i across the feedback. A distributed RC into a virtual ground passes
+# current as 1 - s R C_j / 6, so the feedback string lowers the pole by
+# R C_j / 6 and the input string delays by as much. To first order the
+# step still reaches 63 % at R C_i.
+proc sizing::integrator_tau {passive count capacitance} {
+    set r  [expr {$count * [dict get $passive nd]}]
+    set cj [expr {$count * [dict get $passive junction]}]
+    return [list [expr {$r * ($capacitance - $cj / 6)}] [expr {$r * $cj / 6}]]
+}
+
+# Whole segments of n-diffusion whose R_i C_i is nearest tau.
+proc sizing::integrator_count {passive capacitance tau} {
+    return [expr {max(1, round($tau / ([dict get $passive nd] * $capacitance)))}]
+}
+
+# Whole n-diffusion segments whose code peaks nearest wanted with the given
+# xhigh_po count, searched about the count whose R_i C_i is wanted.
+proc sizing::code_nd_count {passive xhigh_count first_units integrator_units wanted} {
+    namespace upvar design unit_side side
+    set c_i   [expr {$integrator_units * [unit_c $passive $side]}]
+    set start [integrator_count $passive $c_i $wanted]
+    set errors [dict create]
+    for {set count [expr {max(1, $start - 4)}]} {$count <= $start + 4} {incr count} {
+        set made [code_peaking $passive $xhigh_count $count $first_units $integrator_units]
+        dict set errors $count [expr {abs($made - $wanted)}]
+    }
+    return [extreme $errors least]
+}
+
+# Peaking time of one code at one corner and temperature, from the segment
+# counts of both strings.
+proc sizing::code_peaking {passive xhigh_count nd_count first_units integrator_units {flat 0}} {
+    namespace upvar design xhigh_segment length unit_side side
+    set c_unit [unit_c $passive $side]
+    set tau1 [expr {$xhigh_count * [segment_r $passive $length $flat] * $first_units * $c_unit}]
+    lassign [integrator_tau $passive $nd_count [expr {$integrator_units * $c_unit}]] pole delay
+    return [expr {[lindex [crrc_peak $tau1 $pole] 0] + $delay}]
+}
+
+# ============================================================================
+# Bias
+# ============================================================================
+
+# Reference current at a temperature over its 27 C value. The reference is
+# self-biased over res_nd, so it follows absolute temperature over the
+# n-diffusion's own ratio, read from the typical R and C run.
+proc sizing::bias_scale {temp} {
+    variable figures
+    if {![dict exists $figures rc_typical]} {
+        fail "the bias scale needs run rc_typical first"
+    }
+    set ratio [expr {[get rc_typical nd@$temp] / [get rc_typical nd@27]}]
+    return [reference_factor $temp $ratio]
+}
+
+# ============================================================================
+# Input pair
 # ============================================================================
 
 # Noise of one finger: white density, flicker coefficient at 1 Hz and slope.
@@ -126,33 +317,38 @@ proc sizing::finger_noise {file} {
     return [list $white $coefficient $slope]
 }
 
-proc sizing::input_device {out} {
-    variable q
+# Figures of a pair of fingers devices at one corner. Both devices add their
+# white and flicker noise. Only the input device's gate loads the input.
+proc sizing::pair_figures {out run prefix noise_file fingers temp} {
     variable boltzmann
     variable zero_c
-    namespace upvar design corners corners input_current current \
+    set kt [expr {$boltzmann * ($temp + $zero_c)}]
+    lassign [finger_noise [file join $out $run $noise_file]] white coefficient slope
+    set gm_finger  [get $run ${prefix}_gm]
+    set cgg_finger [get $run ${prefix}_cgg]
+    set id_finger  [get $run ${prefix}_id]
+    return [dict create run $run temp $temp \
+        id [expr {$fingers * $id_finger}] gm [expr {$fingers * $gm_finger}] \
+        cin [expr {$fingers * $cgg_finger}] \
+        gm_over_id [expr {$gm_finger / $id_finger}] cgg_finger $cgg_finger \
+        gamma [expr {$white * $gm_finger / (4 * $kt)}] \
+        white [expr {2 * $white / $fingers}] \
+        coefficient [expr {2 * $coefficient / $fingers}] \
+        finger_coefficient $coefficient slope $slope]
+}
+
+proc sizing::input_pair {out} {
+    variable boltzmann
+    variable zero_c
+    namespace upvar design corners corners pair_current current \
         input_fingers fingers detector_f detector feedback_f feedback \
-        wiring_f wiring peaking peaking enc_leakage leakage \
-        finger_candidates candidates
+        wiring_f wiring peaking peaking finger_candidates candidates
     set result [dict create]
     dict for {corner setting} $corners {
-        set run   mos_$corner
-        set temp  [dict get $setting temp]
-        set kt    [expr {$boltzmann * ($temp + $zero_c)}]
-        lassign [finger_noise [file join $out $run noise.txt]] white coefficient slope
-        set gm_finger  [get $run input_gm]
-        set cgg_finger [get $run input_cgg]
-        set id_finger  [get $run input_id]
-        set gm    [expr {$fingers * $gm_finger}]
-        set cin   [expr {$fingers * $cgg_finger}]
-        set total [expr {$detector + $feedback + $wiring + $cin}]
-        dict set result $corner [dict create run $run temp $temp \
-            id [expr {$fingers * $id_finger}] gm $gm cin $cin total $total \
-            gm_over_id [expr {$gm_finger / $id_finger}] \
-            cgg_finger $cgg_finger white [expr {$white / $fingers}] \
-            gamma [expr {$white * $gm_finger / (4 * $kt)}] \
-            coefficient [expr {$coefficient / $fingers}] \
-            finger_coefficient $coefficient slope $slope]
+        set temp [dict get $setting temp]
+        set pair [pair_figures $out mos_$corner input noise.txt $fingers $temp]
+        dict set pair total [expr {$detector + $feedback + $wiring + [dict get $pair cin]}]
+        dict set result $corner $pair
     }
 
     # ---- Finger count sweep at tt -------------------------------------------
@@ -177,8 +373,8 @@ proc sizing::input_device {out} {
         set gm  [expr {$count * [interpolate_log $gm_table $id_finger]}]
         set cin [expr {$count * [interpolate_log $cgg_table $id_finger]}]
         set total [expr {$detector + $feedback + $wiring + $cin}]
-        set white [expr {4 * $kt * $gamma / $gm}]
-        set flicker_coefficient [expr {[dict get $tt finger_coefficient] / $count}]
+        set white [expr {2 * 4 * $kt * $gamma / $gm}]
+        set flicker_coefficient [expr {2 * [dict get $tt finger_coefficient] / $count}]
         set series  [enc_series $white $total $peaking 1]
         set flicker [enc_flicker $flicker_coefficient [dict get $tt slope] $total $peaking 1]
         lappend sweep [list $count $cin $gm $series $flicker [quadrature $series $flicker]]
@@ -194,8 +390,8 @@ proc sizing::input_device {out} {
     return $result
 }
 
-proc sizing::sweep_total {device count} {
-    foreach row [dict get $device sweep] {
+proc sizing::sweep_total {pair count} {
+    foreach row [dict get $pair sweep] {
         if {[lindex $row 0] == $count} {
             return [lindex $row 5]
         }
@@ -204,122 +400,7 @@ proc sizing::sweep_total {device count} {
 }
 
 # ============================================================================
-# Noise budget
-# ============================================================================
-
-proc sizing::noise_budget {device} {
-    variable q
-    namespace upvar design corners corners peaking peaking enc_leakage leakage
-    set budget {}
-    foreach order {1 2 3} {
-        dict for {corner setting} $corners {
-            set figures [dict get $device $corner]
-            set total   [dict get $figures total]
-            set series  [enc_series [dict get $figures white] $total $peaking $order]
-            set flicker [enc_flicker [dict get $figures coefficient] \
-                [dict get $figures slope] $total $peaking $order]
-            set detector [enc_parallel [expr {2 * $q * $leakage}] $peaking $order]
-            set parallel [enc_parallel [expr {4 * $q * $leakage}] $peaking $order]
-            lappend budget [dict create order $order corner $corner \
-                run [dict get $figures run] series $series flicker $flicker \
-                detector $detector parallel $parallel \
-                total [quadrature $series $flicker $parallel]]
-        }
-    }
-    return $budget
-}
-
-# ============================================================================
-# Resistors and capacitors
-# ============================================================================
-
-# Per run: xhigh_po segment end and per-um resistance, iso_pw resistance and
-# MIM area and perimeter capacitance, each at every temperature.
-# The xhigh_po's ends and body are measured at 27 C and carried to each
-# temperature by the kit's own cards (kit::xhigh_cards), which ngspice does
-# not apply to this resistor.
-proc sizing::passives {run library} {
-    namespace upvar design temperatures temperatures segment_short short \
-        segment_long long mim_small small mim_large large
-    set cards [kit::xhigh_cards [kit::xhigh_sheet $library]]
-    set r_short [get $run xhigh_short@27]
-    set r_long  [get $run xhigh_long@27]
-    set per_um  [expr {($r_long - $r_short) / ($long - $short)}]
-    set end     [expr {$r_short - $short * $per_um}]
-    set result [dict create]
-    foreach t $temperatures {
-        set c_small [get $run mim_small@$t]
-        set c_large [get $run mim_large@$t]
-        # C = area w^2 + perimeter 4 w, from the two square plates.
-        set perimeter [expr {($c_small * $large ** 2 - $c_large * $small ** 2) \
-            / (4.0 * $small * $large ** 2 - 4.0 * $large * $small ** 2)}]
-        set area [expr {($c_small - 4 * $perimeter * $small) / $small ** 2}]
-        dict set result $t [dict create \
-            end    [expr {$end * [card_scale [dict get $cards head] $t]}] \
-            per_um [expr {$per_um * [card_scale [dict get $cards body] $t]}] \
-            iso [get $run iso@$t] area $area perimeter $perimeter]
-    }
-    return $result
-}
-
-# Resistance at temp over resistance at 27 C, for a card {tc1 tc2 tnom}.
-proc sizing::card_scale {card temp} {
-    lassign $card tc1 tc2 tnom
-    set at   [expr {1 + $tc1 * ($temp - $tnom) + $tc2 * ($temp - $tnom) ** 2}]
-    set room [expr {1 + $tc1 * (27 - $tnom) + $tc2 * (27 - $tnom) ** 2}]
-    return [expr {$at / $room}]
-}
-
-proc sizing::segment_r {passive length} {
-    return [expr {[dict get $passive end] + $length * [dict get $passive per_um]}]
-}
-
-proc sizing::unit_c {passive side} {
-    return [expr {[dict get $passive area] * $side ** 2 + 4 * [dict get $passive perimeter] * $side}]
-}
-
-# Side of a square MIM plate of the given capacitance, rounded up to 0.01 um.
-proc sizing::unit_side {passive capacitance} {
-    set a [dict get $passive area]
-    set p [expr {4 * [dict get $passive perimeter]}]
-    set side [expr {(-$p + sqrt($p * $p + 4 * $a * $capacitance)) / (2 * $a)}]
-    return [expr {ceil($side * 100 - 1e-9) / 100.0}]
-}
-
-# Time constant of the compensated resistor, normalised to 27 C and typical
-# R and C: a fraction share of xhigh_po and the rest res_iso_pw.
-proc sizing::compensated {passives reference share length side} {
-    set result [dict create]
-    set x0 [segment_r [dict get $reference 27] $length]
-    set i0 [dict get $reference 27 iso]
-    set c0 [unit_c [dict get $reference 27] $side]
-    dict for {t passive} $passives {
-        set r [expr {$share * [segment_r $passive $length] / $x0 \
-                     + (1 - $share) * [dict get $passive iso] / $i0}]
-        dict set result $t [expr {$r * [unit_c $passive $side] / $c0}]
-    }
-    return $result
-}
-
-proc sizing::best_share {passives length side} {
-    set low 0.0
-    set high 1.0
-    for {set step 0} {$step < 60} {incr step} {
-        set a [expr {$low + ($high - $low) / 3.0}]
-        set b [expr {$high - ($high - $low) / 3.0}]
-        set spread_a [spread_pct [dict values [compensated $passives $passives $a $length $side]]]
-        set spread_b [spread_pct [dict values [compensated $passives $passives $b $length $side]]]
-        if {$spread_a < $spread_b} {
-            set high $b
-        } else {
-            set low $a
-        }
-    }
-    return [expr {($low + $high) / 2}]
-}
-
-# ============================================================================
-# Report
+# Report helpers
 # ============================================================================
 
 proc sizing::fmt {format value} {
@@ -335,37 +416,21 @@ proc sizing::table_lines {header rows} {
     return $lines
 }
 
-proc sizing::report {out file} {
-    variable q
+proc sizing::sentence {args} {
+    return [join $args " "]
+}
+
+# ============================================================================
+# 1. ENC target
+# ============================================================================
+
+proc sizing::section_target {} {
     variable pair_ev
-    variable boltzmann
-    variable zero_c
-    variable runs
-    namespace upvar design fano fano vega_fwhm_ev fwhm six_kev_ev six_kev \
-        corners corners input_current input_current input_fingers fingers \
-        detector_f detector feedback_f feedback wiring_f wiring peaking peaking \
-        enc_limit enc_limit enc_stretch enc_stretch branches branches \
-        stage_current stage_current power_limit_uw power_limit worst_power worst_point \
-        shortest shortest longest longest codes codes setting_code setting_code \
-        shaper_f shaper_f unit_f unit_f rc_corners rc_corners \
-        temperatures temperatures reset_w reset_w reset_l reset_l \
-        copy_count copy_count switch_w switch_w dummy_residual dummy_residual \
-        wakeup_time wakeup_time residual_limit residual_limit leakages leakages \
-        mismatch_count mismatch_count
-
-    set lines {}
-    lappend lines "<!-- Generated by sizing/sizing.tcl (make sizing). Do not edit. -->"
-    lappend lines "" "# Sizing report" ""
-    lappend lines "This report is written by sizing/sizing.tcl from ngspice runs of the kit's\
-        models under \$PDK_ROOT, each run on one thread in its own folder under\
-        $out/. Each table names the run that made its figures. The runs\
-        are listed in section 7."
-
-    # ---- 1. ENC target --------------------------------------------------------
-    set target   [enc_from_fwhm $fwhm $six_kev $fano]
-    set fano_w   [fano_fwhm $six_kev $fano]
-    set pulser   [enc_from_fwhm 140 0 $fano]
-    lappend lines "" "## 1. ENC target" ""
+    namespace upvar design fano fano vega_fwhm_ev fwhm six_kev_ev six_kev
+    set target [enc_from_fwhm $fwhm $six_kev $fano]
+    set fano_w [fano_fwhm $six_kev $fano]
+    set pulser [enc_from_fwhm 140 0 $fano]
+    set lines [list "" "## 1. ENC target" ""]
     lappend lines "The VEGA-1 paper asks for 260 eV FWHM at 6 keV (A low-power CMOS ASIC for\
         X-ray Silicon Drift Detectors low-noise pulse processing, section 2). With\
         $pair_ev eV a pair and a Fano factor of $fano, the Fano width at 6 keV is\
@@ -377,19 +442,32 @@ proc sizing::report {out file} {
         lower. With F = 0.063 the target would be [fmt %.1f [enc_from_fwhm $fwhm $six_kev 0.063]] e-."
     lappend lines "" "The paper's pulser line of 140 eV FWHM has no Fano spread and gives\
         [fmt %.1f $pulser] e-, against the paper's own 16 e- (section 3)."
+    return $lines
+}
 
-    # ---- 2. Input device ------------------------------------------------------
-    set device [input_device $out]
-    set tt [dict get $device tt]
-    lappend lines "" "## 2. Input device" ""
-    lappend lines "The input is pfet_g5v0d10v5 with fingers of W = 5 um and L = 0.5 um, at a\
-        drain current of [fmt %.0f [expr {$input_current * 1e6}]] uA at tt. The finger\
-        figures below come from the operating point and the noise analysis of one\
-        finger at the design current density, in runs mos_tt, mos_cold and mos_hot."
+# ============================================================================
+# 2. Input pair
+# ============================================================================
+
+proc sizing::section_pair {out} {
+    variable chosen
+    namespace upvar design corners corners pair_current current \
+        input_fingers fingers feedback_f feedback wiring_f wiring
+    set pair [input_pair $out]
+    dict set chosen pair $pair
+    set tt [dict get $pair tt]
+    set lines [list "" "## 2. Input pair" ""]
+    lappend lines "The CSA's input is a differential pair of pfet_g5v0d10v5 fingers of W = 5 um\
+        and L = 0.5 um with a tail of [fmt %.0f [expr {2 * $current * 1e6}]] uA at tt, so each\
+        device carries [fmt %.0f [expr {$current * 1e6}]] uA. The tail follows the bias\
+        reference of section 8 over temperature. The finger figures below come from the\
+        operating point and the noise analysis of one finger at the design current\
+        density, in runs mos_tt, mos_cold and mos_hot."
     set rows {}
     dict for {corner setting} $corners {
-        set d [dict get $device $corner]
+        set d [dict get $pair $corner]
         lappend rows [list $corner [dict get $d run] \
+            [fmt %.1f [expr {[dict get $d id] * 1e6}]] \
             [fmt %.2f [expr {[dict get $d cgg_finger] * 1e15}]] \
             [fmt %.1f [dict get $d gm_over_id]] \
             [fmt %.2f [dict get $d gamma]] \
@@ -397,356 +475,540 @@ proc sizing::report {out file} {
             [fmt %.2f [dict get $d slope]]]
     }
     lappend lines ""
-    lappend lines {*}[table_lines {corner run "Cgg a finger (fF)" "gm/ID (1/V)" "white gamma" "flicker at 1 Hz, one finger (V^2/Hz)" "flicker slope"} $rows]
-    lappend lines "" "The finger count was swept at a fixed [fmt %.0f [expr {$input_current * 1e6}]] uA\
-        with the gate sweep of run mos_tt, for CR-RC at 3.6 us. The total input\
-        capacitance is the 350 fF anode, Cf of [fmt %.0f [expr {$feedback * 1e15}]] fF, an\
-        estimate of [fmt %.0f [expr {$wiring * 1e15}]] fF of wiring and the gate."
+    lappend lines {*}[table_lines {corner run "a device (uA)" "Cgg a finger (fF)" "gm/ID (1/V)" "white gamma" "flicker at 1 Hz, one finger (V^2/Hz)" "flicker slope"} $rows]
+    lappend lines "" "The finger count a side was swept at a fixed [fmt %.0f [expr {$current * 1e6}]] uA\
+        a device with the gate sweep of run mos_tt, for CR-RC at 3.6 us. Both devices\
+        add their white and 1/f noise, so each density is twice a device's. The\
+        second device's gate sits at the reference and does not load the input, so\
+        the total input capacitance is the 350 fF anode, Cf of\
+        [fmt %.0f [expr {$feedback * 1e15}]] fF, an estimate of\
+        [fmt %.0f [expr {$wiring * 1e15}]] fF of wiring and one side's gate."
     set rows {}
-    foreach row [dict get $device sweep] {
+    foreach row [dict get $pair sweep] {
         lassign $row count cin gm series flicker both
         lappend rows [list $count [fmt %.0f [expr {$cin * 1e15}]] [fmt %.0f [expr {$gm * 1e6}]] \
             [fmt %.2f $series] [fmt %.2f $flicker] [fmt %.2f $both]]
     }
     lappend lines ""
-    lappend lines {*}[table_lines {fingers "Cgg (fF)" "gm (uS)" "series white (e-)" "1/f (e-)" "both (e-)"} $rows]
-    lappend lines "" "The white series noise is least at [dict get $device optimum_white] fingers,\
-        the 1/f noise at [dict get $device optimum_flicker] fingers and their sum at\
-        [dict get $device optimum_both]. The design takes $fingers fingers\
-        (W = [expr {$fingers * 5}] um), [fmt %.2f [expr {[sweep_total $device $fingers] - [sweep_total $device [dict get $device optimum_both]]}]] e-\
-        above that least sum for [fmt %.0f [expr {(1 - double($fingers) / [dict get $device optimum_both]) * 100}]] % less gate area, with [fmt %.0f [expr {[dict get $tt cin] * 1e15}]] fF of\
-        gate capacitance, a drain current of [fmt %.1f [expr {[dict get $tt id] * 1e6}]] uA\
-        and gm = [fmt %.0f [expr {[dict get $tt gm] * 1e6}]] uS at tt (run mos_tt)."
+    lappend lines {*}[table_lines {"fingers a side" "Cgg a side (fF)" "gm a device (uS)" "series white (e-)" "1/f (e-)" "both (e-)"} $rows]
+    set least [dict get $pair optimum_both]
+    set excess [expr {[sweep_total $pair $fingers] - [sweep_total $pair $least]}]
+    set area_pct [expr {abs(1 - double($fingers) / $least) * 100}]
+    if {$fingers == $least} {
+        set choice "The design takes that count,"
+    } elseif {$fingers < $least} {
+        set choice "The design takes $fingers fingers a side, [fmt %.2f $excess] e- above that least\
+            sum for [fmt %.0f $area_pct] % less gate area,"
+    } else {
+        set choice "The design takes $fingers fingers a side, [fmt %.2f $excess] e- above that least\
+            sum with [fmt %.0f $area_pct] % more gate area, because pair_input is built at 64 units\
+            a side,"
+    }
+    lappend lines "" "The white series noise is least at [dict get $pair optimum_white] fingers\
+        a side, the 1/f noise at [dict get $pair optimum_flicker] and their sum at $least.\
+        $choice with [fmt %.0f [expr {[dict get $tt cin] * 1e15}]] fF on the input, a device\
+        current of [fmt %.1f [expr {[dict get $tt id] * 1e6}]] uA and gm =\
+        [fmt %.0f [expr {[dict get $tt gm] * 1e6}]] uS a device at tt (run mos_tt)."
+    return $lines
+}
 
-    # ---- 3. Noise budget --------------------------------------------------------
-    set budget [noise_budget $device]
-    lappend lines "" "## 3. Noise budget" ""
-    lappend lines "The ENC parts at 10 pA and 3.6 us are below, for the input device only.\
-        The parallel part is the detector's 2qI and the reset element's 2qI. The\
-        detector alone gives the column 'detector'. Each shaper order keeps the peaking\
-        time at 3.6 us."
+# ============================================================================
+# 3. Shaper's first stage
+# ============================================================================
+
+proc sizing::section_first_stage {} {
+    variable chosen
+    variable q
+    variable pair_ev
+    namespace upvar design corners corners first_units candidates \
+        extracted_unit extracted resistor_limit limit top_kev_ev top_kev \
+        virtual_ground ground saturation_margin margin leakages leakages \
+        peaking peaking longest longest unit_side side sink_current sink_current \
+        rc_corners rc_corners
+    set passives_typ [passives rc_typical [dict get $rc_corners typical]]
+    dict set chosen passives_typ $passives_typ
+    set c_unit [unit_c [dict get $passives_typ 27] $side]
+    dict set chosen unit_c $c_unit
+    set q_top   [expr {$top_kev / $pair_ev * $q}]
+    set hot_t   [dict get $corners hot temp]
+    set vdsat   [get mos_hot sink_vdsat]
+    set leak    [tcl::mathfunc::max {*}$leakages]
+    set floor   [expr {2 * ($vdsat + $margin)}]
+
+    set lines [list "" "## 3. Shaper's first stage" ""]
+    lappend lines "The pole-zero network is N copies of the reset element on its gate and\
+        source, in parallel with N units of Cf, so it delivers N times the input\
+        charge into the first stage's virtual ground. That stage's feedback is C_s in\
+        parallel with the xhigh_po string R_s, with tau1 = R_s C_s. The current noise\
+        4kT / R_s adds at the same node and reaches the input divided by N squared,\
+        so the part of R_s in CR-RC is sqrt(0.924 x 4kT x C_s) / (N q), whatever the\
+        code. The plan holds it at most [fmt %.0f $limit] e- at $hot_t C. A larger\
+        C_s needs more copies for the same part and swings less at 60 keV."
+    lappend lines "" [sentence "The first stage's output rests at the virtual ground,\
+        [fmt %.2f $ground] V, less the copies' current through R_s, and swings down.\
+        Its output sink is a cascoded pair of nfet_m leaves, which the hot corner holds\
+        in saturation down to two saturation voltages and two margins of\
+        [fmt %.0f [expr {$margin * 1e3}]] mV. The sink's saturation voltage at\
+        [fmt %.1f [expr {$sink_current * 1e6}]] uA is [fmt %.3f $vdsat] V at the hot corner\
+        (run mos_hot), so the output may fall to [fmt %.2f $floor] V. The copies'\
+        current through R_s at the longest code and [fmt %.0f [expr {$leak * 1e12}]] pA\
+        lowers the rest level further. The table gives each whole number of\
+        cap_unit leaves for C_s, with the least N that holds the part on the\
+        extracted unit ([fmt %.1f [expr {($extracted - 1) * 100}]] % above drawn), and the swing\
+        of 60 keV on the drawn C_s."]
     set rows {}
-    foreach entry $budget {
-        dict with entry {}
-        lappend rows [list "CR-(RC)^$order" $corner $run [fmt %.1f $series] [fmt %.1f $flicker] \
-            [fmt %.1f $detector] [fmt %.1f $parallel] [fmt %.1f $total]]
+    set picked ""
+    foreach units $candidates {
+        set drawn  [expr {$units * $c_unit}]
+        set copies [least_copies [expr {$drawn * $extracted}] $hot_t $limit]
+        set part   [resistor_enc [expr {$drawn * $extracted}] $copies $hot_t]
+        set swing  [expr {$copies * $q_top / $drawn}]
+        set shift  [expr {$copies * $leak * $longest / $drawn}]
+        set room   [expr {$ground - $shift - $floor}]
+        set fits   [expr {$swing <= $room ? "fits" : "exceeds"}]
+        if {$picked eq "" && $swing <= $room} {
+            set picked $units
+            dict set chosen copies $copies
+            dict set chosen first_units $units
+            dict set chosen first_c $drawn
+            dict set chosen swing $swing
+            dict set chosen room $room
+            dict set chosen shift $shift
+        }
+        lappend rows [list $units [fmt %.1f [expr {$drawn * 1e15}]] $copies [fmt %.2f $part] \
+            [fmt %.3f $swing] [fmt %.1f [expr {$shift * 1e3}]] [fmt %.3f $room] $fits]
     }
     lappend lines ""
-    lappend lines {*}[table_lines {shaper corner run "series (e-)" "1/f (e-)" "detector (e-)" "parallel (e-)" "total (e-)"} $rows]
-    set verdicts {}
-    foreach order {1 2 3} {
-        set highest 0
-        foreach entry $budget {
-            if {[dict get $entry order] == $order} {
-                set highest [expr {max($highest, [dict get $entry total])}]
-            }
-        }
-        lappend verdicts $order $highest
+    lappend lines {*}[table_lines [list "C_s units" "C_s drawn (fF)" "least N" "R_s part at $hot_t C (e-)" "60 keV swing (V)" "rest shift (mV)" "room at 3.135 V (V)" "swing"] $rows]
+    if {$picked eq ""} {
+        fail "no C_s of [join $candidates {, }] units swings within the room at the hot corner"
     }
-    set sentences {}
-    foreach {order highest} $verdicts {
-        set limits {}
-        foreach {limit label} [list $enc_limit "the $enc_limit e- row" $enc_stretch "the $enc_stretch e- stretch row"] {
-            lappend limits "[verdict $highest $limit] $label"
-        }
-        lappend sentences "CR-(RC)^$order has a worst total of [fmt %.1f $highest] e- and [join $limits { and }]."
-    }
-    lappend lines "" [join $sentences " "]
-    set paired 0
-    foreach entry $budget {
-        if {[dict get $entry order] == 1} {
-            dict with entry {}
-            set paired [expr {max($paired, [quadrature [expr {sqrt(2) * $series}] \
-                [expr {sqrt(2) * $flicker}] $parallel])}]
-        }
-    }
-    lappend lines "" "The figures hold for one input device. Where the CSA is built on a\
-        differential input pair, the second device adds its own series and 1/f noise,\
-        and the worst CR-RC total becomes [fmt %.1f $paired] e-."
-    set a1 [peak_factor 1]
-    set a2 [peak_factor 2]
-    set a3 [peak_factor 3]
-    lappend lines "" "Each further integrator is one more amplifier of\
-        [fmt %.0f [expr {$stage_current * 1e6}]] uA, and the peak of the impulse response\
-        falls from [fmt %.3f $a1] of the step for CR-RC to [fmt %.3f $a2] and [fmt %.3f $a3],\
-        so the chain needs [fmt %.2f [expr {$a1 / $a2}]] and [fmt %.2f [expr {$a1 / $a3}]]\
-        times the gain for the same output. Every added stage then carries the\
-        60 keV swing that the 1 % nonlinearity row binds. The channel is built as\
-        CR-RC, which meets the $enc_limit e- row. The $enc_stretch e- stretch row needs a higher order."
-
-    # ---- 4. Power budget --------------------------------------------------------
-    set passives_typ [passives mos_tt res_typical__cap_typical]
-    set segment_length 5
-    set side $design::unit_side
-    set exact_side [unit_side [dict get $passives_typ 27] $unit_f]
-    set share [best_share $passives_typ $segment_length $side]
-    set comp_typ [compensated $passives_typ $passives_typ $share $segment_length $side]
-    set hot_t [dict get $worst_point temp]
-    set resistor_scale [expr {1.0 / ([dict get $comp_typ $hot_t] / [unit_c [dict get $passives_typ $hot_t] $side] * [unit_c [dict get $passives_typ 27] $side])}]
-    set temp_scale [expr {($hot_t + $zero_c) / (27 + $zero_c)}]
-    set scale [expr {$temp_scale * $resistor_scale}]
-    set vdd_worst [dict get $worst_point vdd]
-    lappend lines "" "## 4. Power budget" ""
-    lappend lines "Every branch is mirrored from one reference whose current is proportional\
-        to absolute temperature over the compensated resistor of section 5. At\
-        $hot_t C its current is [fmt %.3f $scale] times the tt value: [fmt %.3f $temp_scale]\
-        from temperature and [fmt %.3f $resistor_scale] from the resistor (run mos_tt). The\
-        kit's ff and ss libraries keep resistors typical, so the process corner does not\
-        move this current to first order. The table gives each branch at tt and at\
-        $hot_t C and $vdd_worst V (design review, F7)."
+    set copies [pick copies]
+    set c_s    [pick first_c]
+    set r_s    [expr {$peaking / $c_s}]
+    dict set chosen first_r $r_s
+    lappend lines "" "The design takes the fewest units whose swing fits: C_s is $picked units\
+        ([fmt %.1f [expr {$c_s * 1e15}]] fF drawn) and N = $copies, which swings\
+        [fmt %.3f [pick swing]] V at 60 keV, [fmt %.0f [expr {([pick room] - [pick swing]) * 1e3}]] mV inside the room.\
+        R_s is [fmt %.2f [expr {$r_s / 1e6}]] MOhm at the 3.6 us code. Its part at each corner\
+        is below, on the drawn and on the extracted C_s."
     set rows {}
-    set sum 0.0
-    dict for {branch current} $branches {
-        set sum [expr {$sum + $current}]
-        lappend rows [list $branch [fmt %.1f [expr {$current * 1e6}]] \
-            [fmt %.1f [expr {$current * 3.3 * 1e6}]] \
-            [fmt %.1f [expr {$current * $scale * $vdd_worst * 1e6}]]]
+    set worst 0
+    dict for {corner setting} $corners {
+        set temp [dict get $setting temp]
+        set drawn_part [resistor_enc $c_s $copies $temp]
+        set extracted_part [resistor_enc [expr {$c_s * $extracted}] $copies $temp]
+        set worst [expr {max($worst, $extracted_part)}]
+        dict set chosen resistor_part $corner $extracted_part
+        lappend rows [list $corner "$temp C" [fmt %.2f $drawn_part] [fmt %.2f $extracted_part]]
     }
-    lappend rows [list total [fmt %.1f [expr {$sum * 1e6}]] [fmt %.1f [expr {$sum * 3.3 * 1e6}]] \
-        [fmt %.1f [expr {$sum * $scale * $vdd_worst * 1e6}]]]
     lappend lines ""
-    lappend lines {*}[table_lines {branch "current at tt (uA)" "power at tt (uW)" "power at worst point (uW)"} $rows]
-    set worst_power [expr {$sum * $scale * $vdd_worst * 1e6}]
-    lappend lines "" "The worst point draws [fmt %.0f $worst_power] uW against the\
-        $power_limit uW limit. CR-(RC)^2 and CR-(RC)^3 add\
-        [fmt %.0f [expr {$stage_current * $scale * $vdd_worst * 1e6}]] uW a stage there,\
-        for [fmt %.0f [expr {($sum + $stage_current) * $scale * $vdd_worst * 1e6}]] uW and\
-        [fmt %.0f [expr {($sum + 2 * $stage_current) * $scale * $vdd_worst * 1e6}]] uW."
+    lappend lines {*}[table_lines {corner temperature "drawn (e-)" "extracted (e-)"} $rows]
+    lappend lines "" "The worst part is [fmt %.2f $worst] e-, which [verdict $worst $limit] the\
+        [fmt %.0f $limit] e- of the plan."
+    dict set chosen verdicts resistor_part [list $worst $limit]
+    dict set chosen verdicts swing [list [pick swing] [pick room]]
+    return $lines
+}
 
-    # ---- 5. Peaking time --------------------------------------------------------
-    set plain_ratio [expr {[segment_r [dict get $passives_typ -40] $segment_length] \
-        / [segment_r [dict get $passives_typ 85] $segment_length]}]
-    lappend lines "" "## 5. Peaking time" ""
+# ============================================================================
+# 4. Integrator and amplifiers
+# ============================================================================
+
+proc sizing::section_integrator {out} {
+    variable chosen
+    namespace upvar design corners corners integrator_units candidates \
+        integrator_allowance allowance junction_share share_limit \
+        peaking peaking nd_w nd_w nd_segment nd_l rc_corners rc_corners \
+        amp_fingers amp_fingers wiring_f wiring second_bandwidth bandwidth \
+        feedback_f feedback amp_current amp_current virtual_ground ground \
+        junction_drop drop second_gain gain saturation_margin margin
+    set passives_typ [pick passives_typ]
+    set c_unit  [pick unit_c]
+    set copies  [pick copies]
+    set c_s     [pick first_c]
+    set hot_t   [dict get $corners hot temp]
+    set peak    [expr {exp(-1)}]
+    set p27     [dict get $passives_typ 27]
+    set low_bias [expr {$ground - $drop}]
+
+    # ---- res_generic_nd ------------------------------------------------------
+    set lines [list "" "## 4. Integrator and amplifiers" ""]
+    lappend lines "The second stage is an inverting low-pass. Its input resistor R_in runs from\
+        the first stage's output to its virtual ground at [fmt %.2f $ground] V, and its\
+        feedback is R_i in parallel with C_i, so tau2 = R_i C_i and the gain is\
+        G = R_i / R_in = $gain. R_in and R_i are equal strings of res_generic_nd segments,\
+        W = $nd_w um and L = $nd_l um each, whose tap switches sit on the virtual ground,\
+        a node that does not move with the signal. The stage inverts, so OUT rises with\
+        the charge. The table gives one segment at each R and C corner and temperature,\
+        with its junction capacitance at [fmt %.2f $ground] V and at [fmt %.2f $low_bias] V,\
+        [fmt %.1f $drop] V lower, below any swing of the shaper (runs rc_*)."
+    set rows {}
+    dict for {name library} $rc_corners {
+        set p [passives rc_$name $library]
+        dict set chosen passives $name $p
+        foreach t {-40 27 85} {
+            lappend rows [list $name rc_$name "$t C" [fmt %.2f [expr {[dict get $p $t nd] / 1e3}]] \
+                [fmt %.4f [nd_ratio $p $t]] \
+                [fmt %.2f [expr {[dict get $p $t junction] * 1e15}]] \
+                [fmt %.2f [expr {[dict get $p $t junction_low] * 1e15}]]]
+        }
+    }
+    lappend lines ""
+    lappend lines {*}[table_lines [list "R and C corner" run temperature "segment (kOhm)" "over 27 C" "junction at [fmt %.2f $ground] V (fF)" "junction at [fmt %.2f $low_bias] V (fF)"] $rows]
+    lassign [kit::nd_cards] tc1 tc2 tnom
+    set hot_ratio [nd_ratio $passives_typ 85]
+    dict set chosen nd_hot_ratio $hot_ratio
+    lappend lines "" "The kit's card gives tc1 = [fmt %.3e $tc1] and tc2 = [fmt %.3e $tc2] about\
+        $tnom C, and ngspice applies it: every ratio above lies within 0.5 % of the card's,\
+        which the sizing checks on each run, and the segment reads [fmt %.4f $hot_ratio] of\
+        its 27 C value at 85 C. The R and C corners move the sheet by 10 % either way and\
+        leave the junction alone."
+
+    # ---- C_i -------------------------------------------------------------------
+    set r_seg [dict get $p27 nd]
+    set rows {}
+    set picked ""
+    foreach units $candidates {
+        set c_i   [expr {$units * $c_unit}]
+        set count [integrator_count $p27 $c_i $peaking]
+        set part  [integrator_enc $c_s $c_i $copies $hot_t $peak $gain]
+        lassign [integrator_tau $p27 $count $c_i] pole delay
+        set share [expr {100 * $delay / ($pole + $delay)}]
+        set ok [expr {$part <= $allowance && $share <= $share_limit}]
+        if {$picked eq "" && $ok} {
+            set picked $units
+            dict set chosen integrator_units $units
+            dict set chosen integrator_c $c_i
+            dict set chosen integrator_count $count
+        }
+        lappend rows [list $units [fmt %.2f [expr {$c_i * 1e12}]] $count \
+            [fmt %.0f [expr {$count * $r_seg / 1e3}]] [fmt %.2f $part] [fmt %.1f $share] \
+            [expr {$ok ? "meets" : "misses"}]]
+    }
+    lappend lines "" [sentence "R_i leaves kT / C_i at OUT and R_in G kT / C_i, which reach the\
+        input through the gain G N / C_s and the CR-RC peak of 1/e. Each string's\
+        junction passes the current as 1 - s R C_j / 6, so the feedback string lowers\
+        the pole by R C_j / 6 and the input string delays the signal by as much: the\
+        step still reaches 63 % at R_i C_i, and the junction's change with the signal\
+        moves the peak only in second order. The design allows [fmt %.1f $allowance] e-\
+        for the two resistors at $hot_t C and holds R C_j / 6 within\
+        [fmt %.0f $share_limit] % of tau2, so that the first-order terms stay small. The\
+        table gives each candidate C_i with its segment count at the 3.6 us code (run\
+        rc_typical)."]
+    lappend lines ""
+    lappend lines {*}[table_lines [list "C_i units" "C_i (pF)" "segments a string at 3.6 us" "R_i (kOhm)" "R_in and R_i at $hot_t C (e-)" "R C_j / 6 over tau2 (%)" allowances] $rows]
+    if {$picked eq ""} {
+        fail "no C_i of [join $candidates {, }] units meets the allowances"
+    }
+    set c_i [pick integrator_c]
+    lappend lines "" "The design takes the fewest units that meet both: C_i is $picked units\
+        ([fmt %.2f [expr {$c_i * 1e12}]] pF), and R_i C_i is 3.6 us with\
+        [pick integrator_count] segments a string\
+        ([fmt %.0f [expr {[pick integrator_count] * $r_seg / 1e3}]] kOhm). Section 6 sets each\
+        code's count by its peaking time."
+
+    # ---- Output range ----------------------------------------------------------
+    set vdd_hot [dict get $corners hot vdd]
+    set shift   [pick shift]
+    set rest    [expr {$ground + $gain * $shift}]
+    set top     [expr {$rest + $gain * [pick swing] * $peak}]
+    set ceiling [expr {$vdd_hot - 2 * ([get mos_hot source_vdsat] + $margin)}]
+    dict set chosen verdicts out_room [list $top $ceiling]
+    lappend lines "" "OUT rests at [fmt %.3f $rest] V, the virtual ground plus G times the\
+        first stage's rest shift, and a 60 keV charge lifts it to [fmt %.3f $top] V at\
+        the hot corner. The output's cascoded pfet_m source at the branch current keeps\
+        saturated up to [fmt %.3f $ceiling] V, two saturation voltages of\
+        [fmt %.3f [get mos_hot source_vdsat]] V and two margins below 3.135 V (run mos_hot),\
+        so the top [verdict $top $ceiling] that ceiling."
+
+    # ---- Amplifiers ----------------------------------------------------------
+    set rows {}
+    set tau2 [expr {[pick integrator_count] * $r_seg * $c_i}]
+    dict for {corner setting} $corners {
+        set temp [dict get $setting temp]
+        set amp  [pair_figures $out mos_$corner amp amp_noise.txt $amp_fingers $temp]
+        set c_first [expr {$copies * $feedback + $c_s + [dict get $amp cin] + $wiring}]
+        set first_series  [enc_series [dict get $amp white] [expr {$c_first / $copies}] $peaking 1]
+        set first_flicker [enc_flicker [dict get $amp coefficient] [dict get $amp slope] \
+            [expr {$c_first / $copies}] $peaking 1]
+        set first [quadrature $first_series $first_flicker]
+        set second [second_enc [dict get $amp white] [dict get $amp coefficient] \
+            [dict get $amp slope] $bandwidth $tau2 $gain $c_s $copies $peak]
+        set integrator [integrator_enc $c_s $c_i $copies $temp $peak $gain]
+        dict set chosen shaper_parts $corner [dict create resistor [dict get $chosen resistor_part $corner] \
+            integrator $integrator first $first second $second]
+        lappend rows [list $corner [fmt %.2f [dict get $chosen resistor_part $corner]] \
+            [fmt %.2f $integrator] [fmt %.2f $first_series] [fmt %.2f $first_flicker] [fmt %.2f $second]]
+    }
+    lappend lines "" [sentence "Each amplifier of the shaper has an input pair of $amp_fingers pfet_in\
+        fingers a side at [fmt %.1f [expr {$amp_current * 1e6}]] uA a device (runs mos_*). The first\
+        stage's noise acts across the capacitance of its virtual ground, N units of\
+        Cf, C_s, its gate and the wiring, and reaches the input divided by N. The\
+        second amplifier's noise gain is 1 + G below 1 / (2 pi tau2) and 1 above it, up to\
+        its closed-loop bandwidth of [fmt %.1f [expr {$bandwidth / 1e6}]] MHz, and nothing after\
+        it shapes its 1/f noise, which counts from 1 Hz. The shaper's parts are below."]
+    lappend lines ""
+    lappend lines {*}[table_lines {corner "R_s (e-)" "R_in and R_i (e-)" "first amplifier, white (e-)" "first amplifier, 1/f (e-)" "second amplifier (e-)"} $rows]
+    return $lines
+}
+
+# ============================================================================
+# 5. Noise budget
+# ============================================================================
+
+proc sizing::section_budget {} {
+    variable chosen
+    variable q
+    namespace upvar design corners corners peaking peaking enc_leakage leakage \
+        enc_limit enc_limit enc_stretch enc_stretch other_allowance other
+    set pair   [pick pair]
+    set copies [pick copies]
+    set lines [list "" "## 5. Noise budget" ""]
+    lappend lines "The channel's ENC at 10 pA and 3.6 us is below by part, in quadrature, for\
+        CR-RC. The parallel part is the detector's 2qI and the reset element's 2qI. The\
+        pole-zero copies carry N times the leakage into the shaper, and their shot\
+        noise reaches the input divided by N squared. The last part is a design\
+        allowance of [fmt %.1f $other] e- for the CSA's cascode and output stage, the bias\
+        currents and extraction."
+    set rows {}
+    set totals [dict create]
+    dict for {corner setting} $corners {
+        set d [dict get $pair $corner]
+        set total_c [dict get $d total]
+        set series  [enc_series [dict get $d white] $total_c $peaking 1]
+        set flicker [enc_flicker [dict get $d coefficient] [dict get $d slope] $total_c $peaking 1]
+        set parallel [enc_parallel [expr {4 * $q * $leakage}] $peaking 1]
+        set copy    [enc_parallel [expr {2 * $q * $leakage / $copies}] $peaking 1]
+        set shaper  [dict get $chosen shaper_parts $corner]
+        set parts [list $series $flicker $parallel $copy [dict get $shaper resistor] \
+            [dict get $shaper integrator] [dict get $shaper first] [dict get $shaper second] $other]
+        set total [quadrature {*}$parts]
+        set input [quadrature $series $flicker $parallel]
+        dict set chosen budget $corner [dict create series $series flicker $flicker \
+            parallel $parallel copy $copy input $input total $total]
+        dict set totals $corner $total
+        lappend rows [list $corner {*}[lmap value $parts {fmt %.1f $value}] [fmt %.1f $input] [fmt %.1f $total]]
+    }
+    lappend lines ""
+    lappend lines {*}[table_lines {corner "pair series (e-)" "pair 1/f (e-)" "detector and reset (e-)" "copies (e-)" "R_s (e-)" "R_in and R_i (e-)" "first amplifier (e-)" "second amplifier (e-)" "allowance (e-)" "input pair, detector and reset (e-)" "total (e-)"} $rows]
+    set worst_corner [extreme $totals greatest]
+    set worst [dict get $totals $worst_corner]
+    dict set chosen verdicts enc [list $worst $enc_limit]
+    lappend lines "" "The worst total is [fmt %.1f $worst] e- at the $worst_corner corner, which\
+        [verdict $worst $enc_limit] the $enc_limit e- row and\
+        [verdict $worst $enc_stretch] the $enc_stretch e- stretch row. The input pair with\
+        the detector and reset element gives\
+        [fmt %.1f [dict get $chosen budget hot input]] e- at the hot corner."
+    lappend lines "" "The floor of CR-RC at 10 pA is\
+        [fmt %.1f [enc_parallel [expr {4 * $q * $leakage}] $peaking 1]] e- from the parallel\
+        noise alone. CR-(RC)^2 lowers it to\
+        [fmt %.1f [enc_parallel [expr {4 * $q * $leakage}] $peaking 2]] e- and CR-(RC)^3 to\
+        [fmt %.1f [enc_parallel [expr {4 * $q * $leakage}] $peaking 3]] e-, but each further\
+        integrator is one more amplifier carrying the 60 keV swing, and its peak falls\
+        from [fmt %.3f [peak_factor 1]] of the step to [fmt %.3f [peak_factor 2]] and\
+        [fmt %.3f [peak_factor 3]]. The channel is built as CR-RC, so the stretch row\
+        stays unmet with this analysis as its reason (sibling-tiles architecture,\
+        section 13, R2)."
+    return $lines
+}
+
+# ============================================================================
+# 6. Peaking time
+# ============================================================================
+
+proc sizing::section_peaking {} {
+    variable chosen
+    namespace upvar design shortest shortest longest longest codes codes \
+        setting_code setting_code peaking peaking rc_corners rc_corners \
+        temperatures temperatures xhigh_segment x_l nd_segment nd_l nd_w nd_w \
+        unit_side side
+    set passives_typ [pick passives_typ]
+    set p27      [dict get $passives_typ 27]
+    set c_unit   [pick unit_c]
+    set first_units [pick first_units]
+    set int_units   [pick integrator_units]
+    set c_s      [expr {$first_units * $c_unit}]
+    set c_i      [expr {$int_units * $c_unit}]
+    set r_x      [segment_r $p27 $x_l]
+
+    set lines [list "" "## 6. Peaking time" ""]
     set cards [kit::xhigh_cards [kit::xhigh_sheet res_typical__cap_typical]]
     lassign [dict get $cards body] body_tc1 body_tc2 body_tnom
     lassign [dict get $cards head] head_tc1 head_tc2
-    lappend lines "A plain xhigh_po and MIM time constant changes by a ratio of\
-        [fmt %.3f $plain_ratio] from -40 C to 85 C in the kit's model (run mos_tt). The\
-        kit's xhigh_po model puts tc1 = [fmt %.3g $body_tc1] (-1.47e-3 less 5e-7 times the\
-        sheet resistance) and tc2 = [fmt %.3g $body_tc2] on the body about $body_tnom C, and\
-        tc1 = [fmt %.3g $head_tc1] and tc2 = [fmt %.3g $head_tc2] on the contact ends. The MIM\
-        model has no temperature term. This agrees with the plan's 1.36\
-        (sibling-tiles architecture, section 13, R1), and exceeds the 8 % allowed."
+    lassign [kit::nd_cards] nd_tc1 nd_tc2 nd_tnom
+    lappend lines "R_s is a string of xhigh_po segments (W = 0.35 um, L = $x_l um,\
+        [fmt %.0f [expr {$r_x / 1e3}]] kOhm each) and R_i a string of res_generic_nd\
+        segments (W = $nd_w um, L = $nd_l um). PT\[3:0\] selects a tap on each string\
+        together, and C_s and C_i stay fixed. The kit's xhigh_po model puts tc1 =\
+        [fmt %.3g $body_tc1] (-1.47e-3 less 5e-7 times the sheet resistance) and tc2 =\
+        [fmt %.3g $body_tc2] on the body about $body_tnom C, and tc1 = [fmt %.3g $head_tc1] and\
+        tc2 = [fmt %.3g $head_tc2] on the contact ends. The n-diffusion has tc1 =\
+        [fmt %.3g $nd_tc1] and tc2 = [fmt %.3g $nd_tc2] about $nd_tnom C. The MIM model has no\
+        temperature term. The two time constants therefore drift in opposite\
+        directions, and the peaking time follows about the square root of their product."
     lappend lines "" "ngspice applies no model card's coefficients to a resistor whose value\
-        depends on its voltage, which the xhigh_po body is. The runs here therefore\
-        measure the xhigh_po at 27 C and carry it to each temperature with the\
-        kit's cards. Every bench that signoff runs sees the xhigh_po flat over\
-        temperature, so signoff cannot judge the peaking time's drift, and the\
-        res_iso_pw below shows its own drift there uncompensated."
-    lappend lines "" "The time constant is therefore compensated by putting res_iso_pw, a\
-        p-well resistor in deep n-well with a positive temperature coefficient, in\
-        series with the xhigh_po. At 27 C the xhigh_po carries [fmt %.1f [expr {$share * 100}]] %\
-        of the resistance, the share that gives the least spread over temperature at\
-        typical R and C. The table gives the time constant over temperature relative\
-        to 27 C at typical R and C, plain and compensated, at each R and C corner."
-    set rows {}
-    set plain_spreads {}
-    set comp_spreads  {}
-    dict for {name library} $rc_corners {
-        set run rc_$name
-        set passives_c [passives $run $library]
-        set comp [compensated $passives_c $passives_typ $share $segment_length $side]
-        set plain {}
-        dict for {t passive} $passives_c {
-            lappend plain [expr {[segment_r $passive $segment_length] * [unit_c $passive $side] \
-                / ([segment_r [dict get $passives_typ 27] $segment_length] * [unit_c [dict get $passives_typ 27] $side])}]
-        }
-        set plain_spread [spread_pct $plain]
-        set comp_spread  [spread_pct [dict values $comp]]
-        lappend plain_spreads $plain_spread
-        lappend comp_spreads $comp_spread
-        lappend rows [list $name $run [fmt %.3f [lindex $plain [lsearch $temperatures 27]]] \
-            [fmt %.1f $plain_spread] [fmt %.3f [dict get $comp 27]] \
-            [fmt %.3f [dict get $comp -40]] [fmt %.3f [dict get $comp 85]] [fmt %.1f $comp_spread]]
-        dict set rc_ratio $name [dict get $comp 27]
-        dict set rc_passives $name $passives_c
-    }
-    lappend lines ""
-    lappend lines {*}[table_lines {"R and C corner" run "plain at 27 C" "plain spread (%)" "compensated at 27 C" "at -40 C" "at 85 C" "compensated spread (%)"} $rows]
-    lappend lines "" "Spread is the greatest over the least value less one, over\
-        [join $temperatures {, }] C. The compensated spread is at most\
-        [fmt %.1f [tcl::mathfunc::max {*}$comp_spreads]] % against 8 %. The R and C corners\
-        move the product from [fmt %.3f [tcl::mathfunc::min {*}[dict values $rc_ratio]]] to\
-        [fmt %.3f [tcl::mathfunc::max {*}[dict values $rc_ratio]]] of typical, which the PT\
-        code trims."
+        depends on its voltage, which the xhigh_po body is (\"ngspice does not apply tc1,\
+        tc2 to resistors with equation for r\", skywater-pdk issue tracker). The figures\
+        here therefore measure the xhigh_po at 27 C and carry it to each temperature with\
+        the kit's cards, while the n-diffusion and its junction come from the runs at each\
+        temperature. The columns 'signoff sees' keep the xhigh_po at its 27 C value, as\
+        every bench that signoff runs does."
 
-    # ---- PT code table ---------------------------------------------------------
+    # ---- Code table ------------------------------------------------------------
     lassign [code_table $shortest $peaking $longest $setting_code $codes] table below above
-    set c_typ   [unit_c [dict get $passives_typ 27] $side]
-    set units   [expr {round($shaper_f / $c_typ)}]
-    set c_total [expr {$units * $c_typ}]
-    set r_setting [expr {$peaking / $c_total}]
-    set r_segment [segment_r [dict get $passives_typ 27] $segment_length]
-    # The iso_pw takes the remainder at the setting code, so that code is exact.
-    set setting_count [expr {round($share * $r_setting / $r_segment)}]
-    set r_iso     [expr {$r_setting - $setting_count * $r_segment}]
-    set iso_unit  [dict get $passives_typ 27 iso]
-    set segments  {}
-    set worst_step 0
-    set code_rows {}
+    set xhigh_counts {}
+    set nd_counts    {}
+    set rows {}
     for {set code 0} {$code < $codes} {incr code} {
         set wanted [lindex $table $code]
-        set count  [expr {round(($wanted / $c_total - $r_iso) / $r_segment)}]
-        lappend segments $count
-        set made [expr {($r_iso + $count * $r_segment) * $c_total}]
-        set error [expr {($made / $wanted - 1) * 100}]
-        set worst_step [expr {max($worst_step, abs($error))}]
-        lappend code_rows [list $code [format %04b $code] [fmt %.2f [expr {$wanted * 1e6}]] \
-            $count [fmt %.3f [expr {$made * 1e6}]] [fmt %+.2f $error]]
+        set xhigh  [expr {max(1, round($wanted / ($c_s * $r_x)))}]
+        set nd     [code_nd_count $p27 $xhigh $first_units $int_units $wanted]
+        lappend xhigh_counts $xhigh
+        lappend nd_counts $nd
+        set tau1 [expr {$xhigh * $r_x * $c_s}]
+        set tau2 [tcl::mathop::+ {*}[integrator_tau $p27 $nd $c_i]]
+        set made [code_peaking $p27 $xhigh $nd $first_units $int_units]
+        lappend rows [list $code [format %04b $code] [fmt %.2f [expr {$wanted * 1e6}]] \
+            $xhigh $nd [fmt %.3f [expr {$tau1 * 1e6}]] [fmt %.3f [expr {$tau2 * 1e6}]] \
+            [fmt %.3f [expr {$made * 1e6}]] [fmt %+.2f [expr {($made / $wanted - 1) * 100}]]]
     }
-    lappend lines "" "The shaper's time constant is a res_iso_pw of\
-        [fmt %.0f [expr {$r_iso / 1e3}]] kOhm in series with a string of xhigh_po\
-        segments (W = 0.35 um, L = $segment_length um,\
-        [fmt %.1f [expr {$r_segment / 1e3}]] kOhm each) tapped by PT\[3:0\], on\
-        $units MIM units of [fmt %.1f [expr {$c_typ * 1e15}]] fF\
-        ([fmt %.2f $side] um square plates, [fmt %.2f [expr {$c_total * 1e12}]] pF),\
-        the leaf cap_unit, against [fmt %.2f $exact_side] um for exactly\
-        [fmt %.0f [expr {$unit_f * 1e15}]] fF.\
-        The iso_pw is [fmt %.0f [expr {$r_iso / $iso_unit * 100}]] um of a W = 2.65 um\
-        resistor at [fmt %.0f [expr {$iso_unit / 1e3}]] kOhm a 100 um. The codes step by\
-        [fmt %.1f [expr {($below - 1) * 100}]] % up to code $setting_code, the 3.6 us setting,\
-        and by [fmt %.1f [expr {($above - 1) * 100}]] % above it. The table gives each code\
-        at typical R and C, 27 C (run mos_tt)."
+    dict set chosen xhigh_counts $xhigh_counts
+    dict set chosen nd_counts $nd_counts
+    lappend lines "" "The codes step by [fmt %.1f [expr {($below - 1) * 100}]] % up to code\
+        $setting_code, the 3.6 us setting, and by [fmt %.1f [expr {($above - 1) * 100}]] % above\
+        it. C_s is $first_units units ([fmt %.1f [expr {$c_s * 1e15}]] fF) and C_i is $int_units\
+        units ([fmt %.2f [expr {$c_i * 1e12}]] pF). The table gives each code's taps at typical\
+        R and C, 27 C (run rc_typical). R_in and R_i take the same count, and tau2 is\
+        R_i C_i, the pole and the strings' delay together."
     lappend lines ""
-    lappend lines {*}[table_lines {code "PT[3:0]" "target (us)" "xhigh_po segments" "made (us)" "error (%)"} $code_rows]
+    lappend lines {*}[table_lines {code "PT[3:0]" "target (us)" "xhigh_po segments" "n-diffusion segments a string" "tau1 (us)" "tau2 (us)" "peaking (us)" "error (%)"} $rows]
 
+    # ---- Tap switches ------------------------------------------------------------
+    namespace upvar design switch_crossing crossing switch_share switch_share \
+        virtual_ground ground
+    set ron    [get switch_slow_cold switch_ron]
+    set r_s0   [expr {[lindex $xhigh_counts 0] * $r_x}]
+    set r_i0   [expr {[lindex $nd_counts 0] * [dict get $p27 nd]}]
+    set w_s    [expr {max(1.0, ceil($ron / ($switch_share / 100 * $r_s0) * 2 - 1e-9) / 2)}]
+    set w_i    [expr {max(1.0, ceil($ron / ($switch_share / 100 * $r_i0) * 2 - 1e-9) / 2)}]
+    dict set chosen switch_widths [list $w_s $w_i]
+    dict set chosen switch_ron $ron
+    lappend lines "" "Each tap switch is a pfet_g5v0d10v5 of L = 0.5 um with its source on a\
+        virtual ground at [fmt %.2f $ground] V, its gate at 0 V when on and its n-well at\
+        VDD. At the slow and cold crossing ([dict get $crossing process],\
+        [dict get $crossing vdd] V, [dict get $crossing temp] C) a switch of W = 1 um is\
+        [fmt %.1f [expr {$ron / 1e3}]] kOhm (run switch_slow_cold). Each string's switches are\
+        as wide as holds the on resistance within [fmt %.0f $switch_share] % of the shortest\
+        code's resistor, in steps of 0.5 um: W = [fmt %.1f $w_s] um on R_s, against\
+        [fmt %.2f [expr {$r_s0 / 1e6}]] MOhm at code 0, and W = [fmt %.1f $w_i] um on R_in and\
+        R_i, against [fmt %.0f [expr {$r_i0 / 1e3}]] kOhm. A longer code sees less of it."
+
+    # ---- Spread at every code and corner -------------------------------------
+    set true_rows  {}
+    set spreads    [dict create]
+    set seen_worst [dict create]
+    foreach name [dict keys $rc_corners] {
+        dict set spreads $name {}
+    }
+    for {set code 0} {$code < $codes} {incr code} {
+        set row [list $code]
+        dict for {name library} $rc_corners {
+            set p [dict get $chosen passives $name]
+            set true {}
+            set seen {}
+            foreach t $temperatures {
+                lappend true [code_peaking [dict get $p $t] [lindex $xhigh_counts $code] \
+                    [lindex $nd_counts $code] $first_units $int_units]
+                lappend seen [code_peaking [dict get $p $t] [lindex $xhigh_counts $code] \
+                    [lindex $nd_counts $code] $first_units $int_units 1]
+            }
+            set spread [spread_pct $true]
+            dict lappend spreads $name $spread
+            dict set seen_worst $name [expr {max([dict exists $seen_worst $name] ? [dict get $seen_worst $name] : 0, [spread_pct $seen])}]
+            lappend row [fmt %.1f $spread]
+        }
+        lappend true_rows $row
+    }
+    lappend lines "" "The true spread of each code over [join $temperatures {, }] C, the greatest\
+        over the least peaking time less one, is below at each R and C corner."
+    lappend lines ""
+    lappend lines {*}[table_lines [concat code [lmap name [dict keys $rc_corners] {string cat $name " (%)"}]] $true_rows]
+    set widest [dict create]
+    dict for {name values} $spreads {
+        dict set widest $name [tcl::mathfunc::max {*}$values]
+    }
+    set worst_name   [extreme $widest greatest]
+    set worst_spread [dict get $widest $worst_name]
+    dict set chosen worst_spread $worst_spread
+    dict set chosen verdicts spread [list $worst_spread 8.0]
+    set seen_greatest [tcl::mathfunc::max {*}[dict values $seen_worst]]
+    lappend lines "" "The widest true spread is [fmt %.1f $worst_spread] % at the $worst_name corner,\
+        which [verdict $worst_spread 8.0] the 8 % allowed. Each string is one material, so\
+        the spread hardly moves with the code. The widest spread over the codes at each\
+        corner is below, true and as signoff sees it with the xhigh_po flat."
     set rows {}
-    set trim_spreads [dict create]
+    dict for {name values} $spreads {
+        lappend rows [list $name [fmt %.1f [tcl::mathfunc::max {*}$values]] \
+            [fmt %.1f [dict get $seen_worst $name]]]
+    }
+    lappend lines ""
+    lappend lines {*}[table_lines {"R and C corner" "true (%)" "signoff sees (%)"} $rows]
+    lappend lines "" "The spread that signoff sees reaches [fmt %.1f $seen_greatest] % because it\
+        sees the n-diffusion's drift alone. signoff judges no spread, only the peaking\
+        time at each corner, which the table of the 3.6 us code below gives."
+
+    # ---- The 3.6 us code over temperature --------------------------------------
+    set rows {}
+    set p [dict get $chosen passives typical]
+    set base [code_peaking [dict get $p 27] [lindex $xhigh_counts $setting_code] \
+        [lindex $nd_counts $setting_code] $first_units $int_units]
+    foreach t {-40 27 85} {
+        set true [code_peaking [dict get $p $t] [lindex $xhigh_counts $setting_code] \
+            [lindex $nd_counts $setting_code] $first_units $int_units]
+        set seen [code_peaking [dict get $p $t] [lindex $xhigh_counts $setting_code] \
+            [lindex $nd_counts $setting_code] $first_units $int_units 1]
+        dict set chosen setting_true $t $true
+        dict set chosen setting_seen $t $seen
+        lappend rows [list "$t C" [fmt %.3f [expr {$true * 1e6}]] [fmt %.3f [expr {$true / $base}]] \
+            [fmt %.3f [expr {$seen * 1e6}]] [fmt %.3f [expr {$seen / $base}]]]
+    }
+    lappend lines "" "The 3.6 us code at typical R and C is below, true and as signoff sees it."
+    lappend lines ""
+    lappend lines {*}[table_lines {temperature "true (us)" "true over 27 C" "signoff sees (us)" "signoff sees, over 27 C"} $rows]
+
+    # ---- Trim codes ------------------------------------------------------------
+    set rows {}
     dict for {name library} $rc_corners {
-        set passives_c [dict get $rc_passives $name]
+        set p [dict get $chosen passives $name]
         set peaks {}
-        foreach count $segments {
-            set p [dict get $passives_c 27]
-            set r [expr {$r_iso * [dict get $p iso] / $iso_unit + $count * [segment_r $p $segment_length]}]
-            lappend peaks [expr {$r * $units * [unit_c $p $side]}]
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend peaks [code_peaking [dict get $p 27] [lindex $xhigh_counts $code] \
+                [lindex $nd_counts $code] $first_units $int_units]
         }
         lassign [trim_code $peaks 1.0 $peaking] trim made
         set over {}
         foreach t $temperatures {
-            set p [dict get $passives_c $t]
-            set r [expr {$r_iso * [dict get $p iso] / $iso_unit \
-                + [lindex $segments $trim] * [segment_r $p $segment_length]}]
-            lappend over [expr {$r * $units * [unit_c $p $side]}]
+            lappend over [code_peaking [dict get $p $t] [lindex $xhigh_counts $trim] \
+                [lindex $nd_counts $trim] $first_units $int_units]
         }
+        set cold [code_peaking [dict get $p -40] [lindex $xhigh_counts $trim] [lindex $nd_counts $trim] $first_units $int_units]
+        set hot  [code_peaking [dict get $p 85] [lindex $xhigh_counts $trim] [lindex $nd_counts $trim] $first_units $int_units]
+        dict set chosen trim $name $trim
         lappend rows [list $name rc_$name [fmt %.2f [expr {[lindex $peaks $setting_code] * 1e6}]] \
             $trim [format %04b $trim] [fmt %.2f [expr {$made * 1e6}]] \
-            [fmt %.2f [expr {[tcl::mathfunc::min {*}$over] * 1e6}]] \
-            [fmt %.2f [expr {[tcl::mathfunc::max {*}$over] * 1e6}]] [fmt %.1f [spread_pct $over]]]
-        dict set trim_spreads $name [spread_pct $over]
+            [fmt %.2f [expr {$cold * 1e6}]] [fmt %.2f [expr {$hot * 1e6}]] [fmt %.1f [spread_pct $over]]]
     }
-    lappend lines "" "At each R and C corner the code below restores 3.6 us at 27 C. The last\
-        columns give that code's peaking time over temperature, since the iso_pw share\
-        differs from code to code."
+    lappend lines "" "At each R and C corner the code below restores 3.6 us at 27 C, searched at\
+        27 C and held at -40 C and 85 C."
     lappend lines ""
-    lappend lines {*}[table_lines [list "R and C corner" run "code $setting_code (us)" "trim code" "PT\[3:0\]" "trimmed (us)" "least over T (us)" "greatest over T (us)" "spread (%)"] $rows]
-    set widest [extreme $trim_spreads greatest]
-    lappend lines "" "A trim code far from code $setting_code changes the iso_pw share, and the\
-        compensation with it. The widest spread is\
-        [fmt %.1f [dict get $trim_spreads $widest]] % at the $widest corner, which\
-        [verdict [dict get $trim_spreads $widest] 8.0] the 8 % allowed. The shaper must\
-        therefore keep the share at every code, with res_iso_pw in the tapped string in\
-        proportion to the xhigh_po or with the code selecting capacitance. That choice\
-        is left to the shaper."
-
-    # ---- 6. Wake-up -------------------------------------------------------------
-    set sigma_input [mismatch_sigma input]
-    set sigma_reset [mismatch_sigma reset]
-    set avt_input [expr {sqrt(2) * $sigma_input * sqrt(5 * 0.5) * 1e3}]
-    set avt_reset [expr {sqrt(2) * $sigma_reset * sqrt($reset_w * $reset_l) * 1e3}]
-    set q6   [expr {$six_kev / $pair_ev * $q}]
-    set v6   [expr {$q6 / $feedback}]
-    lappend lines "" "## 6. Wake-up" ""
-    lappend lines "Cf is one MIM unit of [fmt %.0f [expr {$feedback * 1e15}]] fF, so 6 keV\
-        ([fmt %.3f [expr {$q6 * 1e15}]] fC) steps the CSA output by\
-        [fmt %.2f [expr {$v6 * 1e3}]] mV. The reset element is a pfet_g5v0d10v5 of\
-        W = $reset_w um and L = $reset_l um ([expr {$reset_w * $reset_l}] um2 of gate) with its\
-        source at the CSA output, its drain at the input and a fixed gate, so that its\
-        incremental resistance is n UT / I. The pole-zero copy is $copy_count such devices\
-        ([expr {$copy_count * $reset_w * $reset_l}] um2) on the same gate, across\
-        $copy_count MIM units. The decay time constant Cf / (gm + gds) at each corner and\
-        leakage is below."
-    set rows {}
-    set residual_rows {}
-    set worst_residual 0
-    set ut_rows {}
-    dict for {corner setting} $corners {
-        set run  mos_$corner
-        set temp [dict get $setting temp]
-        set ut   [thermal_voltage $temp]
-        foreach {label leak} {low 0.7 high 10} {
-            lassign [reset_decay $run $label $temp] n tau
-            # Replica and copy mismatch, 3 sigma each, and the hold pedestal.
-            set pedestal [expr {$dummy_residual * [get $run switch_small_fc] * 1e-15 / 2 / $feedback}]
-            set replica  [expr {3 * sqrt(2) * $sigma_reset}]
-            set offset   [expr {$replica + $pedestal}]
-            set excursion [expr {$offset + $replica + $pedestal}]
-            set copy     [expr {3 * $sigma_reset * sqrt(1 + 1.0 / $copy_count) / ($n * $ut)}]
-            set residual [wakeup_residual_pct $copy $excursion $v6 $peaking $tau $wakeup_time]
-            set worst_residual [expr {max($worst_residual, $residual)}]
-            lappend rows [list $corner $run "$leak pA" [fmt %.2f $n] [fmt %.0f [expr {$tau * 1e6}]] \
-                [fmt %.3f [get $run reset_${label}_vs]]]
-            lappend residual_rows [list $corner "$leak pA" [fmt %.2f [expr {$offset * 1e3}]] \
-                [fmt %.2f [expr {$excursion * 1e3}]] [fmt %.2f [expr {$copy * 100}]] [fmt %.3f $residual]]
-        }
-    }
-    lappend lines ""
-    lappend lines {*}[table_lines {corner run leakage n "tau (us)" "output level at gate 1.2 V (V)"} $rows]
-    lappend lines "" "The kit's mismatch was drawn for $mismatch_count instances of each device in\
-        one operating point at tt with a fixed seed (run mismatch_tt). The input finger\
-        gives a threshold sigma of [fmt %.2f [expr {$sigma_input * 1e3}]] mV, an Avt of\
-        [fmt %.1f $avt_input] mV um for a pair. The reset element gives\
-        [fmt %.2f [expr {$sigma_reset * 1e3}]] mV, an Avt of [fmt %.1f $avt_reset] mV um.\
-        Each sigma is the drain current's sigma over gm, so it also carries the\
-        current factor's mismatch, and it stands above the design review's figure of\
-        about 12 mV um (sibling-tiles design review, section 3). The residual below\
-        uses the reset element's own sigma."
-    lappend lines "" "In power-down the CSA input and output are held, the output at the level\
-        of a replica of the reset element plus an offset toward the fast side. The\
-        offset is the replica's 3 sigma mismatch plus the hold pedestal, so the first\
-        excursion turns the reset element on at every corner and leakage. On release\
-        the bias starts first, the input hold opens once the bias has settled, and the\
-        output hold opens last, so the amplifier holds its output while the input\
-        switch's charge lands. The hold switches are W = $switch_w um, L = 0.5 um pfets\
-        with half-size dummies, and the pedestal takes [fmt %.0f [expr {$dummy_residual * 100}]] %\
-        of each switch's half charge as left after the dummy, a design allowance."
-    set rows {}
-    dict for {corner setting} $corners {
-        set run mos_$corner
-        lappend rows [list $corner $run [fmt %.2f [get $run switch_wide_fc]] \
-            [fmt %.2f [get $run switch_small_fc]] \
-            [fmt %.1f [expr {[get $run switch_small_fc] / 2 / ($q6 * 1e15)}]] \
-            [fmt %.3f [expr {$dummy_residual * [get $run switch_small_fc] / 2}]]]
-    }
-    lappend lines "" "The channel charge that a hold switch releases when it opens at 1.6 V is\
-        below, against the 6 keV charge of [fmt %.3f [expr {$q6 * 1e15}]] fC."
-    lappend lines ""
-    lappend lines {*}[table_lines [list corner run "W = 1 um (fC)" "W = $switch_w um (fC)" "half of it in 6 keV charges" "after dummy (fC)"] $rows]
-    lappend lines "" "The residual at [fmt %.0f [expr {$wakeup_time * 1e6}]] us after release\
-        follows from the copy's 3 sigma mismatch, the worst excursion and the CSA decay.\
-        The channel rule allows [fmt %.1f $residual_limit] % of the 6 keV peak (Rules\
-        added to the channel's plan, section 2)."
-    lappend lines ""
-    lappend lines {*}[table_lines {corner leakage "hold offset (mV)" "worst excursion (mV)" "copy mismatch, 3 sigma (%)" "residual (% of 6 keV)"} $residual_rows]
-    lappend lines "" "The worst residual is [fmt %.3f $worst_residual] %, which\
-        [verdict $worst_residual $residual_limit] the\
-        [fmt %.1f $residual_limit] % split."
-
-    # ---- 7. Runs ----------------------------------------------------------------
-    lappend lines "" "## 7. Runs" ""
-    lappend lines "Each run is one ngspice deck from sizing/decks, filled by sizing/sizing.tcl\
-        and run on one thread in its own folder."
-    set rows {}
-    foreach run $runs {
-        lappend rows [list $run [lindex [split $run _] 0].sp]
-    }
-    lappend lines ""
-    lappend lines {*}[table_lines {run deck} $rows]
-
-    set handle [open $file.tmp w]
-    puts $handle [join $lines "\n"]
-    close $handle
-    file rename -force $file.tmp $file
+    lappend lines {*}[table_lines [list "R and C corner" run "code $setting_code at 27 C (us)" "trim code" "PT\[3:0\]" "trimmed at 27 C (us)" "at -40 C (us)" "at 85 C (us)" "spread (%)"] $rows]
+    return $lines
 }
+
+# ============================================================================
+# 7. Wake-up
+# ============================================================================
 
 # Slope factor and CSA decay time constant of the reset element.
 proc sizing::reset_decay {run label temp} {
@@ -779,6 +1041,285 @@ proc sizing::mismatch_sigma {device} {
     return [expr {$sigma / [get mismatch_tt ${device}_gm]}]
 }
 
+proc sizing::section_wakeup {} {
+    variable chosen
+    variable q
+    variable pair_ev
+    namespace upvar design corners corners feedback_f feedback six_kev_ev six_kev \
+        reset_w reset_w reset_l reset_l reset_gate reset_gate switch_w switch_w \
+        dummy_residual dummy_residual wakeup_time wakeup_time residual_limit residual_limit \
+        hold_opening opening peaking peaking mismatch_count mismatch_count \
+        virtual_ground ground
+    set copies [pick copies]
+    set sigma_input [mismatch_sigma input]
+    set sigma_reset [mismatch_sigma reset]
+    set avt_input [expr {sqrt(2) * $sigma_input * sqrt(5 * 0.5) * 1e3}]
+    set avt_reset [expr {sqrt(2) * $sigma_reset * sqrt($reset_w * $reset_l) * 1e3}]
+    set q6 [expr {$six_kev / $pair_ev * $q}]
+    set v6 [expr {$q6 / $feedback}]
+    set lines [list "" "## 7. Wake-up" ""]
+    lappend lines "Cf is one MIM unit of [fmt %.0f [expr {$feedback * 1e15}]] fF, so 6 keV\
+        ([fmt %.3f [expr {$q6 * 1e15}]] fC) steps the CSA output by\
+        [fmt %.2f [expr {$v6 * 1e3}]] mV. The reset element is a pfet_g5v0d10v5 of\
+        W = $reset_w um and L = $reset_l um ([expr {$reset_w * $reset_l}] um2 of gate) with its\
+        source at the CSA output, its drain at the input and its gate at\
+        [fmt %.2f $reset_gate] V, so that its incremental resistance is n UT / I. The\
+        pole-zero copy is $copies such devices ([expr {$copies * $reset_w * $reset_l}] um2) on the\
+        same gate, with their drains at the shaper's virtual ground, across $copies MIM units.\
+        The decay time constant Cf / (gm + gds) at each corner and leakage is below."
+    set rows {}
+    set decays [dict create]
+    dict for {corner setting} $corners {
+        set run  mos_$corner
+        set temp [dict get $setting temp]
+        foreach {label leak} {low 0.7 high 10} {
+            lassign [reset_decay $run $label $temp] n tau
+            dict set decays $corner $label [list $n $tau]
+            lappend rows [list $corner $run "$leak pA" [fmt %.2f $n] [fmt %.0f [expr {$tau * 1e6}]] \
+                [fmt %.3f [get $run reset_${label}_vs]]]
+        }
+    }
+    lappend lines ""
+    lappend lines {*}[table_lines [list corner run leakage n "tau (us)" "output level at gate [fmt %.2f $reset_gate] V (V)"] $rows]
+    lappend lines "" "The kit's mismatch was drawn for $mismatch_count instances of each device in\
+        one operating point at tt with a fixed seed (run mismatch_tt). The input finger\
+        gives a threshold sigma of [fmt %.2f [expr {$sigma_input * 1e3}]] mV, an Avt of\
+        [fmt %.1f $avt_input] mV um for a pair. The reset element gives\
+        [fmt %.2f [expr {$sigma_reset * 1e3}]] mV, an Avt of [fmt %.1f $avt_reset] mV um.\
+        Each sigma is the drain current's sigma over gm, so it also carries the\
+        current factor's mismatch, and it stands above the design review's figure of\
+        about 12 mV um (sibling-tiles design review, section 3). The residual below\
+        uses the reset element's own sigma."
+    lappend lines "" "In power-down the CSA input and output are held, the output at the level\
+        of a replica of the reset element plus an offset toward the fast side. The\
+        offset is the replica's 3 sigma mismatch plus the hold pedestal, so the first\
+        excursion turns the reset element on at every corner and leakage. On release\
+        the bias starts first, the input hold opens once the bias has settled, and the\
+        output hold opens last, so the amplifier holds its output while the input\
+        switch's charge lands. The hold switches are W = $switch_w um, L = 0.5 um pfets\
+        with half-size dummies, and the pedestal takes [fmt %.0f [expr {$dummy_residual * 100}]] %\
+        of each switch's half charge as left after the dummy, a design allowance."
+    set rows {}
+    dict for {corner setting} $corners {
+        set run mos_$corner
+        lappend rows [list $corner $run [fmt %.2f [get $run switch_wide_fc]] \
+            [fmt %.2f [get $run switch_small_fc]] \
+            [fmt %.1f [expr {[get $run switch_small_fc] / 2 / ($q6 * 1e15)}]] \
+            [fmt %.3f [expr {$dummy_residual * [get $run switch_small_fc] / 2}]]]
+    }
+    lappend lines "" "The channel charge that a hold switch releases when it opens at 1.6 V is\
+        below, against the 6 keV charge of [fmt %.3f [expr {$q6 * 1e15}]] fC."
+    lappend lines ""
+    lappend lines {*}[table_lines [list corner run "W = 1 um (fC)" "W = $switch_w um (fC)" "half of it in 6 keV charges" "after dummy (fC)"] $rows]
+
+    set rows {}
+    set residuals [dict create]
+    set openings  [dict create]
+    dict for {corner setting} $corners {
+        set run  mos_$corner
+        set temp [dict get $setting temp]
+        set ut   [thermal_voltage $temp]
+        foreach {label leak} {low 0.7 high 10} {
+            lassign [dict get $decays $corner $label] n tau
+            # Replica and copy mismatch, 3 sigma each, and the hold pedestal.
+            set pedestal  [expr {$dummy_residual * [get $run switch_small_fc] * 1e-15 / 2 / $feedback}]
+            set replica   [expr {3 * sqrt(2) * $sigma_reset}]
+            set offset    [expr {$replica + $pedestal}]
+            set excursion [expr {$offset + $replica + $pedestal}]
+            set copy      [expr {3 * $sigma_reset * sqrt(1 + 1.0 / $copies) / ($n * $ut)}]
+            set residual  [wakeup_residual_pct $copy $excursion $v6 $peaking $tau \
+                [expr {$wakeup_time - $opening}]]
+            set last      [latest_opening $copy $excursion $v6 $peaking $tau $wakeup_time $residual_limit]
+            dict set residuals "$corner and $leak pA" $residual
+            dict set openings "$corner and $leak pA" $last
+            lappend rows [list $corner "$leak pA" [fmt %.2f [expr {$offset * 1e3}]] \
+                [fmt %.2f [expr {$excursion * 1e3}]] [fmt %.2f [expr {$copy * 100}]] \
+                [fmt %.3f $residual] [fmt %.0f [expr {$last * 1e6}]]]
+        }
+    }
+    set worst_residual [dict get $residuals [extreme $residuals greatest]]
+    set latest_case [extreme $openings least]
+    set latest [dict get $openings $latest_case]
+    dict set chosen worst_residual $worst_residual
+    dict set chosen latest_opening $latest
+    dict set chosen verdicts residual [list $worst_residual $residual_limit]
+    dict set chosen verdicts opening [list $opening $latest]
+    lappend lines "" "The residual follows from the copy's 3 sigma mismatch, the worst excursion\
+        and the CSA decay, counted from the opening of the output hold. The design opens\
+        that hold [fmt %.0f [expr {$opening * 1e6}]] us after PD falls, and the table gives the\
+        residual at [fmt %.0f [expr {$wakeup_time * 1e6}]] us after PD falls, with the latest\
+        opening that still keeps the [fmt %.1f $residual_limit] % split of the channel rule\
+        (Rules added to the channel's plan, section 2)."
+    lappend lines ""
+    lappend lines {*}[table_lines {corner leakage "hold offset (mV)" "worst excursion (mV)" "copy mismatch, 3 sigma (%)" "residual (% of 6 keV)" "latest opening (us)"} $rows]
+    lappend lines "" "The worst residual is [fmt %.3f $worst_residual] %, which\
+        [verdict $worst_residual $residual_limit] the [fmt %.1f $residual_limit] % split. The\
+        latest opening is [fmt %.0f [expr {$latest * 1e6}]] us after PD falls, at $latest_case,\
+        and the design's [fmt %.0f [expr {$opening * 1e6}]] us [verdict $opening $latest] it."
+    return $lines
+}
+
+# ============================================================================
+# 8. Power
+# ============================================================================
+
+proc sizing::section_power {} {
+    variable chosen
+    namespace upvar design branches branches power_limit_uw power_limit \
+        worst_power worst_point leakages leakages
+    set copies [pick copies]
+    set hot_t  [dict get $worst_point temp]
+    set vdd    [dict get $worst_point vdd]
+    set ratio  [expr {[get rc_typical nd@$hot_t] / [get rc_typical nd@27]}]
+    set scale  [bias_scale $hot_t]
+    set low_ratio [expr {[get rc_low nd@$hot_t] / [get rc_typical nd@27]}]
+    set low_scale [reference_factor $hot_t $low_ratio]
+    dict set chosen bias_scale $scale
+    set lines [list "" "## 8. Power" ""]
+    lappend lines "Every branch is mirrored from one reference, self-biased over res_generic_nd,\
+        whose current is proportional to absolute temperature over that resistor. At\
+        $hot_t C its current is [fmt %.3f $scale] times the tt value:\
+        [fmt %.3f [reference_factor $hot_t 1.0]] from temperature over\
+        [fmt %.4f $ratio] from the resistor (run rc_typical). The kit's ff and ss libraries\
+        keep resistors typical, so the process corner does not move this current to\
+        first order. The pole-zero copies and the reset element carry the leakage\
+        alone. The table gives each branch at tt and at $hot_t C and $vdd V (design\
+        review, F7)."
+    set rows {}
+    set sum 0.0
+    dict for {branch current} $branches {
+        set sum [expr {$sum + $current}]
+        lappend rows [list $branch [fmt %.1f [expr {$current * 1e6}]] \
+            [fmt %.1f [expr {$current * 3.3 * 1e6}]] \
+            [fmt %.1f [expr {$current * $scale * $vdd * 1e6}]]]
+    }
+    set leak [expr {($copies + 1) * [tcl::mathfunc::max {*}$leakages]}]
+    set sum [expr {$sum + $leak}]
+    lappend rows [list "reset and $copies copies" [fmt %.5f [expr {$leak * 1e6}]] \
+        [fmt %.5f [expr {$leak * 3.3 * 1e6}]] [fmt %.5f [expr {$leak * $vdd * 1e6}]]]
+    set worst [expr {($sum - $leak) * $scale * $vdd * 1e6 + $leak * $vdd * 1e6}]
+    lappend rows [list total [fmt %.1f [expr {$sum * 1e6}]] [fmt %.1f [expr {$sum * 3.3 * 1e6}]] \
+        [fmt %.1f $worst]]
+    lappend lines ""
+    lappend lines {*}[table_lines {branch "current at tt (uA)" "power at tt (uW)" "power at worst point (uW)"} $rows]
+    dict set chosen worst_power $worst
+    dict set chosen verdicts power [list $worst $power_limit]
+    lappend lines "" "The worst point draws [fmt %.0f $worst] uW against the $power_limit uW\
+        limit, which it [verdict $worst $power_limit]. At the low R and C corner the\
+        reference runs [fmt %.3f [expr {$low_scale / $scale}]] times higher, for\
+        [fmt %.0f [expr {$worst * $low_scale / $scale}]] uW, a crossing outside signoff's\
+        corners."
+    return $lines
+}
+
+# ============================================================================
+# 9. Runs
+# ============================================================================
+
+proc sizing::section_runs {out} {
+    variable runs
+    set lines [list "" "## 9. Runs" ""]
+    lappend lines "Each run is one ngspice deck from sizing/decks, filled by sizing/sizing.tcl\
+        and run on one thread in its own folder."
+    set rows {}
+    foreach run $runs {
+        set deck [lindex [split $run _] 0].sp
+        if {[string match iso_* $run]} {
+            set deck $run.sp
+        }
+        lappend rows [list $run $deck]
+    }
+    lappend lines ""
+    lappend lines {*}[table_lines {run deck} $rows]
+    set fed_end    [get iso_fed fed_end]
+    set high  [get iso_held held_high]
+    set low   [get iso_held held_low]
+    set well  [get iso_held held_well]
+    if {$fed_end < 1e-6 * 0.999} {
+        set fed "stopped at [fmt %.2g $fed_end] s of its 1 us, with the time step too small"
+    } else {
+        set fed "ran its whole 1 us"
+    }
+    lappend lines "" "The runs iso_fed and iso_held keep the design review's case against\
+        res_iso_pw (sibling-tiles design review, section 4, G2), a W = 2.65 um and\
+        L = $design::iso_l um resistor at tt. Fed with 1 uA, it finds no operating\
+        point: every stepping method fails and ngspice's transient operating point does\
+        not end, so iso_fed starts a transient from zero instead, which $fed. Held at\
+        1.6 V and 1.5 V, its ends draw [fmt %.3g $high] A and [fmt %.3g $low] A and its well\
+        [fmt %.3g $well] A, which sum to [fmt %.3g [expr {$high + $low + $well}]] A where\
+        they must sum to zero. The channel uses no res_iso_pw."
+    return $lines
+}
+
+# ============================================================================
+# Report
+# ============================================================================
+
+proc sizing::report {out file} {
+    variable chosen
+    set chosen [dict create]
+    set lines {}
+    lappend lines "<!-- Generated by sizing/sizing.tcl (make sizing). Do not edit. -->"
+    lappend lines "" "# Sizing report" ""
+    lappend lines "This report is written by sizing/sizing.tcl from ngspice runs of the kit's\
+        models under \$PDK_ROOT, each run on one thread in its own folder under\
+        $out/. Each table names the run that made its figures. The runs\
+        are listed in section 9."
+    lappend lines {*}[section_target]
+    lappend lines {*}[section_pair $out]
+    lappend lines {*}[section_first_stage]
+    lappend lines {*}[section_integrator $out]
+    lappend lines {*}[section_budget]
+    lappend lines {*}[section_peaking]
+    lappend lines {*}[section_wakeup]
+    lappend lines {*}[section_power]
+    lappend lines {*}[section_runs $out]
+    lappend lines {*}[section_verdicts]
+
+    set handle [open $file.tmp w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    file rename -force $file.tmp $file
+}
+
+# Every limit that the report judges, with its figure.
+proc sizing::section_verdicts {} {
+    set labels {
+        resistor_part "R_s part at 85 C (e-)"
+        swing         "60 keV swing against the first stage's room at 3.135 V (V)"
+        out_room      "top of OUT at 60 keV against its ceiling at 3.135 V (V)"
+        enc           "channel ENC, worst corner (e-)"
+        spread        "true peaking-time spread, worst code and corner (%)"
+        residual      "wake-up residual at 100 us (% of 6 keV)"
+        opening       "output hold opening against the latest (s)"
+        power         "power at 85 C and 3.465 V (uW)"
+    }
+    set rows {}
+    set missed {}
+    set judged [pick verdicts]
+    dict for {key label} $labels {
+        if {![dict exists $judged $key]} {
+            fail "limit '$key' was not judged"
+        }
+        lassign [dict get $judged $key] value limit
+        set verdict [verdict $value $limit]
+        if {$verdict eq "misses"} {
+            lappend missed $key
+        }
+        lappend rows [list $label [fmt %.4g $value] [fmt %.4g $limit] $verdict]
+    }
+    set lines [list "" "## 10. Limits" ""]
+    lappend lines "Every limit that this report judges is below, with its figure."
+    lappend lines ""
+    lappend lines {*}[table_lines {limit figure "at most" verdict} $rows]
+    if {[llength $missed]} {
+        lappend lines "" "Missed: [join $missed {, }]."
+    } else {
+        lappend lines "" "Every limit is met."
+    }
+    return $lines
+}
+
 # ============================================================================
 # Main
 # ============================================================================
@@ -795,9 +1336,7 @@ proc sizing::main {arguments} {
     }
     file delete -force $out
     file mkdir $out
-    write_decks $out
-    kit::run_decks [lmap run $sizing::runs {file join $out $run}]
-    read_runs $out
+    run_all $out
     report $out $report
     puts "sizing: wrote $report"
 }

@@ -78,7 +78,7 @@ test pair-bench-sense {a 2 mV step on GB reads as +2 mV of offset within 2 %} -b
 } -result {2 mV}
 
 # Pelgrom: sigma = Avt / sqrt(W L) for the pair's difference, with the kit's
-# Avt of 18.5 mV um for a pair that the sizing report draws (section 6) and
+# Avt of 18.5 mV um for a pair that the sizing report draws (section 7) and
 # W L = 2.5 um2 a unit. The sigma of 30 samples spreads by about 13 %, and
 # the sizing draws Avt at another current, so the cases allow 35 %: a
 # figure off by two falls outside.

@@ -118,6 +118,157 @@ test sizing-residual-hand {residual = 100 eps dV / V6 e tau_d / tau_f exp(-t / t
     near [sizing::wakeup_residual_pct 0.1 10e-3 5e-3 3.6e-6 180e-6 100e-6] $hand 1e-9
 } -result 1
 
+test sizing-trim-nearest-orders {the nearer of two codes is trimmed in both orders} -body {
+    list [lindex [sizing::trim_code {3.59e-6 3.62e-6} 1.0 3.6e-6] 0] \
+         [lindex [sizing::trim_code {3.62e-6 3.59e-6} 1.0 3.6e-6] 0]
+} -result {0 1}
+
+# ============================================================================
+# Shaper arithmetic
+# ============================================================================
+
+test sizing-resistor-closed-form {R_s part is sqrt(0.924 x 4kT x C_s) / (N q): 9.92 e- for 141.6 fF, N = 32, 85 C} -body {
+    set hand [expr {sqrt(exp(2) / 8 * 4 * 1.380649e-23 * 358.15 * 141.6e-15) / (32 * $q)}]
+    list [near [sizing::resistor_enc 141.6e-15 32 85] $hand [expr {$hand * 0.01}]] [near $hand 9.92 0.01]
+} -result {1 1}
+
+test sizing-resistor-copies {twice the copies halve the part} -body {
+    near [expr {[sizing::resistor_enc 150e-15 17 85] / [sizing::resistor_enc 150e-15 34 85]}] 2.0 1e-9
+} -result 1
+
+test sizing-least-copies-limit {a C_s that gives exactly 10 e- with 34 copies takes 34, one 0.1 % larger takes 35} -body {
+    set one [sizing::resistor_enc 1e-13 1 85]
+    set exact [expr {1e-13 * (340.0 / $one) ** 2}]
+    list [sizing::least_copies $exact 85 10] [sizing::least_copies [expr {$exact * 1.001}] 85 10]
+} -result {34 35}
+
+test sizing-least-copies-bad {a limit of zero fails} -body {
+    sizing::least_copies 1e-13 85 0
+} -returnCodes error -match glob -result {*limit: expected more than zero*}
+
+test sizing-resistor-garbled {a capacitance that is not a number fails} -body {
+    sizing::resistor_enc 1.4e-l3 34 85
+} -returnCodes error -match glob -result {*capacitance: expected a number*}
+
+test sizing-integrator-hand {R_in and R_i part is sqrt((1 + G) kT / C_i) C_s e / (G N q): 99.6 fF, 5.98 pF, N = 28, G = 1, 85 C} -body {
+    set hand [expr {sqrt(2 * 1.380649e-23 * 358.15 / 5.98e-12) * 99.6e-15 * exp(1) / (28 * $q)}]
+    near [sizing::integrator_enc 99.6e-15 5.98e-12 28 85 [expr {exp(-1)}] 1] $hand [expr {$hand * 0.01}]
+} -result 1
+
+test sizing-integrator-gain {a gain of 2 lowers the part by sqrt(3 / 4) / sqrt(2)} -body {
+    set one [sizing::integrator_enc 99.6e-15 5.98e-12 28 85 [expr {exp(-1)}] 1]
+    set two [sizing::integrator_enc 99.6e-15 5.98e-12 28 85 [expr {exp(-1)}] 2]
+    near [expr {$two / $one}] [expr {sqrt(3.0 / 4) / sqrt(2)}] 1e-9
+} -result 1
+
+test sizing-integrator-bad-gain {a gain of zero fails} -body {
+    sizing::integrator_enc 99.6e-15 5.98e-12 28 85 0.37 0
+} -returnCodes error -match glob -result {*gain: expected more than zero*}
+
+test sizing-second-white-hand {second amplifier white noise: pi / 2 times its bandwidth plus ((1 + G)^2 - 1) / (4 tau2)} -body {
+    set signal [expr {28 * $q / 99.6e-15 / exp(1)}]
+    set hand [expr {sqrt(4e-16 * (acos(-1) / 2 * 1e6 + 3 / (4 * 3.6e-6))) / $signal}]
+    near [sizing::second_enc 4e-16 0.0 0.88 1e6 3.6e-6 1 99.6e-15 28 [expr {exp(-1)}]] $hand [expr {$hand * 0.01}]
+} -result 1
+
+test sizing-second-flicker-hand {second amplifier 1/f of slope 1 against its closed form from 1 Hz} -body {
+    set a [expr {2 * acos(-1) * 3.6e-6}]
+    set integral [expr {log(1e6) + 3 * (log(1e6) - 0.5 * log(1 + ($a * 1e6) ** 2) + 0.5 * log(1 + $a ** 2))}]
+    set hand [expr {sqrt(1e-12 * $integral) / (28 * $q / 99.6e-15 / exp(1))}]
+    near [sizing::second_enc 0.0 1e-12 1.0 1e6 3.6e-6 1 99.6e-15 28 [expr {exp(-1)}]] $hand [expr {$hand * 0.01}]
+} -result 1
+
+# ============================================================================
+# CR-RC peak
+# ============================================================================
+
+test sizing-crrc-equal {equal time constants peak at tau with 1/e of the step} -body {
+    lassign [sizing::crrc_peak 3.6e-6 3.6e-6] time peak
+    list [near $time 3.6e-6 1e-15] [near $peak [expr {exp(-1)}] 1e-12]
+} -result {1 1}
+
+test sizing-crrc-unequal {unequal time constants peak where a fine scan of the response peaks, in both orders} -body {
+    proc scan_peak {tau1 tau2} {
+        set best 0
+        set best_t 0
+        for {set k 1} {$k < 20000} {incr k} {
+            set t [expr {$k * 1e-9}]
+            set y [expr {$tau1 / ($tau1 - $tau2) * (exp(-$t / $tau1) - exp(-$t / $tau2))}]
+            if {$y > $best} {
+                set best $y
+                set best_t $t
+            }
+        }
+        return [list $best_t $best]
+    }
+    set result {}
+    foreach {a b} {3.0e-6 4.0e-6 4.0e-6 3.0e-6} {
+        lassign [sizing::crrc_peak $a $b] time peak
+        lassign [scan_peak $a $b] scan_time scan_peak
+        lappend result [near $time $scan_time 2e-9] [near $peak $scan_peak 1e-6]
+    }
+    set result
+} -result {1 1 1 1}
+
+test sizing-crrc-near-equal {time constants 1 % apart peak near their geometric mean, not at a factor 2 off} -body {
+    lassign [sizing::crrc_peak 3.582e-6 3.618e-6] time
+    near $time [expr {sqrt(3.582e-6 * 3.618e-6)}] 1e-9
+} -result 1
+
+test sizing-crrc-zero {a time constant of zero fails} -body {
+    sizing::crrc_peak 0 3.6e-6
+} -returnCodes error -match glob -result {*expected more than zero*}
+
+# ============================================================================
+# Bias reference and wake-up limits
+# ============================================================================
+
+test sizing-reference-hand {PTAT over a resistor 1.0848 high at 85 C: 358.15 / 300.15 / 1.0848 = 1.100} -body {
+    near [sizing::reference_factor 85 1.0848] [expr {358.15 / 300.15 / 1.0848}] 1e-12
+} -result 1
+
+test sizing-reference-garbled {a resistor ratio of zero fails} -body {
+    sizing::reference_factor 85 0
+} -returnCodes error -match glob -result {*resistor ratio: expected more than zero*}
+
+test sizing-opening-limit {an opening at the latest meets the 0.5 % split, 1 us later misses it} -body {
+    set args {0.08 8.6e-3 5.31e-3 3.6e-6 181e-6}
+    set latest [sizing::latest_opening {*}$args 100e-6 0.5]
+    set at   [sizing::wakeup_residual_pct {*}$args [expr {100e-6 - $latest}]]
+    set late [sizing::wakeup_residual_pct {*}$args [expr {100e-6 - $latest - 1e-6}]]
+    list [sizing::verdict $at 0.5000001] [sizing::verdict $late 0.5]
+} -result {meets misses}
+
+test sizing-opening-small {a residual already under the split leaves the whole wake-up time} -body {
+    sizing::latest_opening 0.01 8.6e-3 5.31e-3 3.6e-6 181e-6 100e-6 0.5
+} -result 100e-6
+
+test sizing-spread-limit {a spread of 8 % meets the 8 % allowed, 8.01 % misses it, in either order} -body {
+    list [sizing::verdict [sizing::spread_pct {1.0 1.08}] 8.0000001] \
+         [sizing::verdict [sizing::spread_pct {1.0801 1.0}] 8.0]
+} -result {meets misses}
+
+test sizing-part-limit {a resistor part of 10 e- meets the plan's 10 e-, 10.01 e- misses it} -body {
+    list [sizing::verdict 10.0 10] [sizing::verdict 10.01 10]
+} -result {meets misses}
+
+test sizing-verdicts-missed {a judged figure just past its limit is written as missed} -body {
+    set saved $sizing::chosen
+    set sizing::chosen [dict create verdicts [dict create resistor_part {10.01 10} swing {0.6 0.65} out_room {1.9 2.3} \
+        enc {35 40} spread {7.5 8} residual {0.45 0.5} opening {20e-6 40e-6} power {236 350}]]
+    set lines [sizing::section_verdicts]
+    set sizing::chosen $saved
+    list [lsearch -inline $lines "Missed:*"] [llength [lsearch -all $lines "*| misses |*"]]
+} -result {{Missed: resistor_part.} 1}
+
+test sizing-verdicts-missing {a judged figure that was never sized fails} -body {
+    set saved $sizing::chosen
+    set sizing::chosen [dict create verdicts [dict create resistor_part {9.9 10}]]
+    set code [catch {sizing::section_verdicts} message]
+    set sizing::chosen $saved
+    list $code $message
+} -result {1 {sizing: limit 'swing' was not judged}}
+
 # ============================================================================
 # Deck outputs
 # ============================================================================
@@ -167,77 +318,170 @@ test sizing-kit-unknown-process {an unknown process fails} -body {
     sizing::kit::library nokit res_typical__cap_typical
 } -returnCodes error -match glob -result {*process: expected tt*}
 
+test sizing-nd-cards-garbled {a resistor model file without the n-diffusion card fails} -body {
+    set saved $::env(PDK_ROOT)
+    set root [tests::folder garbled_nd_kit]
+    set folder [file join $root sky130A libs.tech combined continuous]
+    file mkdir $folder
+    tests::write_text [file join $folder models_resistors.spice] ".param tc1rsn = 1.4e-3\n.model rndiff r tc1 = garbled\n"
+    set ::env(PDK_ROOT) $root
+    set code [catch {sizing::kit::nd_cards} message]
+    set ::env(PDK_ROOT) $saved
+    list $code [string match "*no n-diffusion temperature card*" $message]
+} -result {1 1}
+
+test sizing-bias-before-runs {the bias scale without the typical R and C run fails} -body {
+    set saved $sizing::figures
+    set sizing::figures [dict create]
+    set code [catch {sizing::bias_scale 85} message]
+    set sizing::figures $saved
+    list $code $message
+} -result {1 {sizing: the bias scale needs run rc_typical first}}
+
+# A deck whose model file is missing exits non-zero before its end line.
+set broken_folder [tests::folder broken_deck]
+tests::write_text [file join $broken_folder deck.sp] "broken\n.include no_such_models.spice\n.control\nop\necho \"deck_end = 1\"\n.endc\n.end\n"
+
+test sizing-deck-exit {a deck that exits non-zero fails the sizing} -body {
+    sizing::kit::run_decks [list $broken_folder]
+} -returnCodes error -match glob -result {*ngspice failed in*broken_deck*}
+
+test sizing-deck-tolerated {a tolerated deck may exit non-zero, but its output must still reach its end} -body {
+    set code [catch {sizing::kit::run_decks [list $broken_folder] [list $broken_folder]} message]
+    list $code [catch {sizing::kit::figures [file join $broken_folder output.txt]} message] \
+        [string match "*did not reach its end*" $message]
+} -result {0 1 1}
+
 # One run of every deck, shared by the cases below.
 set sizing_out [file join $tests::run sizing]
-set sizing_ran [catch {
-    sizing::write_decks $sizing_out
-    sizing::kit::run_decks [lmap run $sizing::runs {file join $sizing_out $run}]
-    sizing::read_runs $sizing_out
-} sizing_error]
+set sizing_ran [catch {sizing::run_all $sizing_out} sizing_error]
 
 test sizing-runs {every deck of the sizing runs and reads back} -body {
     list $sizing_ran $sizing_error
 } -result {0 {}}
 
-test sizing-xhigh-ratio-plan {plain xhigh_po time constant, -40 C over 85 C, is the plan's 1.36 within 3 %} -body {
-    set passives [sizing::passives rc_typical res_typical__cap_typical]
-    set ratio [expr {[sizing::segment_r [dict get $passives -40] 5] / [sizing::segment_r [dict get $passives 85] 5]}]
-    near $ratio 1.36 [expr {0.03 * 1.36}]
+set report_file [file join $tests::run report.md]
+set report_made [catch {sizing::report $sizing_out $report_file} report_error]
+
+test sizing-report {the report is written from the runs and meets every limit it judges} -body {
+    set text [tests::read_text $report_file]
+    set limits [string range $text [string first "## 10. Limits" $text] end]
+    list $report_made [string match "*Every limit is met.*" $limits] [regexp {\| misses \|} $limits]
+} -result {0 1 0}
+
+test sizing-nd-hand {res_generic_nd at 85 C over 27 C is its card by hand, 1.0848, within 0.2 %} -body {
+    # tc1 1.422e-3 and tc2 6.569e-7 about 30 C, from the kit's model.
+    set hand [expr {(1 + 1.422e-3 * 55 + 6.569e-7 * 55 ** 2) / (1 - 1.422e-3 * 3 + 6.569e-7 * 9)}]
+    set run [expr {[sizing::get rc_typical nd@85] / [sizing::get rc_typical nd@27]}]
+    list [near $run $hand [expr {0.002 * $hand}]] [near $hand 1.0848 0.0005]
+} -result {1 1}
+
+test sizing-nd-flat {an n-diffusion that reads flat over temperature fails the card check} -body {
+    set passives [dict create 27 [dict create nd 13.7e3] 85 [dict create nd 13.7e3]]
+    sizing::nd_ratio $passives 85
+} -returnCodes error -match glob -result {*ngspice no longer applies the card*}
+
+test sizing-rc-missing {an R and C run without the junction at the low bias fails} -body {
+    set saved $sizing::figures
+    set figures [dict get $sizing::figures rc_typical]
+    dict unset figures nd_junction_low@27
+    dict set sizing::figures rc_cut $figures
+    set code [catch {sizing::passives rc_cut res_typical__cap_typical} message]
+    set sizing::figures $saved
+    list $code $message
+} -result {1 {sizing: rc_cut: figure 'nd_junction_low@27' is missing}}
+
+test sizing-chosen-part {the report's R_s part at 85 C is the closed form on its own C_s and N} -body {
+    set c_s [expr {[sizing::pick first_c] * $sizing::design::extracted_unit}]
+    set n   [sizing::pick copies]
+    set hand [expr {sqrt(exp(2) / 8 * 4 * 1.380649e-23 * 358.15 * $c_s) / ($n * $q)}]
+    near [dict get [sizing::pick resistor_part] hot] $hand [expr {0.01 * $hand}]
 } -result 1
 
-test sizing-xhigh-ratio-model {plain xhigh_po ratio matches the kit's cards by hand, 1.358 within 1 %} -body {
-    # A 5 um segment: body 2000 x 4.94 / 0.271 = 36.4 kOhm with tc1 -2.47e-3
-    # and tc2 2.7e-6, ends 2 x 110 Ohm with tc1 -4.3e-4 and tc2 -1.3e-5,
-    # both about 25 C.
-    proc scale {tc1 tc2 temp} {
-        expr {(1 + $tc1 * ($temp - 25) + $tc2 * ($temp - 25) ** 2) / (1 + $tc1 * 2 + $tc2 * 4)}
+test sizing-setting-peaking {the 3.6 us code peaks within 2 % of the root of tau1 and R_i C_i, and within 5 % of 3.6 us} -body {
+    set p [dict get [sizing::pick passives_typ] 27]
+    set code $sizing::design::setting_code
+    set x  [lindex [sizing::pick xhigh_counts] $code]
+    set nd [lindex [sizing::pick nd_counts] $code]
+    set c  [sizing::pick unit_c]
+    set tau1 [expr {$x * [sizing::segment_r $p $sizing::design::xhigh_segment] * [sizing::pick first_units] * $c}]
+    set tau2 [tcl::mathop::+ {*}[sizing::integrator_tau $p $nd [expr {[sizing::pick integrator_units] * $c}]]]
+    set made [sizing::code_peaking $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]]
+    list [near $made [expr {sqrt($tau1 * $tau2)}] [expr {0.02 * $made}]] [near $made 3.6e-6 0.18e-6]
+} -result {1 1}
+
+# A second simulation of the integrator: its strings drawn as the kit's own
+# res_generic_nd segments around an ideal amplifier, a bench element of this
+# test only. The first stage's output is an ideal decaying step with tau1,
+# and the stage inverts it, so OUT peaks at its least.
+proc integrator_deck {folder count c_i tau1 vg} {
+    set lines [list "integrator ladder" [sizing::kit::library tt res_typical__cap_typical] ".options gmin=1e-15"]
+    lappend lines "Vground vg_ref 0 $vg"
+    lappend lines "Vstep step 0 dc 0 pwl(0 0 1n 0.1)"
+    lappend lines "Cfirst step first [expr {$tau1}]"
+    lappend lines "Rfirst first vg_ref 1"
+    foreach {name from} {in first feedback out} {
+        set previous $from
+        for {set k 1} {$k <= $count} {incr k} {
+            set next [expr {$k == $count ? "vg" : "${name}_$k"}]
+            lappend lines "X${name}_$k $previous $next 0 sky130_fd_pr__res_generic_nd w=$sizing::design::nd_w l=$sizing::design::nd_segment"
+            set previous $next
+        }
     }
-    set body 36437.0
-    set ends 221.0
-    set cold [expr {$body * [scale -2.47e-3 2.7e-6 -40] + $ends * [scale -4.3e-4 -1.3e-5 -40]}]
-    set hot  [expr {$body * [scale -2.47e-3 2.7e-6 85] + $ends * [scale -4.3e-4 -1.3e-5 85]}]
-    set passives [sizing::passives rc_typical res_typical__cap_typical]
-    set ratio [expr {[sizing::segment_r [dict get $passives -40] 5] / [sizing::segment_r [dict get $passives 85] 5]}]
-    near $ratio [expr {$cold / $hot}] [expr {0.01 * $cold / $hot}]
-} -result 1
+    lappend lines "Cintegrator out vg $c_i" "Eamp out vg_ref vg_ref vg 1e6"
+    lappend lines ".control" "set num_threads=1" "tran 2n 20u"
+    lappend lines "meas tran top_time min_at v(out) from=10n" \
+        "echo \"top_time = \$&top_time\"" "echo \"deck_end = 1\"" ".endc" ".end"
+    tests::write_text [file join $folder deck.sp] [join $lines "\n"]
+}
 
-test sizing-card-scale {a card of tc1 -2.47e-3 about 25 C scales 85 C to 0.8657 of 27 C} -body {
-    near [sizing::card_scale {-2.47e-3 2.7e-6 25} 85] [expr {(1 - 2.47e-3 * 60 + 2.7e-6 * 3600) / (1 - 2.47e-3 * 2 + 2.7e-6 * 4)}] 1e-12
-} -result 1
+test sizing-integrator-ladder {the 3.6 us code's peak in a ladder of the kit's segments is the sizing's within 1.5 %} -body {
+    set p [dict get [sizing::pick passives_typ] 27]
+    set code $sizing::design::setting_code
+    set x  [lindex [sizing::pick xhigh_counts] $code]
+    set nd [lindex [sizing::pick nd_counts] $code]
+    set c  [sizing::pick unit_c]
+    set tau1 [expr {$x * [sizing::segment_r $p $sizing::design::xhigh_segment] * [sizing::pick first_units] * $c}]
+    set made [sizing::code_peaking $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]]
+    set folder [tests::folder ladder]
+    integrator_deck $folder $nd [expr {[sizing::pick integrator_units] * $c}] $tau1 $sizing::design::virtual_ground
+    sizing::kit::run_decks [list $folder]
+    set simulated [sizing::kit::figure [sizing::kit::figures [file join $folder output.txt]] top_time ladder]
+    list [near $simulated $made [expr {0.015 * $made}]] [format %.3f [expr {$simulated * 1e6}]] [format %.3f [expr {$made * 1e6}]]
+} -match glob -result {1 * *}
 
-test sizing-sheet-corners {the kit's xhigh_po sheet is 2000, 2300 and 1700 Ohm at nominal, high and low} -body {
-    list [sizing::kit::xhigh_sheet res_typical__cap_typical] [sizing::kit::xhigh_sheet res_high__cap_low] \
-        [sizing::kit::xhigh_sheet res_low__cap_high]
-} -result {2000.0 2300.0 1700.0}
-
-test sizing-cards-garbled {a resistor model file without the xhigh_po cards fails} -body {
-    set saved $::env(PDK_ROOT)
-    set root [tests::folder garbled_kit]
-    set folder [file join $root sky130A libs.tech combined continuous]
-    file mkdir $folder
-    tests::write_text [file join $folder models_resistors.spice] ".subckt sky130_fd_pr__res_xhigh_po r0 r1 sub\n.model resbody r tc1 = garbled\n.ends\n"
-    set ::env(PDK_ROOT) $root
-    set code [catch {sizing::kit::xhigh_cards 2000} message]
-    set ::env(PDK_ROOT) $saved
-    list $code [string match "*no xhigh_po temperature cards*" $message]
+test sizing-drift-signoff {signoff sees the 3.6 us code at 0.953 and 1.041 of 27 C, the plan's figures, within 0.5 %} -body {
+    set base [dict get [sizing::pick setting_seen] 27]
+    list [near [expr {[dict get [sizing::pick setting_seen] -40] / $base}] 0.953 0.005] \
+         [near [expr {[dict get [sizing::pick setting_seen] 85] / $base}] 1.041 0.005]
 } -result {1 1}
 
-test sizing-decay-hand {CSA decay n UT Cf / I at 10 pA: 183 us at -40 C and 281 us at 85 C within 5 %} -body {
-    lassign [sizing::reset_decay mos_cold high -40] n cold
-    lassign [sizing::reset_decay mos_hot high 85] n hot
-    list [near $cold 183e-6 [expr {0.05 * 183e-6}]] [near $hot 281e-6 [expr {0.05 * 281e-6}]]
+test sizing-drift-true {the 3.6 us code truly moves to about 1.034 and 0.969 of 27 C, the plan's root of the product, within 1 %} -body {
+    set base [dict get [sizing::pick setting_true] 27]
+    list [near [expr {[dict get [sizing::pick setting_true] -40] / $base}] 1.034 0.01] \
+         [near [expr {[dict get [sizing::pick setting_true] 85] / $base}] 0.969 0.01]
 } -result {1 1}
 
-test sizing-finger-cgg {input finger Cgg at the design current is the review's 2.63 fF within 10 %} -body {
-    near [sizing::get mos_tt input_cgg] 2.63e-15 0.263e-15
+test sizing-power-hand {the worst power is 62 uA times the reference's 1.100 at 85 C times 3.465 V, 236 uW within 1 %} -body {
+    set hand [expr {62e-6 * 358.15 / 300.15 / 1.0848 * 3.465 * 1e6}]
+    near [sizing::pick worst_power] $hand [expr {0.01 * $hand}]
 } -result 1
 
-test sizing-mim-unit {a 50 fF MIM unit from the fitted plate matches the kit's 4 um plate scaled by area and perimeter} -body {
-    set passives [sizing::passives rc_typical res_typical__cap_typical]
-    set passive [dict get $passives 27]
-    set side [sizing::unit_side $passive 50e-15]
-    list [expr {[sizing::unit_c $passive $side] >= 50e-15}] \
-         [near [sizing::unit_c $passive 4] [sizing::get rc_typical mim_small@27] 1e-18]
-} -result {1 1}
+test sizing-integrator-count-orders {the segment count nearest R_i C_i is found from either side} -body {
+    set p [dict get [sizing::pick passives_typ] 27]
+    set c [expr {120 * [sizing::pick unit_c]}]
+    set below [expr {43 * [dict get $p nd] * $c}]
+    set above [expr {44 * [dict get $p nd] * $c}]
+    list [sizing::integrator_count $p $c [expr {$below + 0.1 * ($above - $below)}]] \
+         [sizing::integrator_count $p $c [expr {$above - 0.1 * ($above - $below)}]]
+} -result {43 44}
+
+test sizing-switch-width {each tap switch holds its on resistance within 1 % of code 0's resistor, and half a step narrower would not} -body {
+    lassign [sizing::pick switch_widths] w_s w_i
+    set p   [dict get [sizing::pick passives_typ] 27]
+    set ron [sizing::pick switch_ron]
+    set r_i0 [expr {[lindex [sizing::pick nd_counts] 0] * [dict get $p nd]}]
+    list [expr {$ron / $w_i <= 0.01 * $r_i0}] [expr {$ron / ($w_i - 0.5) > 0.01 * $r_i0}] [expr {$w_s >= 1.0}]
+} -result {1 1 1}
 
 tests::finish

@@ -14,9 +14,9 @@ mismatch: threshold spread of the input finger and the reset element
 Vsource  source  0  {vdd}
 Vgate    gate    0  {vdd-@INPUT_VSG@}
 Vdrain   drain   0  {vdd-1.6}
-Vreset_source  reset_source  0  {1.2+@RESET_VSG@}
-Vreset_gate    reset_gate    0  1.2
-Vreset_drain   reset_drain   0  1.0
+Vreset_source  reset_source  0  {@RESET_GATE@+@RESET_VSG@}
+Vreset_gate    reset_gate    0  @RESET_GATE@
+Vreset_drain   reset_drain   0  @VIRTUAL_GROUND@
 @INSTANCES@
 
 .control

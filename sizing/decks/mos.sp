@@ -15,7 +15,7 @@ Vdrain_sweep   drain_sweep   0  {vdd-1.6}
 Vgate_sweep    gate_sweep    0  {vdd-1}
 Xsweep drain_sweep gate_sweep source_sweep source_sweep sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
 
-* ---- Input finger at the design current, for noise -------------------------
+* ---- Input finger at the pair's current, for noise -------------------------
 * The gate voltage comes from the sweep. The drain is held by a noiseless
 * inductor, so inoise is the finger's own.
 Vsource_noise  source_noise  0             {vdd}
@@ -24,10 +24,17 @@ Xnoise drain_noise gate_noise source_noise source_noise sky130_fd_pr__pfet_g5v0d
 Lhold          drain_noise   drain_hold    1e9
 Vdrain_noise   drain_hold    0             {vdd-1.6}
 
+* ---- Shaper amplifier finger at its current, for noise ---------------------
+Vsource_amp    source_amp    0             {vdd}
+Vamp           gate_amp      0             dc {vdd-1} ac 1
+Xamp drain_amp gate_amp source_amp source_amp sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
+Lhold_amp      drain_amp     drain_amp_hold  1e9
+Vdrain_amp     drain_amp_hold  0           {vdd-1.6}
+
 * ---- Reset element: source at the CSA output, drain at the input -----------
 Ireset         0             reset_source  10p
-Vreset_gate    reset_gate    0             1.2
-Vreset_drain   reset_drain   0             1.0
+Vreset_gate    reset_gate    0             @RESET_GATE@
+Vreset_drain   reset_drain   0             @VIRTUAL_GROUND@
 Xreset reset_drain reset_gate reset_source reset_source sky130_fd_pr__pfet_g5v0d10v5 w=@RESET_W@ l=@RESET_L@
 
 * ---- Hold switches, on and off ---------------------------------------------
@@ -40,21 +47,20 @@ Xwide_off  hold switch_off hold switch_body sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0
 Xsmall_on  hold switch_on  hold switch_body sky130_fd_pr__pfet_g5v0d10v5 w=@SWITCH_W@ l=0.5
 Xsmall_off hold switch_off hold switch_body sky130_fd_pr__pfet_g5v0d10v5 w=@SWITCH_W@ l=0.5
 
-* ---- Resistors and capacitor at typical R and C ----------------------------
-Vxhigh_short   xhigh_short   0             0.1
-Xxhigh_short   xhigh_short   0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_SHORT@
-Vxhigh_long    xhigh_long    0             0.1
-Xxhigh_long    xhigh_long    0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_LONG@
-Viso           iso           0             0.1
-* The iso_pw's current is read on its low side, where ngspice reports it,
-* and its deep n-well sits at 3.3 V.
-Viso_sense     iso_low       0             0
-Viso_well      iso_well      0             3.3
-Xiso           iso           iso_low  iso_well sky130_fd_pr__res_iso_pw l=@ISO_L@
-Vmim_small     mim_small     0             dc 0 ac 1
-Xmim_small     mim_small     0  sky130_fd_pr__cap_mim_m3_1 w=@MIM_SMALL@ l=@MIM_SMALL@
-Vmim_large     mim_large     0             dc 0 ac 1
-Xmim_large     mim_large     0  sky130_fd_pr__cap_mim_m3_1 w=@MIM_LARGE@ l=@MIM_LARGE@
+* ---- Output sink of a shaper stage -----------------------------------------
+* The nfet_m leaf at the output branch's current, its drain at 1 V.
+Isink          0             sink_gate     @SINK_CURRENT@
+Xsink_mirror sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Vsink_drain    sink_drain    0             1.0
+Xsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+
+* ---- Output source of a shaper stage ---------------------------------------
+* The pfet_m leaf at the output branch's current, its drain 1 V below VDD.
+Isource        source_gate   0             @SOURCE_CURRENT@
+Vsource_top    source_top    0             {vdd}
+Xsource_mirror source_gate source_gate source_top source_top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Vsource_drain  source_drain  0             {vdd-1}
+Xsource source_drain source_gate source_top source_top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 
 .control
 set num_threads=1
@@ -69,7 +75,9 @@ let sweep_gm  = @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let sweep_cgg = @m.xsweep.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 wrdata sweep.txt sweep_id sweep_gm sweep_cgg
 meas dc gate_found find v-sweep when sweep_id=@IFINGER@
+meas dc amp_gate_found find v-sweep when sweep_id=@AMP_IFINGER@
 alter Vinput dc = $&gate_found
+alter Vamp dc = $&amp_gate_found
 save all
 
 * ---- Operating points --------------------------------------------------------
@@ -77,6 +85,12 @@ op
 let input_id  = abs(@m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[id])
 let input_gm  = @m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let input_cgg = @m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+let amp_id    = abs(@m.xamp.msky130_fd_pr__pfet_g5v0d10v5[id])
+let amp_gm    = @m.xamp.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let amp_cgg   = @m.xamp.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+let sink_vdsat = @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let sink_id    = abs(@m.xsink.msky130_fd_pr__nfet_g5v0d10v5[id])
+let source_vdsat = abs(@m.xsource.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let reset_high_gm  = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let reset_high_gds = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let reset_high_id  = abs(@m.xreset.msky130_fd_pr__pfet_g5v0d10v5[id])
@@ -88,6 +102,8 @@ let small_off = @m.xsmall_off.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xsmall_off.
 let switch_wide_fc  = abs(wide_on - wide_off) * 1e15
 let switch_small_fc = abs(small_on - small_off) * 1e15
 print input_id input_gm input_cgg
+print amp_id amp_gm amp_cgg
+print sink_vdsat sink_id source_vdsat
 print reset_high_gm reset_high_gds reset_high_id reset_high_vs
 print switch_wide_fc switch_small_fc
 
@@ -103,24 +119,9 @@ print reset_low_gm reset_low_gds reset_low_id reset_low_vs
 noise v(drain_noise) Vinput dec 10 1 10meg
 setplot previous
 wrdata noise.txt inoise_spectrum
-
-* ---- Resistors and capacitor over temperature ---------------------------------
-setplot const
-foreach t @TEMPERATURES@
-  set temp = $t
-  op
-  let xhigh_short = 0.1 / abs(i(Vxhigh_short))
-  let xhigh_long  = 0.1 / abs(i(Vxhigh_long))
-  let iso_r       = 0.1 / abs(i(Viso_sense))
-  echo "xhigh_short@$t = $&xhigh_short"
-  echo "xhigh_long@$t = $&xhigh_long"
-  echo "iso@$t = $&iso_r"
-  ac lin 1 1k 1k
-  let mim_small_c = abs(imag(i(Vmim_small))) / (2 * pi * 1000)
-  let mim_large_c = abs(imag(i(Vmim_large))) / (2 * pi * 1000)
-  echo "mim_small@$t = $&mim_small_c"
-  echo "mim_large@$t = $&mim_large_c"
-end
+noise v(drain_amp) Vamp dec 10 1 10meg
+setplot previous
+wrdata amp_noise.txt inoise_spectrum
 echo "deck_end = 1"
 .endc
 .end

@@ -2,7 +2,7 @@
 
 # Sizing report
 
-This report is written by sizing/sizing.tcl from ngspice runs of the kit's models under $PDK_ROOT, each run on one thread in its own folder under build/sizing/. Each table names the run that made its figures. The runs are listed in section 7.
+This report is written by sizing/sizing.tcl from ngspice runs of the kit's models under $PDK_ROOT, each run on one thread in its own folder under build/sizing/. Each table names the run that made its figures. The runs are listed in section 9.
 
 ## 1. ENC target
 
@@ -10,139 +10,219 @@ The VEGA-1 paper asks for 260 eV FWHM at 6 keV (A low-power CMOS ASIC for X-ray 
 
 The paper's pulser line of 140 eV FWHM has no Fano spread and gives 16.4 e-, against the paper's own 16 e- (section 3).
 
-## 2. Input device
+## 2. Input pair
 
-The input is pfet_g5v0d10v5 with fingers of W = 5 um and L = 0.5 um, at a drain current of 40 uA at tt. The finger figures below come from the operating point and the noise analysis of one finger at the design current density, in runs mos_tt, mos_cold and mos_hot.
+The CSA's input is a differential pair of pfet_g5v0d10v5 fingers of W = 5 um and L = 0.5 um with a tail of 40 uA at tt, so each device carries 20 uA. The tail follows the bias reference of section 8 over temperature. The finger figures below come from the operating point and the noise analysis of one finger at the design current density, in runs mos_tt, mos_cold and mos_hot.
 
-| corner | run | Cgg a finger (fF) | gm/ID (1/V) | white gamma | flicker at 1 Hz, one finger (V^2/Hz) | flicker slope |
-|---|---|---|---|---|---|---|
-| tt | mos_tt | 2.72 | 17.6 | 0.37 | 1.96e-11 | 0.88 |
-| cold | mos_cold | 2.58 | 21.4 | 0.34 | 1.77e-11 | 0.88 |
-| hot | mos_hot | 2.81 | 15.0 | 0.39 | 2.18e-11 | 0.88 |
-
-The finger count was swept at a fixed 40 uA with the gate sweep of run mos_tt, for CR-RC at 3.6 us. The total input capacitance is the 350 fF anode, Cf of 50 fF, an estimate of 20 fF of wiring and the gate.
-
-| fingers | Cgg (fF) | gm (uS) | series white (e-) | 1/f (e-) | both (e-) |
-|---|---|---|---|---|---|
-| 8 | 26 | 492 | 5.00 | 15.95 | 16.72 |
-| 12 | 38 | 549 | 4.85 | 13.36 | 14.22 |
-| 16 | 49 | 586 | 4.81 | 11.86 | 12.80 |
-| 24 | 71 | 630 | 4.86 | 10.13 | 11.24 |
-| 32 | 92 | 656 | 4.97 | 9.16 | 10.42 |
-| 40 | 113 | 673 | 5.10 | 8.52 | 9.93 |
-| 48 | 134 | 686 | 5.25 | 8.08 | 9.64 |
-| 56 | 154 | 695 | 5.41 | 7.75 | 9.45 |
-| 64 | 174 | 702 | 5.57 | 7.51 | 9.35 |
-| 80 | 213 | 713 | 5.89 | 7.16 | 9.27 |
-| 96 | 252 | 721 | 6.22 | 6.94 | 9.32 |
-| 112 | 291 | 728 | 6.55 | 6.79 | 9.43 |
-| 128 | 329 | 733 | 6.87 | 6.69 | 9.59 |
-| 160 | 404 | 740 | 7.52 | 6.59 | 10.00 |
-| 192 | 478 | 746 | 8.17 | 6.56 | 10.47 |
-| 224 | 552 | 751 | 8.81 | 6.56 | 10.98 |
-| 256 | 624 | 755 | 9.44 | 6.60 | 11.52 |
-
-The white series noise is least at 16 fingers, the 1/f noise at 192 fingers and their sum at 80. The design takes 64 fingers (W = 320 um), 0.07 e- above that least sum for 20 % less gate area, with 174 fF of gate capacitance, a drain current of 39.9 uA and gm = 700 uS at tt (run mos_tt).
-
-## 3. Noise budget
-
-The ENC parts at 10 pA and 3.6 us are below, for the input device only. The parallel part is the detector's 2qI and the reset element's 2qI. The detector alone gives the column 'detector'. Each shaper order keeps the peaking time at 3.6 us.
-
-| shaper | corner | run | series (e-) | 1/f (e-) | detector (e-) | parallel (e-) | total (e-) |
+| corner | run | a device (uA) | Cgg a finger (fF) | gm/ID (1/V) | white gamma | flicker at 1 Hz, one finger (V^2/Hz) | flicker slope |
 |---|---|---|---|---|---|---|---|
-| CR-(RC)^1 | tt | mos_tt | 5.6 | 7.5 | 20.4 | 28.8 | 30.3 |
-| CR-(RC)^1 | cold | mos_cold | 4.8 | 7.0 | 20.4 | 28.8 | 30.0 |
-| CR-(RC)^1 | hot | mos_hot | 6.2 | 8.0 | 20.4 | 28.8 | 30.5 |
-| CR-(RC)^2 | tt | mos_tt | 5.4 | 7.3 | 17.0 | 24.0 | 25.6 |
-| CR-(RC)^2 | cold | mos_cold | 4.6 | 6.8 | 17.0 | 24.0 | 25.3 |
-| CR-(RC)^2 | hot | mos_hot | 6.0 | 7.8 | 17.0 | 24.0 | 25.9 |
-| CR-(RC)^3 | tt | mos_tt | 5.6 | 7.3 | 15.3 | 21.6 | 23.5 |
-| CR-(RC)^3 | cold | mos_cold | 4.8 | 6.8 | 15.3 | 21.6 | 23.1 |
-| CR-(RC)^3 | hot | mos_hot | 6.3 | 7.7 | 15.3 | 21.6 | 23.8 |
+| tt | mos_tt | 19.9 | 2.57 | 18.3 | 0.34 | 1.94e-11 | 0.88 |
+| cold | mos_cold | 17.0 | 2.45 | 22.3 | 0.32 | 1.72e-11 | 0.88 |
+| hot | mos_hot | 21.9 | 2.65 | 15.7 | 0.35 | 2.19e-11 | 0.88 |
 
-CR-(RC)^1 has a worst total of 30.5 e- and meets the 40.0 e- row and misses the 27.0 e- stretch row. CR-(RC)^2 has a worst total of 25.9 e- and meets the 40.0 e- row and meets the 27.0 e- stretch row. CR-(RC)^3 has a worst total of 23.8 e- and meets the 40.0 e- row and meets the 27.0 e- stretch row.
+The finger count a side was swept at a fixed 20 uA a device with the gate sweep of run mos_tt, for CR-RC at 3.6 us. Both devices add their white and 1/f noise, so each density is twice a device's. The second device's gate sits at the reference and does not load the input, so the total input capacitance is the 350 fF anode, Cf of 50 fF, an estimate of 20 fF of wiring and one side's gate.
 
-The figures hold for one input device. Where the CSA is built on a differential input pair, the second device adds its own series and 1/f noise, and the worst CR-RC total becomes 32.2 e-.
+| fingers a side | Cgg a side (fF) | gm a device (uS) | series white (e-) | 1/f (e-) | both (e-) |
+|---|---|---|---|---|---|
+| 8 | 25 | 293 | 8.69 | 22.40 | 24.03 |
+| 12 | 35 | 315 | 8.59 | 18.74 | 20.62 |
+| 16 | 46 | 328 | 8.61 | 16.61 | 18.71 |
+| 24 | 67 | 343 | 8.80 | 14.17 | 16.68 |
+| 32 | 87 | 351 | 9.05 | 12.78 | 15.66 |
+| 40 | 107 | 357 | 9.33 | 11.87 | 15.10 |
+| 48 | 126 | 361 | 9.62 | 11.24 | 14.80 |
+| 56 | 145 | 364 | 9.92 | 10.77 | 14.64 |
+| 64 | 164 | 366 | 10.22 | 10.42 | 14.59 |
+| 80 | 202 | 370 | 10.82 | 9.91 | 14.68 |
+| 96 | 239 | 373 | 11.42 | 9.59 | 14.91 |
+| 112 | 276 | 376 | 12.02 | 9.37 | 15.24 |
+| 128 | 312 | 378 | 12.61 | 9.22 | 15.62 |
+| 160 | 384 | 381 | 13.78 | 9.06 | 16.49 |
+| 192 | 455 | 384 | 14.94 | 9.00 | 17.45 |
+| 224 | 525 | 386 | 16.10 | 9.00 | 18.44 |
+| 256 | 594 | 388 | 17.24 | 9.04 | 19.46 |
 
-Each further integrator is one more amplifier of 5 uA, and the peak of the impulse response falls from 0.368 of the step for CR-RC to 0.271 and 0.224, so the chain needs 1.36 and 1.64 times the gain for the same output. Every added stage then carries the 60 keV swing that the 1 % nonlinearity row binds. The channel is built as CR-RC, which meets the 40.0 e- row. The 27.0 e- stretch row needs a higher order.
+The white series noise is least at 12 fingers a side, the 1/f noise at 192 and their sum at 64. The design takes that count, with 164 fF on the input, a device current of 19.9 uA and gm = 365 uS a device at tt (run mos_tt).
 
-## 4. Power budget
+## 3. Shaper's first stage
 
-Every branch is mirrored from one reference whose current is proportional to absolute temperature over the compensated resistor of section 5. At 85 C its current is 1.172 times the tt value: 1.193 from temperature and 0.982 from the resistor (run mos_tt). The kit's ff and ss libraries keep resistors typical, so the process corner does not move this current to first order. The table gives each branch at tt and at 85 C and 3.465 V (design review, F7).
+The pole-zero network is N copies of the reset element on its gate and source, in parallel with N units of Cf, so it delivers N times the input charge into the first stage's virtual ground. That stage's feedback is C_s in parallel with the xhigh_po string R_s, with tau1 = R_s C_s. The current noise 4kT / R_s adds at the same node and reaches the input divided by N squared, so the part of R_s in CR-RC is sqrt(0.924 x 4kT x C_s) / (N q), whatever the code. The plan holds it at most 10 e- at 85 C. A larger C_s needs more copies for the same part and swings less at 60 keV.
 
-| branch | current at tt (uA) | power at tt (uW) | power at worst point (uW) |
+The first stage's output rests at the virtual ground, 1.60 V, less the copies' current through R_s, and swings down. Its output sink is a cascoded pair of nfet_m leaves, which the hot corner holds in saturation down to two saturation voltages and two margins of 50 mV. The sink's saturation voltage at 2.5 uA is 0.219 V at the hot corner (run mos_hot), so the output may fall to 0.54 V. The copies' current through R_s at the longest code and 10 pA lowers the rest level further. The table gives each whole number of cap_unit leaves for C_s, with the least N that holds the part on the extracted unit (5.8 % above drawn), and the swing of 60 keV on the drawn C_s.
+
+| C_s units | C_s drawn (fF) | least N | R_s part at 85 C (e-) | 60 keV swing (V) | rest shift (mV) | room at 3.135 V (V) | swing |
+|---|---|---|---|---|---|---|---|
+| 2 | 99.6 | 28 | 9.78 | 0.746 | 18.6 | 1.043 | fits |
+| 3 | 149.4 | 34 | 9.87 | 0.604 | 15.0 | 1.047 | fits |
+| 4 | 199.2 | 39 | 9.93 | 0.520 | 12.9 | 1.049 | fits |
+
+The design takes the fewest units whose swing fits: C_s is 2 units (99.6 fF drawn) and N = 28, which swings 0.746 V at 60 keV, 297 mV inside the room. R_s is 36.14 MOhm at the 3.6 us code. Its part at each corner is below, on the drawn and on the extracted C_s.
+
+| corner | temperature | drawn (e-) | extracted (e-) |
 |---|---|---|---|
-| csa_input | 40.0 | 132.0 | 162.4 |
-| csa_output | 6.0 | 19.8 | 24.4 |
-| shaper | 10.0 | 33.0 | 40.6 |
-| bias | 6.0 | 19.8 | 24.4 |
-| total | 62.0 | 204.6 | 251.7 |
+| tt | 27 C | 8.70 | 8.95 |
+| cold | -40 C | 7.67 | 7.89 |
+| hot | 85 C | 9.51 | 9.78 |
 
-The worst point draws 252 uW against the 350.0 uW limit. CR-(RC)^2 and CR-(RC)^3 add 20 uW a stage there, for 272 uW and 292 uW.
+The worst part is 9.78 e-, which meets the 10 e- of the plan.
 
-## 5. Peaking time
+## 4. Integrator and amplifiers
 
-A plain xhigh_po and MIM time constant changes by a ratio of 1.362 from -40 C to 85 C in the kit's model (run mos_tt). The kit's xhigh_po model puts tc1 = -0.00247 (-1.47e-3 less 5e-7 times the sheet resistance) and tc2 = 2.7e-06 on the body about 25 C, and tc1 = -0.00043 and tc2 = -1.3e-05 on the contact ends. The MIM model has no temperature term. This agrees with the plan's 1.36 (sibling-tiles architecture, section 13, R1), and exceeds the 8 % allowed.
+The second stage is an inverting low-pass. Its input resistor R_in runs from the first stage's output to its virtual ground at 1.60 V, and its feedback is R_i in parallel with C_i, so tau2 = R_i C_i and the gain is G = R_i / R_in = 1. R_in and R_i are equal strings of res_generic_nd segments, W = 0.42 um and L = 50 um each, whose tap switches sit on the virtual ground, a node that does not move with the signal. The stage inverts, so OUT rises with the charge. The table gives one segment at each R and C corner and temperature, with its junction capacitance at 1.60 V and at 0.80 V, 0.8 V lower, below any swing of the shaper (runs rc_*).
 
-ngspice applies no model card's coefficients to a resistor whose value depends on its voltage, which the xhigh_po body is. The runs here therefore measure the xhigh_po at 27 C and carry it to each temperature with the kit's cards. Every bench that signoff runs sees the xhigh_po flat over temperature, so signoff cannot judge the peaking time's drift, and the res_iso_pw below shows its own drift there uncompensated.
+| R and C corner | run | temperature | segment (kOhm) | over 27 C | junction at 1.60 V (fF) | junction at 0.80 V (fF) |
+|---|---|---|---|---|---|---|
+| typical | rc_typical | -40 C | 12.46 | 0.9077 | 20.24 | 23.47 |
+| typical | rc_typical | 27 C | 13.73 | 1.0000 | 20.63 | 24.09 |
+| typical | rc_typical | 85 C | 14.89 | 1.0847 | 20.86 | 24.52 |
+| high | rc_high | -40 C | 13.71 | 0.9077 | 20.24 | 23.47 |
+| high | rc_high | 27 C | 15.10 | 1.0000 | 20.63 | 24.09 |
+| high | rc_high | 85 C | 16.38 | 1.0847 | 20.86 | 24.52 |
+| low | rc_low | -40 C | 11.22 | 0.9077 | 20.24 | 23.47 |
+| low | rc_low | 27 C | 12.36 | 1.0000 | 20.63 | 24.09 |
+| low | rc_low | 85 C | 13.40 | 1.0847 | 20.86 | 24.52 |
+| r_high | rc_r_high | -40 C | 13.71 | 0.9077 | 20.24 | 23.47 |
+| r_high | rc_r_high | 27 C | 15.10 | 1.0000 | 20.63 | 24.09 |
+| r_high | rc_r_high | 85 C | 16.38 | 1.0847 | 20.86 | 24.52 |
+| r_low | rc_r_low | -40 C | 11.22 | 0.9077 | 20.24 | 23.47 |
+| r_low | rc_r_low | 27 C | 12.36 | 1.0000 | 20.63 | 24.09 |
+| r_low | rc_r_low | 85 C | 13.40 | 1.0847 | 20.86 | 24.52 |
 
-The time constant is therefore compensated by putting res_iso_pw, a p-well resistor in deep n-well with a positive temperature coefficient, in series with the xhigh_po. At 27 C the xhigh_po carries 58.0 % of the resistance, the share that gives the least spread over temperature at typical R and C. The table gives the time constant over temperature relative to 27 C at typical R and C, plain and compensated, at each R and C corner.
+The kit's card gives tc1 = 1.422e-03 and tc2 = 6.569e-07 about 30 C, and ngspice applies it: every ratio above lies within 0.5 % of the card's, which the sizing checks on each run, and the segment reads 1.0847 of its 27 C value at 85 C. The R and C corners move the sheet by 10 % either way and leave the junction alone.
 
-| R and C corner | run | plain at 27 C | plain spread (%) | compensated at 27 C | at -40 C | at 85 C | compensated spread (%) |
-|---|---|---|---|---|---|---|---|
-| typical | rc_typical | 1.000 | 36.2 | 1.000 | 1.018 | 1.018 | 1.8 |
-| high | rc_high | 1.332 | 38.8 | 1.390 | 1.411 | 1.421 | 2.2 |
-| low | rc_low | 0.728 | 33.7 | 0.686 | 0.704 | 0.694 | 2.5 |
-| r_high | rc_r_high | 0.985 | 38.8 | 1.028 | 1.043 | 1.051 | 2.2 |
-| r_low | rc_r_low | 0.984 | 33.7 | 0.928 | 0.951 | 0.938 | 2.5 |
+R_i leaves kT / C_i at OUT and R_in G kT / C_i, which reach the input through the gain G N / C_s and the CR-RC peak of 1/e. Each string's junction passes the current as 1 - s R C_j / 6, so the feedback string lowers the pole by R C_j / 6 and the input string delays the signal by as much: the step still reaches 63 % at R_i C_i, and the junction's change with the signal moves the peak only in second order. The design allows 2.5 e- for the two resistors at 85 C and holds R C_j / 6 within 5 % of tau2, so that the first-order terms stay small. The table gives each candidate C_i with its segment count at the 3.6 us code (run rc_typical).
 
-Spread is the greatest over the least value less one, over -40, -20, 0, 27, 50, 85 C. The compensated spread is at most 2.5 % against 8 %. The R and C corners move the product from 0.686 to 1.390 of typical, which the PT code trims.
+| C_i units | C_i (pF) | segments a string at 3.6 us | R_i (kOhm) | R_in and R_i at 85 C (e-) | R C_j / 6 over tau2 (%) | allowances |
+|---|---|---|---|---|---|---|
+| 60 | 2.99 | 88 | 1208 | 3.47 | 10.1 | misses |
+| 80 | 3.98 | 66 | 906 | 3.01 | 5.7 | misses |
+| 100 | 4.98 | 53 | 728 | 2.69 | 3.7 | misses |
+| 120 | 5.98 | 44 | 604 | 2.46 | 2.5 | meets |
+| 140 | 6.97 | 38 | 522 | 2.27 | 1.9 | meets |
+| 160 | 7.97 | 33 | 453 | 2.13 | 1.4 | meets |
+| 180 | 8.96 | 29 | 398 | 2.00 | 1.1 | meets |
+| 200 | 9.96 | 26 | 357 | 1.90 | 0.9 | meets |
+| 220 | 10.96 | 24 | 330 | 1.81 | 0.8 | meets |
+| 240 | 11.95 | 22 | 302 | 1.74 | 0.6 | meets |
 
-The shaper's time constant is a res_iso_pw of 744 kOhm in series with a string of xhigh_po segments (W = 0.35 um, L = 5 um, 36.7 kOhm each) tapped by PT[3:0], on 40 MIM units of 49.8 fF (4.84 um square plates, 1.99 pF), the leaf cap_unit, against 4.85 um for exactly 50 fF. The iso_pw is 473 um of a W = 2.65 um resistor at 157 kOhm a 100 um. The codes step by 9.4 % up to code 9, the 3.6 us setting, and by 10.6 % above it. The table gives each code at typical R and C, 27 C (run mos_tt).
+The design takes the fewest units that meet both: C_i is 120 units (5.98 pF), and R_i C_i is 3.6 us with 44 segments a string (604 kOhm). Section 6 sets each code's count by its peaking time.
 
-| code | PT[3:0] | target (us) | xhigh_po segments | made (us) | error (%) |
+OUT rests at 1.619 V, the virtual ground plus G times the first stage's rest shift, and a 60 keV charge lifts it to 1.893 V at the hot corner. The output's cascoded pfet_m source at the branch current keeps saturated up to 2.274 V, two saturation voltages of 0.380 V and two margins below 3.135 V (run mos_hot), so the top meets that ceiling.
+
+Each amplifier of the shaper has an input pair of 8 pfet_in fingers a side at 2.5 uA a device (runs mos_*). The first stage's noise acts across the capacitance of its virtual ground, N units of Cf, C_s, its gate and the wiring, and reaches the input divided by N. The second amplifier's noise gain is 1 + G below 1 / (2 pi tau2) and 1 above it, up to its closed-loop bandwidth of 1.0 MHz, and nothing after it shapes its 1/f noise, which counts from 1 Hz. The shaper's parts are below.
+
+| corner | R_s (e-) | R_in and R_i (e-) | first amplifier, white (e-) | first amplifier, 1/f (e-) | second amplifier (e-) |
 |---|---|---|---|---|---|
-| 0 | 0000 | 1.60 | 2 | 1.628 | +1.74 |
-| 1 | 0001 | 1.75 | 4 | 1.774 | +1.31 |
-| 2 | 0010 | 1.92 | 6 | 1.920 | +0.21 |
-| 3 | 0011 | 2.10 | 8 | 2.066 | -1.46 |
-| 4 | 0100 | 2.29 | 11 | 2.285 | -0.40 |
-| 5 | 0101 | 2.51 | 14 | 2.504 | -0.25 |
-| 6 | 0110 | 2.75 | 17 | 2.723 | -0.87 |
-| 7 | 0111 | 3.01 | 21 | 3.016 | +0.31 |
-| 8 | 1000 | 3.29 | 25 | 3.308 | +0.55 |
-| 9 | 1001 | 3.60 | 29 | 3.600 | +0.00 |
-| 10 | 1010 | 3.98 | 34 | 3.965 | -0.44 |
-| 11 | 1011 | 4.41 | 40 | 4.403 | -0.06 |
-| 12 | 1100 | 4.87 | 46 | 4.842 | -0.67 |
-| 13 | 1101 | 5.39 | 54 | 5.426 | +0.62 |
-| 14 | 1110 | 5.97 | 61 | 5.937 | -0.48 |
-| 15 | 1111 | 6.60 | 70 | 6.595 | -0.08 |
+| tt | 8.95 | 2.25 | 2.72 | 2.77 | 1.84 |
+| cold | 7.89 | 1.98 | 2.28 | 2.61 | 1.64 |
+| hot | 9.78 | 2.46 | 3.12 | 2.95 | 2.02 |
 
-At each R and C corner the code below restores 3.6 us at 27 C. The last columns give that code's peaking time over temperature, since the iso_pw share differs from code to code.
+## 5. Noise budget
 
-| R and C corner | run | code 9 (us) | trim code | PT[3:0] | trimmed (us) | least over T (us) | greatest over T (us) | spread (%) |
+The channel's ENC at 10 pA and 3.6 us is below by part, in quadrature, for CR-RC. The parallel part is the detector's 2qI and the reset element's 2qI. The pole-zero copies carry N times the leakage into the shaper, and their shot noise reaches the input divided by N squared. The last part is a design allowance of 3.0 e- for the CSA's cascode and output stage, the bias currents and extraction.
+
+| corner | pair series (e-) | pair 1/f (e-) | detector and reset (e-) | copies (e-) | R_s (e-) | R_in and R_i (e-) | first amplifier (e-) | second amplifier (e-) | allowance (e-) | input pair, detector and reset (e-) | total (e-) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.2 | 10.4 | 28.8 | 3.9 | 9.0 | 2.2 | 3.9 | 1.8 | 3.0 | 32.3 | 34.2 |
+| cold | 8.4 | 9.7 | 28.8 | 3.9 | 7.9 | 2.0 | 3.5 | 1.6 | 3.0 | 31.5 | 33.2 |
+| hot | 11.8 | 11.2 | 28.8 | 3.9 | 9.8 | 2.5 | 4.3 | 2.0 | 3.0 | 33.1 | 35.2 |
+
+The worst total is 35.2 e- at the hot corner, which meets the 40.0 e- row and misses the 27.0 e- stretch row. The input pair with the detector and reset element gives 33.1 e- at the hot corner.
+
+The floor of CR-RC at 10 pA is 28.8 e- from the parallel noise alone. CR-(RC)^2 lowers it to 24.0 e- and CR-(RC)^3 to 21.6 e-, but each further integrator is one more amplifier carrying the 60 keV swing, and its peak falls from 0.368 of the step to 0.271 and 0.224. The channel is built as CR-RC, so the stretch row stays unmet with this analysis as its reason (sibling-tiles architecture, section 13, R2).
+
+## 6. Peaking time
+
+R_s is a string of xhigh_po segments (W = 0.35 um, L = 50 um, 369 kOhm each) and R_i a string of res_generic_nd segments (W = 0.42 um, L = 50 um). PT[3:0] selects a tap on each string together, and C_s and C_i stay fixed. The kit's xhigh_po model puts tc1 = -0.00247 (-1.47e-3 less 5e-7 times the sheet resistance) and tc2 = 2.7e-06 on the body about 25 C, and tc1 = -0.00043 and tc2 = -1.3e-05 on the contact ends. The n-diffusion has tc1 = 0.00142 and tc2 = 6.57e-07 about 30 C. The MIM model has no temperature term. The two time constants therefore drift in opposite directions, and the peaking time follows about the square root of their product.
+
+ngspice applies no model card's coefficients to a resistor whose value depends on its voltage, which the xhigh_po body is ("ngspice does not apply tc1, tc2 to resistors with equation for r", skywater-pdk issue tracker). The figures here therefore measure the xhigh_po at 27 C and carry it to each temperature with the kit's cards, while the n-diffusion and its junction come from the runs at each temperature. The columns 'signoff sees' keep the xhigh_po at its 27 C value, as every bench that signoff runs does.
+
+The codes step by 9.4 % up to code 9, the 3.6 us setting, and by 10.6 % above it. C_s is 2 units (99.6 fF) and C_i is 120 units (5.98 pF). The table gives each code's taps at typical R and C, 27 C (run rc_typical). R_in and R_i take the same count, and tau2 is R_i C_i, the pole and the strings' delay together.
+
+| code | PT[3:0] | target (us) | xhigh_po segments | n-diffusion segments a string | tau1 (us) | tau2 (us) | peaking (us) | error (%) |
 |---|---|---|---|---|---|---|---|---|
-| typical | rc_typical | 3.60 | 9 | 1001 | 3.60 | 3.60 | 3.68 | 2.2 |
-| high | rc_high | 5.00 | 5 | 0101 | 3.54 | 3.36 | 3.85 | 14.6 |
-| low | rc_low | 2.47 | 13 | 1101 | 3.80 | 3.65 | 4.10 | 12.1 |
-| r_high | rc_r_high | 3.70 | 9 | 1001 | 3.70 | 3.70 | 3.77 | 1.9 |
-| r_low | rc_r_low | 3.34 | 10 | 1010 | 3.70 | 3.68 | 3.86 | 4.8 |
+| 0 | 0000 | 1.60 | 44 | 19 | 1.615 | 1.559 | 1.595 | -0.30 |
+| 1 | 0001 | 1.75 | 48 | 21 | 1.762 | 1.723 | 1.753 | +0.11 |
+| 2 | 0010 | 1.92 | 52 | 23 | 1.909 | 1.887 | 1.911 | -0.28 |
+| 3 | 0011 | 2.10 | 57 | 25 | 2.093 | 2.051 | 2.086 | -0.49 |
+| 4 | 0100 | 2.29 | 62 | 28 | 2.276 | 2.298 | 2.305 | +0.49 |
+| 5 | 0101 | 2.51 | 68 | 30 | 2.497 | 2.462 | 2.500 | -0.42 |
+| 6 | 0110 | 2.75 | 75 | 33 | 2.754 | 2.708 | 2.756 | +0.31 |
+| 7 | 0111 | 3.01 | 82 | 36 | 3.011 | 2.954 | 3.012 | +0.19 |
+| 8 | 1000 | 3.29 | 90 | 39 | 3.304 | 3.200 | 3.287 | -0.10 |
+| 9 | 1001 | 3.60 | 98 | 43 | 3.598 | 3.528 | 3.606 | +0.16 |
+| 10 | 1010 | 3.98 | 108 | 47 | 3.965 | 3.857 | 3.961 | -0.54 |
+| 11 | 1011 | 4.41 | 120 | 52 | 4.406 | 4.267 | 4.397 | -0.20 |
+| 12 | 1100 | 4.87 | 133 | 57 | 4.883 | 4.677 | 4.852 | -0.46 |
+| 13 | 1101 | 5.39 | 147 | 63 | 5.397 | 5.170 | 5.371 | -0.39 |
+| 14 | 1110 | 5.97 | 162 | 70 | 5.948 | 5.744 | 5.956 | -0.17 |
+| 15 | 1111 | 6.60 | 180 | 77 | 6.609 | 6.318 | 6.595 | -0.08 |
 
-A trim code far from code 9 changes the iso_pw share, and the compensation with it. The widest spread is 14.6 % at the high corner, which misses the 8 % allowed. The shaper must therefore keep the share at every code, with res_iso_pw in the tapped string in proportion to the xhigh_po or with the code selecting capacitance. That choice is left to the shaper.
+Each tap switch is a pfet_g5v0d10v5 of L = 0.5 um with its source on a virtual ground at 1.60 V, its gate at 0 V when on and its n-well at VDD. At the slow and cold crossing (ss, 3.135 V, -40 C) a switch of W = 1 um is 53.3 kOhm (run switch_slow_cold). Each string's switches are as wide as holds the on resistance within 1 % of the shortest code's resistor, in steps of 0.5 um: W = 1.0 um on R_s, against 16.22 MOhm at code 0, and W = 20.5 um on R_in and R_i, against 261 kOhm. A longer code sees less of it.
 
-## 6. Wake-up
+The true spread of each code over -40, -20, 0, 27, 50, 85 C, the greatest over the least peaking time less one, is below at each R and C corner.
 
-Cf is one MIM unit of 50 fF, so 6 keV (0.266 fC) steps the CSA output by 5.31 mV. The reset element is a pfet_g5v0d10v5 of W = 10 um and L = 20 um (200 um2 of gate) with its source at the CSA output, its drain at the input and a fixed gate, so that its incremental resistance is n UT / I. The pole-zero copy is 8 such devices (1600 um2) on the same gate, across 8 MIM units. The decay time constant Cf / (gm + gds) at each corner and leakage is below.
-
-| corner | run | leakage | n | tau (us) | output level at gate 1.2 V (V) |
+| code | typical (%) | high (%) | low (%) | r_high (%) | r_low (%) |
 |---|---|---|---|---|---|
-| tt | mos_tt | 0.7 pA | 1.78 | 3335 | 1.711 |
-| tt | mos_tt | 10 pA | 1.79 | 232 | 1.835 |
-| cold | mos_cold | 0.7 pA | 1.78 | 2593 | 1.895 |
-| cold | mos_cold | 10 pA | 1.80 | 181 | 1.991 |
-| hot | mos_hot | 0.7 pA | 1.78 | 3976 | 1.556 |
-| hot | mos_hot | 10 pA | 1.79 | 277 | 1.703 |
+| 0 | 6.1 | 7.0 | 5.3 | 6.9 | 5.4 |
+| 1 | 6.2 | 7.0 | 5.3 | 6.9 | 5.5 |
+| 2 | 6.2 | 7.0 | 5.3 | 6.9 | 5.5 |
+| 3 | 6.1 | 7.0 | 5.3 | 6.8 | 5.4 |
+| 4 | 6.2 | 7.0 | 5.3 | 6.9 | 5.5 |
+| 5 | 6.0 | 6.9 | 5.2 | 6.7 | 5.4 |
+| 6 | 6.0 | 6.8 | 5.1 | 6.7 | 5.3 |
+| 7 | 5.9 | 6.8 | 5.1 | 6.6 | 5.2 |
+| 8 | 5.8 | 6.7 | 4.9 | 6.5 | 5.1 |
+| 9 | 5.8 | 6.7 | 4.9 | 6.4 | 5.1 |
+| 10 | 5.7 | 6.6 | 4.8 | 6.3 | 5.0 |
+| 11 | 5.6 | 6.5 | 4.7 | 6.2 | 5.0 |
+| 12 | 5.5 | 6.4 | 4.6 | 6.1 | 4.8 |
+| 13 | 5.4 | 6.3 | 4.4 | 6.0 | 4.8 |
+| 14 | 5.3 | 6.2 | 4.3 | 5.8 | 4.7 |
+| 15 | 5.1 | 6.1 | 4.2 | 5.7 | 4.6 |
+
+The widest true spread is 7.0 % at the high corner, which meets the 8 % allowed. Each string is one material, so the spread hardly moves with the code. The widest spread over the codes at each corner is below, true and as signoff sees it with the xhigh_po flat.
+
+| R and C corner | true (%) | signoff sees (%) |
+|---|---|---|
+| typical | 6.2 | 9.9 |
+| high | 7.0 | 9.9 |
+| low | 5.3 | 10.0 |
+| r_high | 6.9 | 10.1 |
+| r_low | 5.5 | 9.8 |
+
+The spread that signoff sees reaches 10.1 % because it sees the n-diffusion's drift alone. signoff judges no spread, only the peaking time at each corner, which the table of the 3.6 us code below gives.
+
+The 3.6 us code at typical R and C is below, true and as signoff sees it.
+
+| temperature | true (us) | true over 27 C | signoff sees (us) | signoff sees, over 27 C |
+|---|---|---|---|---|
+| -40 C | 3.703 | 1.027 | 3.428 | 0.951 |
+| 27 C | 3.606 | 1.000 | 3.606 | 1.000 |
+| 85 C | 3.500 | 0.971 | 3.760 | 1.043 |
+
+At each R and C corner the code below restores 3.6 us at 27 C, searched at 27 C and held at -40 C and 85 C.
+
+| R and C corner | run | code 9 at 27 C (us) | trim code | PT[3:0] | trimmed at 27 C (us) | at -40 C (us) | at 85 C (us) | spread (%) |
+|---|---|---|---|---|---|---|---|---|
+| typical | rc_typical | 3.61 | 9 | 1001 | 3.61 | 3.70 | 3.50 | 5.8 |
+| high | rc_high | 4.69 | 6 | 0110 | 3.58 | 3.70 | 3.46 | 6.8 |
+| low | rc_low | 2.71 | 12 | 1100 | 3.65 | 3.73 | 3.56 | 4.6 |
+| r_high | rc_r_high | 3.48 | 9 | 1001 | 3.48 | 3.58 | 3.36 | 6.4 |
+| r_low | rc_r_low | 3.65 | 9 | 1001 | 3.65 | 3.74 | 3.56 | 5.1 |
+
+## 7. Wake-up
+
+Cf is one MIM unit of 50 fF, so 6 keV (0.266 fC) steps the CSA output by 5.31 mV. The reset element is a pfet_g5v0d10v5 of W = 10 um and L = 20 um (200 um2 of gate) with its source at the CSA output, its drain at the input and its gate at 1.80 V, so that its incremental resistance is n UT / I. The pole-zero copy is 28 such devices (5600 um2) on the same gate, with their drains at the shaper's virtual ground, across 28 MIM units. The decay time constant Cf / (gm + gds) at each corner and leakage is below.
+
+| corner | run | leakage | n | tau (us) | output level at gate 1.80 V (V) |
+|---|---|---|---|---|---|
+| tt | mos_tt | 0.7 pA | 1.78 | 3335 | 2.311 |
+| tt | mos_tt | 10 pA | 1.79 | 232 | 2.435 |
+| cold | mos_cold | 0.7 pA | 1.78 | 2593 | 2.495 |
+| cold | mos_cold | 10 pA | 1.80 | 181 | 2.591 |
+| hot | mos_hot | 0.7 pA | 1.78 | 3976 | 2.156 |
+| hot | mos_hot | 10 pA | 1.79 | 277 | 2.303 |
 
 The kit's mismatch was drawn for 200 instances of each device in one operating point at tt with a fixed seed (run mismatch_tt). The input finger gives a threshold sigma of 8.26 mV, an Avt of 18.5 mV um for a pair. The reset element gives 0.94 mV, an Avt of 18.9 mV um. Each sigma is the drain current's sigma over gm, so it also carries the current factor's mismatch, and it stands above the design review's figure of about 12 mV um (sibling-tiles design review, section 3). The residual below uses the reset element's own sigma.
 
@@ -156,31 +236,69 @@ The channel charge that a hold switch releases when it opens at 1.6 V is below, 
 | cold | mos_cold | 0.31 | 0.15 | 0.3 | 0.015 |
 | hot | mos_hot | 0.48 | 0.21 | 0.4 | 0.021 |
 
-The residual at 100 us after release follows from the copy's 3 sigma mismatch, the worst excursion and the CSA decay. The channel rule allows 0.5 % of the 6 keV peak (Rules added to the channel's plan, section 2).
+The residual follows from the copy's 3 sigma mismatch, the worst excursion and the CSA decay, counted from the opening of the output hold. The design opens that hold 20 us after PD falls, and the table gives the residual at 100 us after PD falls, with the latest opening that still keeps the 0.5 % split of the channel rule (Rules added to the channel's plan, section 2).
 
-| corner | leakage | hold offset (mV) | worst excursion (mV) | copy mismatch, 3 sigma (%) | residual (% of 6 keV) |
-|---|---|---|---|---|---|
-| tt | 0.7 pA | 4.37 | 8.74 | 6.54 | 0.031 |
-| tt | 10 pA | 4.37 | 8.74 | 6.48 | 0.293 |
-| cold | 0.7 pA | 4.30 | 8.59 | 8.41 | 0.049 |
-| cold | 10 pA | 4.30 | 8.59 | 8.32 | 0.419 |
-| hot | 0.7 pA | 4.43 | 8.86 | 5.48 | 0.022 |
-| hot | 10 pA | 4.43 | 8.86 | 5.44 | 0.224 |
+| corner | leakage | hold offset (mV) | worst excursion (mV) | copy mismatch, 3 sigma (%) | residual (% of 6 keV) | latest opening (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.7 pA | 4.37 | 8.74 | 6.27 | 0.030 | 100 |
+| tt | 10 pA | 4.37 | 8.74 | 6.22 | 0.306 | 100 |
+| cold | 0.7 pA | 4.30 | 8.59 | 8.07 | 0.048 | 100 |
+| cold | 10 pA | 4.30 | 8.59 | 7.99 | 0.450 | 39 |
+| hot | 0.7 pA | 4.43 | 8.86 | 5.26 | 0.021 | 100 |
+| hot | 10 pA | 4.43 | 8.86 | 5.22 | 0.231 | 100 |
 
-The worst residual is 0.419 %, which meets the 0.5 % split.
+The worst residual is 0.450 %, which meets the 0.5 % split. The latest opening is 39 us after PD falls, at cold and 10 pA, and the design's 20 us meets it.
 
-## 7. Runs
+## 8. Power
+
+Every branch is mirrored from one reference, self-biased over res_generic_nd, whose current is proportional to absolute temperature over that resistor. At 85 C its current is 1.100 times the tt value: 1.193 from temperature over 1.0847 from the resistor (run rc_typical). The kit's ff and ss libraries keep resistors typical, so the process corner does not move this current to first order. The pole-zero copies and the reset element carry the leakage alone. The table gives each branch at tt and at 85 C and 3.465 V (design review, F7).
+
+| branch | current at tt (uA) | power at tt (uW) | power at worst point (uW) |
+|---|---|---|---|
+| csa_input | 40.0 | 132.0 | 152.5 |
+| csa_output | 6.0 | 19.8 | 22.9 |
+| shaper_first | 5.0 | 16.5 | 19.1 |
+| shaper_second | 5.0 | 16.5 | 19.1 |
+| bias | 6.0 | 19.8 | 22.9 |
+| reset and 28 copies | 0.00029 | 0.00096 | 0.00100 |
+| total | 62.0 | 204.6 | 236.3 |
+
+The worst point draws 236 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 263 uW, a crossing outside signoff's corners.
+
+## 9. Runs
 
 Each run is one ngspice deck from sizing/decks, filled by sizing/sizing.tcl and run on one thread in its own folder.
 
 | run | deck |
 |---|---|
-| mos_tt | mos.sp |
-| mos_cold | mos.sp |
-| mos_hot | mos.sp |
 | rc_typical | rc.sp |
 | rc_high | rc.sp |
 | rc_low | rc.sp |
 | rc_r_high | rc.sp |
 | rc_r_low | rc.sp |
+| iso_fed | iso_fed.sp |
+| iso_held | iso_held.sp |
+| mos_tt | mos.sp |
+| mos_cold | mos.sp |
+| mos_hot | mos.sp |
+| switch_slow_cold | switch.sp |
 | mismatch_tt | mismatch.sp |
+
+The runs iso_fed and iso_held keep the design review's case against res_iso_pw (sibling-tiles design review, section 4, G2), a W = 2.65 um and L = 473 um resistor at tt. Fed with 1 uA, it finds no operating point: every stepping method fails and ngspice's transient operating point does not end, so iso_fed starts a transient from zero instead, which stopped at 1e-10 s of its 1 us, with the time step too small. Held at 1.6 V and 1.5 V, its ends draw 0 A and 2.26e-06 A and its well -1.97e-14 A, which sum to 2.26e-06 A where they must sum to zero. The channel uses no res_iso_pw.
+
+## 10. Limits
+
+Every limit that this report judges is below, with its figure.
+
+| limit | figure | at most | verdict |
+|---|---|---|---|
+| R_s part at 85 C (e-) | 9.781 | 10 | meets |
+| 60 keV swing against the first stage's room at 3.135 V (V) | 0.7465 | 1.043 | meets |
+| top of OUT at 60 keV against its ceiling at 3.135 V (V) | 1.893 | 2.274 | meets |
+| channel ENC, worst corner (e-) | 35.24 | 40 | meets |
+| true peaking-time spread, worst code and corner (%) | 7.029 | 8 | meets |
+| wake-up residual at 100 us (% of 6 keV) | 0.4496 | 0.5 | meets |
+| output hold opening against the latest (s) | 2e-05 | 3.918e-05 | meets |
+| power at 85 C and 3.465 V (uW) | 236.3 | 350 | meets |
+
+Every limit is met.
