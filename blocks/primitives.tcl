@@ -38,7 +38,7 @@ set primitives {
 # ---- MIM capacitor arrays --------------------------------------------------
 # cap_csa holds Cf and the pole-zero copy of eight units, cap_shaper two
 # 2.00 pF capacitors, as the first sizing took them. The sizing report now
-# takes a copy of 28 units, and C_s of 2 units against C_i of 120 (sections
+# takes a copy of 45 units, and C_s of 5 units against C_i of 140 (sections
 # 3 and 4). The CSA and shaper steps rebuild both (signoff/pending,
 # unbuilt:csa and unbuilt:shaper).
 

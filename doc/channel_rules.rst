@@ -107,7 +107,44 @@ sign-off takes. The 1 us ramp, the other corners and 10 pA run in
 ``make crossings``. The bench's rows are the project's own, in
 signoff/sdd_channel.toml.
 
-5. Where each rule is tracked
+5. Shaper's strings and virtual grounds
+---------------------------------------
+
+The sizing for the shaper's noise found that the plan's shaper cannot be
+built as first written, and the rules below replace its figures
+(sibling-tiles architecture, section 6.2). The sizing report gives every
+figure that they name.
+
+A pfet tap switch conducts at the slow and cold crossing only with its
+source near 1.6 V or above. The CSA's input, the input pair's second input
+and both virtual grounds of the shaper therefore sit at one reference of
+1.6 V, and every tap switch sits on a virtual ground, a node that does not
+move with the signal. The first stage's switches join R_s to its virtual
+ground. The second stage is an inverting low-pass whose feedback is R_i in
+parallel with C_i and whose input resistor R_in runs from the first stage's
+output to its virtual ground, so tau2 = R_i C_i. R_i and R_in are strings of
+res_generic_nd segments of one width, R_in's segments half as long as
+R_i's, so the stage's gain of 2 holds at every code. PT[3:0] selects a tap
+on R_s, R_in and R_i together. The second stage inverts, so OUT rises with
+the charge.
+
+The xhigh_po string of R_s has a capacitance to substrate of about 1.6 fF a
+segment, which passes its current into the virtual ground as
+1 - s R C_p / 6. It lowers the first stage's pole and raises its step by
+C_p / 6 against C_s. C_s is therefore sized so that C_p / 6 stays within
+10 % of it at the longest code, and the copy count N is then the least that
+holds the first resistor's part at 10 e- at 85 C with the unequal time
+constants of that temperature. This takes C_s to five cap_unit leaves and
+N to 45, against the plan's 141.6 fF and 32, and the 60 keV swing to
+0.50 V.
+
+The reset element and its copies hold their gates at a fixed bias while
+their sources and n-wells follow the CSA output, so their gate capacitance
+loads that output N + 1 times, and the CSA's step rises with a time
+constant of about 340 ns at tt. The code table takes that rise into each
+code's peaking time, and the CSA's step bench measures it.
+
+6. Where each rule is tracked
 -----------------------------
 
 The rules are tracked in signoff/pending as follows. The wake-up rule stands
@@ -118,3 +155,6 @@ the 3 sigma residual at every corner and leakage. The crossing rule stands in
 locked pending list's row for the start-up bench, and in ``unbuilt:csa``,
 since the CSA is not counted as built until the start-up bench exists and
 meets its rows.
+
+The shaper's rule stands in ``unbuilt:shaper``, and the CSA's share of it,
+the copy count and the 1.6 V reference, in ``unbuilt:csa``.

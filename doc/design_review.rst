@@ -16,7 +16,8 @@ issue 7 and answered by the rules in Rules added to the channel's plan.
 Section 4 has the findings of the fresh review of those added rules.
 Section 5 lists the design review's smaller findings (sibling-tiles design
 review, section 3). Section 6 has the findings of the design review of the
-channel's circuit plan (sibling-tiles design review, section 4).
+channel's circuit plan (sibling-tiles design review, section 4), and
+section 7 the findings on the sizing report for the shaper's noise.
 
 Each row gives the failing case, the fix or the reason for none, and the test
 or run that covers it. Where nothing covers a finding yet, the row names the
@@ -196,8 +197,8 @@ to the channel's plan, sections 2 to 4.
      - Holds for the plan as written. Not built yet. A rule is added for the
        wake-up bench and ``make mc``.
      - Not covered yet. The sizing report (section 7) sizes the reset
-       element (200 um2), its copy of 28 such devices and the hold offset,
-       and gives a worst 3 sigma residual of 0.450 % at cold and 10 pA. The
+       element (200 um2), its copy of 45 such devices and the hold offset,
+       and gives a worst 3 sigma residual of 0.443 % at cold and 10 pA. The
        rows
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold the
        simulated check.
@@ -253,8 +254,8 @@ show, and "by reading" one that rests on reading alone.
        and the sizing script prints the area and the 3 sigma residual at
        every corner and leakage (Rules added to the channel's plan,
        section 2). The sizing report fits the split with a reset element of
-       10 um by 20 um and a copy of 28 such devices, a worst residual of
-       0.450 % by its arithmetic. The wake-up bench has not checked it, and
+       10 um by 20 um and a copy of 45 such devices, a worst residual of
+       0.443 % by its arithmetic. The wake-up bench has not checked it, and
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold it.
    * - A2
      - Thirty samples that must all settle within 100 us bound the failure
@@ -394,13 +395,16 @@ tests/sizing.test.
        noise budget of the channel is a table by part (sibling-tiles
        architecture, sections 6.1 and 6.2, R7).
      - Covered by the sizing. The report (sections 3 to 5) takes C_s as
-       2 cap_unit leaves (99.6 fF drawn) and N = 28, the least N that
-       holds the part on the extracted unit, 9.78 e- at 85 C. The 60 keV
-       swing of 0.746 V fits the first stage's room of 1.043 V at
-       3.135 V. The channel's total is 35.2 e- at the hot corner. The tests
+       5 cap_unit leaves (249.0 fF drawn), large enough that the xhigh_po
+       string's own capacitance stays within 10 % of it (section 7, H2),
+       and N = 45, the least N that holds the part on the extracted unit
+       with the unequal time constants of 85 C, 9.95 e-. The 60 keV swing
+       of 0.501 V fits the first stage's room of 1.05 V at 3.135 V. The
+       channel's total is 34.6 e- at the hot corner. The tests
        sizing-resistor-closed-form, sizing-resistor-copies,
-       sizing-least-copies-limit, sizing-part-limit and sizing-chosen-part
-       cover the arithmetic and its limit. The noise bench's enc_shaper_e
+       sizing-resistor-unequal, sizing-least-copies-limit,
+       sizing-part-limit and sizing-chosen-part cover the arithmetic and
+       its limit. The noise bench's enc_shaper_e
        against the report comes with the shaper in step 7, held by
        ``unbuilt:shaper``, ``unbuilt:bench_noise`` and
        ``sdd_channel:spec:enc``.
@@ -434,8 +438,8 @@ tests/sizing.test.
      - Covered by the sizing for the arithmetic. The report (section 6)
        searches each R and C corner's code at 27 C and holds it, with the
        xhigh_po carried by the kit's cards, and gives the 3.6 us code as
-       signoff sees it, 0.951 and 1.043 of its 27 C value at -40 C and
-       85 C. The tests sizing-drift-true, sizing-drift-signoff and
+       signoff sees it, 3.47 us at -40 C and 3.75 us at 85 C against
+       3.62 us at 27 C. The tests sizing-drift-true, sizing-drift-signoff and
        sizing-trim-code cover it. ``make pt-drift`` and the crossings come
        with the shaper in step 7 and in step 11, held by
        ``unbuilt:shaper`` and ``unbuilt:corner_crossings``.
@@ -450,7 +454,7 @@ tests/sizing.test.
      - Covered by the sizing. The report (section 2) sweeps the fingers a
        side at 20 uA a device with both devices' noise, keeps 64 fingers a
        side, and gives the input pair with the detector and reset element
-       as 33.1 e- at the hot corner. The tests sizing-series-hand,
+       as 32.3 e- at the hot corner. The tests sizing-series-hand,
        sizing-flicker-hand and sizing-finger-cgg cover the arithmetic. The
        noise bench's series and 1/f parts against the report come with the
        CSA in step 5, held by ``unbuilt:noise_hand_comparison`` and
@@ -466,8 +470,8 @@ tests/sizing.test.
        architecture, section 6.3).
      - Covered by the sizing for the arithmetic. The report (section 7)
        counts the residual from an opening 20 us after PD falls, a worst
-       0.450 % at the cold corner and 10 pA, and gives the latest opening
-       that keeps 0.5 %, 39 us after PD falls. The tests
+       0.443 % at the cold corner and 10 pA, and gives the latest opening
+       that keeps 0.5 %, 42 us after PD falls. The tests
        sizing-residual-hand, sizing-opening-limit and sizing-opening-small
        cover it. The wake-up bench and ``make mc`` come with power-down in
        step 8, held by ``unbuilt:bench_wakeup``, ``unbuilt:mc_target`` and
@@ -505,10 +509,82 @@ The smaller points of the same review are listed below.
      - The wake-up bench of step 8 carries the hold switches with their
        leakage, held by ``unbuilt:bench_wakeup``.
 
-The sizing found one more point of its own. A pfet tap switch of W = 1 um
-is 53.3 kOhm at the slow and cold crossing with its source at 1.6 V, but
-1.95 MOhm at 1.35 V and off at 1.2 V. The virtual grounds therefore sit at
-1.6 V, the second stage is an inverting low-pass whose tap switches stay on
-its virtual ground, and the report (section 6) sizes the switches, W = 1 um
-on R_s and 20.5 um on R_in and R_i. The shaper of step 7 builds them, held
-by ``unbuilt:shaper``.
+7. Findings on the sizing report
+-------------------------------
+
+The sizing report for the shaper's noise was checked by a fresh reviewer
+given the report, its generator and the plan. It worked by reading, by
+arithmetic on the sizing's runs and by small ngspice decks of its own, and
+stopped at five findings on the report's first version. The report was then
+reworked, and the sizing found two more points of its own, H6 and H7. Each
+is listed below with where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 48
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Where it stands
+   * - H1
+     - The part of R_s used sqrt(0.924 x 4kT x C_s) / (N q), which holds
+       only for equal time constants. At 85 C the xhigh_po falls and the
+       n-diffusion rises, and the reviewer's noise run of ideal elements
+       read 10.39 e- where the report gave 9.87 e-.
+     - medium
+     - Mended. Every noise part of the budget now uses tau1, tau2 and the
+       peak of the 3.6 us code at each corner's temperature (report,
+       sections 4 and 5), and N is the least that holds 10 e- at 85 C in
+       that form. The tests sizing-unequal-equal, sizing-unequal-orders,
+       sizing-resistor-unequal and sizing-chosen-part cover it.
+   * - H2
+     - The code table left out the xhigh_po string's capacitance to
+       substrate, about 1.6 fF a segment. With C_s of 2 units it moved
+       code 9's peaking time by -6.8 % and its peak by +18 % in the
+       reviewer's ladder runs, and more at code 15.
+     - medium
+     - Mended. The string passes its current into the virtual ground as
+       1 - s R C_p / 6, so the first stage's pole and step follow
+       C_s - C_p / 6. The report carries that term at every code and
+       holds C_p / 6 at the longest code within 10 % of C_s, which takes
+       C_s to 5 units (7.8 %). The test sizing-string-share covers it.
+       The pulse bench of step 7 judges the shaper's real response.
+   * - H3
+     - The 60 keV swing of the version with a 1.2 V reference exceeded the
+       first stage's room at the low capacitor crossings.
+     - medium
+     - No longer holds. The reference is 1.6 V and the room 1.05 V against
+       a swing of 0.501 V.
+   * - H4
+     - The wake-up residual at -40 C used the 27 C shaping, 0.448 % where
+       the reviewer found 0.463 %.
+     - low
+     - Mended. The residual uses the 3.6 us code's tau1 and peak at each
+       corner's temperature. The test sizing-residual-peak covers it.
+   * - H5
+     - kT / C_i and the follower's part used the drawn C_s while R_s used
+       the extracted one.
+     - low
+     - Mended. Every part uses the extracted capacitors.
+   * - H6
+     - A pfet tap switch of W = 1 um is 53.3 kOhm at the slow and cold
+       crossing with its source at 1.6 V, 1.95 MOhm at 1.35 V and off at
+       1.2 V, so no switch works on a node that swings.
+     - high
+     - Mended in the sizing. The virtual grounds sit at 1.6 V, and the
+       second stage is an inverting low-pass of gain 2 whose tap switches
+       stay on its virtual ground. The report (section 6) sizes them,
+       W = 1.5 um on R_s and 32.5 um on R_in and R_i. The shaper of step 7
+       builds them, held by ``unbuilt:shaper``.
+   * - H7
+     - The reset element and its copies hold their gates at a fixed bias
+       while their sources and n-wells follow the CSA output, so their
+       gate capacitance, 180 fF each, loads that output 46 times over. The
+       CSA rises with a time constant of about 340 ns, which the code
+       table must carry.
+     - medium
+     - Carried in the sizing. The report (section 3) estimates the rise at
+       each corner and takes it into each code's peaking time (section 6).
+       The CSA's step bench measures the rise, held by ``unbuilt:csa``
+       until the CSA is signed off on its schematic.

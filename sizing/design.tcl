@@ -51,15 +51,18 @@ namespace eval sizing::design {
 
     # ---- Shaper ---------------------------------------------------------------
     # C_s and C_i are whole cap_unit leaves. Magic extracts each unit 5.8 %
-    # above its drawn value (cap_csa in the primitives' sign-off), and the
-    # copy count is sized on the extracted C_s.
+    # above its drawn value (cap_csa in the primitives' sign-off), and every
+    # noise part is sized on the extracted C_s. The xhigh_po string's own
+    # capacitance to substrate lowers the first stage's pole by R C_p / 6, so
+    # C_s must dwarf C_p / 6 at the longest code (string_share, in %).
     variable resistor_limit   10.0
-    variable first_units      {2 3 4}
+    variable first_units      {2 3 4 5 6 7 8}
+    variable string_share     10.0
     variable extracted_unit   1.058
     variable sink_current     2.5e-6
     variable saturation_margin 0.05
     variable source_current   2.5e-6
-    variable second_gain      1
+    variable second_gain      2
     variable integrator_units {60 80 100 120 140 160 180 200 220 240}
     variable integrator_allowance 2.5
     variable junction_share   5.0

@@ -249,6 +249,91 @@ proc sizing::crrc_peak {tau1 tau2} {
     return [list $time $peak]
 }
 
+# Peaking time and peak of a step that rises through one pole (rise) into CR
+# (tau1) and RC (tau2). The response is stepped on a fine grid up to four
+# times the longest time constant, by count and not by tolerance.
+proc sizing::crrc_rise_peak {tau1 tau2 rise} {
+    require_number rise $rise
+    if {$rise <= 0} {
+        return [crrc_peak $tau1 $tau2]
+    }
+    lassign [crrc_peak $tau1 $tau2] time peak
+    set steps 20000
+    set span  [expr {4 * max($tau1, $tau2, $rise)}]
+    set dt    [expr {$span / $steps}]
+    # States: risen step, CR output and RC output, by the exact update of
+    # each first-order stage over dt.
+    set a [expr {exp(-$dt / $rise)}]
+    set b [expr {exp(-$dt / $tau1)}]
+    set c [expr {exp(-$dt / $tau2)}]
+    set step 0.0
+    set cr   0.0
+    set rc   0.0
+    set best 0.0
+    set best_time 0.0
+    for {set k 1} {$k <= $steps} {incr k} {
+        set next [expr {1 - (1 - $step) * $a}]
+        set cr   [expr {$cr * $b + ($next - $step)}]
+        set step $next
+        set rc   [expr {$rc * $c + $cr * (1 - $c)}]
+        if {$rc > $best} {
+            set best $rc
+            set best_time [expr {$k * $dt}]
+        }
+    }
+    return [list $best_time $best]
+}
+
+# ============================================================================
+# CR-RC with unequal time constants
+# ============================================================================
+# For CR (tau1) and RC (tau2) the squared transfer of a white current at the
+# charge's node, integrated over frequency, is tau1^2 / (4 (tau1 + tau2))
+# against a peak of P per unit charge, and that of a white voltage across a
+# capacitance C is C^2 tau1 / (4 tau2 (tau1 + tau2)). Equal time constants
+# give the CR-RC factor e^2 / 8.
+
+proc sizing::crrc_parallel {density tau1 tau2} {
+    variable q
+    require_number density $density
+    if {$density < 0} {
+        fail "density: expected zero or more, got $density"
+    }
+    lassign [crrc_peak $tau1 $tau2] time peak
+    set variance [expr {$density * $tau1 ** 2 / (4 * ($tau1 + $tau2))}]
+    return [expr {sqrt($variance) / ($q * $peak)}]
+}
+
+proc sizing::crrc_series {density capacitance tau1 tau2} {
+    variable q
+    lassign [crrc_peak $tau1 $tau2] time peak
+    set variance [expr {$density * $capacitance ** 2 * $tau1 / (4 * $tau2 * ($tau1 + $tau2))}]
+    return [expr {sqrt($variance) / ($q * $peak)}]
+}
+
+# 1/f voltage noise coefficient / f^slope across a capacitance, on a
+# logarithmic grid of frequency from 1e-6 to 1e6 over the geometric mean of
+# the time constants.
+proc sizing::crrc_flicker {coefficient slope capacitance tau1 tau2} {
+    variable q
+    lassign [crrc_peak $tau1 $tau2] time peak
+    set pi2  [expr {2 * acos(-1)}]
+    set mean [expr {sqrt($tau1 * $tau2)}]
+    set low  [expr {log(1e-6 / ($pi2 * $mean))}]
+    set high [expr {log(1e6 / ($pi2 * $mean))}]
+    set steps 4000
+    set step [expr {($high - $low) / $steps}]
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set f [expr {exp($low + ($k + 0.5) * $step)}]
+        set w [expr {$pi2 * $f}]
+        set weight [expr {$w ** 2 * $tau1 ** 2 / ((1 + ($w * $tau1) ** 2) * (1 + ($w * $tau2) ** 2))}]
+        set sum [expr {$sum + $coefficient / $f ** $slope * $weight * $f * $step}]
+    }
+    set variance [expr {$sum * $capacitance ** 2}]
+    return [expr {sqrt($variance) / ($q * $peak)}]
+}
+
 # ============================================================================
 # Shaper noise
 # ============================================================================
@@ -257,7 +342,10 @@ proc sizing::crrc_peak {tau1 tau2} {
 # copies times the input charge, so its 4kT / R reaches the input divided by
 # copies squared, and its time constant with the feedback capacitor is the
 # CR-RC's.
-proc sizing::resistor_enc {capacitance copies celsius} {
+# With tau1 = R_s C_s the part is sqrt(4kT C_s tau1 / (4 (tau1 + tau2))) /
+# (N q P), and sqrt(0.924 x 4kT x C_s) / (N q) when tau2 equals tau1. Omitting
+# tau2 takes it equal.
+proc sizing::resistor_enc {capacitance copies celsius {tau1 1e-6} {tau2 ""}} {
     variable boltzmann
     variable zero_c
     require_number capacitance $capacitance
@@ -265,18 +353,20 @@ proc sizing::resistor_enc {capacitance copies celsius} {
     if {$capacitance <= 0 || $copies < 1} {
         fail "resistor: expected a capacitance above zero and one copy or more, got $capacitance and $copies"
     }
-    set tau     1e-6
-    set density [expr {4 * $boltzmann * ($celsius + $zero_c) / ($tau / $capacitance) / $copies ** 2}]
-    return [enc_parallel $density $tau 1]
+    if {$tau2 eq ""} {
+        set tau2 $tau1
+    }
+    set density [expr {4 * $boltzmann * ($celsius + $zero_c) / ($tau1 / $capacitance) / $copies ** 2}]
+    return [crrc_parallel $density $tau1 $tau2]
 }
 
 # The least copy count whose first-resistor ENC is at most limit.
-proc sizing::least_copies {capacitance celsius limit} {
+proc sizing::least_copies {capacitance celsius limit {tau1 1e-6} {tau2 ""}} {
     require_number limit $limit
     if {$limit <= 0} {
         fail "limit: expected more than zero, got $limit"
     }
-    set one [resistor_enc $capacitance 1 $celsius]
+    set one [resistor_enc $capacitance 1 $celsius $tau1 $tau2]
     set copies [expr {int(ceil($one / $limit - 1e-9))}]
     return [expr {max($copies, 1)}]
 }
@@ -341,16 +431,21 @@ proc sizing::reference_factor {celsius resistor_ratio} {
 
 # Output residual in % of the 6 keV peak at time after release, from a
 # pole-zero mismatch (fraction) and an excursion at the CSA output, for a
-# CR-RC of time constant shaping and a CSA decay time constant decay.
-proc sizing::wakeup_residual_pct {mismatch excursion signal shaping decay time} {
-    return [expr {100.0 * $mismatch * $excursion / $signal * exp(1) \
+# CR-RC whose CR has time constant shaping and whose peak per unit step is
+# peak (1/e when omitted), and a CSA decay time constant decay. The CR
+# passes a slow tail as shaping / decay of its height.
+proc sizing::wakeup_residual_pct {mismatch excursion signal shaping decay time {peak ""}} {
+    if {$peak eq ""} {
+        set peak [expr {exp(-1)}]
+    }
+    return [expr {100.0 * $mismatch * $excursion / $signal / $peak \
                   * $shaping / $decay * exp(-$time / $decay)}]
 }
 
 # Latest opening of the output hold after PD falls that keeps the residual at
 # time after PD falls within limit. The residual decays from the opening.
-proc sizing::latest_opening {mismatch excursion signal shaping decay time limit} {
-    set start [wakeup_residual_pct $mismatch $excursion $signal $shaping $decay 0.0]
+proc sizing::latest_opening {mismatch excursion signal shaping decay time limit {peak ""}} {
+    set start [wakeup_residual_pct $mismatch $excursion $signal $shaping $decay 0.0 $peak]
     if {$start <= $limit} {
         return $time
     }

@@ -24,7 +24,8 @@ proc sizing::deck_values {} {
         nd_segment nd_l virtual_ground ground
     return [dict create SEGMENT_SHORT $short SEGMENT_LONG $long ISO_L $iso \
         MIM_SMALL $small MIM_LARGE $large TEMPERATURES $temperatures \
-        ND_W $nd_w ND_L $nd_l BIAS_HIGH $ground BIAS_LOW [expr {$ground - $design::junction_drop}]]
+        ND_W $nd_w ND_L $nd_l BIAS_HIGH $ground BIAS_LOW [expr {$ground - $design::junction_drop}] \
+        XHIGH_L $design::xhigh_segment]
 }
 
 # Resistors, capacitors and the kept res_iso_pw cases. These run first,
@@ -193,6 +194,7 @@ proc sizing::passives {run library} {
             nd          [get $run nd@$t] \
             junction    [get $run nd_junction_high@$t] \
             junction_low [get $run nd_junction_low@$t] \
+            xhigh_c     [get $run xhigh_c@$t] \
             area $area perimeter $perimeter]
     }
     return $result
@@ -229,16 +231,16 @@ proc sizing::nd_ratio {passives temp} {
     return $ratio
 }
 
-# Pole and delay of the integrator: an inverting low-pass whose input and
-# feedback resistors are equal strings of count n-diffusion segments, with
-# C_i across the feedback. A distributed RC into a virtual ground passes
-# current as 1 - s R C_j / 6, so the feedback string lowers the pole by
-# R C_j / 6 and the input string delays by as much. To first order the
-# step still reaches 63 % at R C_i.
+# Pole and delay of the integrator: an inverting low-pass whose feedback R_i
+# is count n-diffusion segments, with C_i across it, and whose input R_in is
+# as many segments of 1 / G the length. A distributed RC into a virtual
+# ground passes current as 1 - s R C_j / 6, so the feedback string lowers
+# the pole by R_i C_j / 6 and the input string delays by R_i C_j / (6 G^2).
 proc sizing::integrator_tau {passive count capacitance} {
+    set gain $design::second_gain
     set r  [expr {$count * [dict get $passive nd]}]
     set cj [expr {$count * [dict get $passive junction]}]
-    return [list [expr {$r * ($capacitance - $cj / 6)}] [expr {$r * $cj / 6}]]
+    return [list [expr {$r * ($capacitance - $cj / 6)}] [expr {$r * $cj / 6 / $gain ** 2}]]
 }
 
 # Whole segments of n-diffusion whose R_i C_i is nearest tau.
@@ -246,28 +248,62 @@ proc sizing::integrator_count {passive capacitance tau} {
     return [expr {max(1, round($tau / ([dict get $passive nd] * $capacitance)))}]
 }
 
-# Whole n-diffusion segments whose code peaks nearest wanted with the given
-# xhigh_po count, searched about the count whose R_i C_i is wanted.
-proc sizing::code_nd_count {passive xhigh_count first_units integrator_units wanted} {
+# Effective feedback capacitance of the first stage at a code: C_s less a
+# sixth of the xhigh_po string's capacitance to substrate. The string's
+# distributed capacitance passes its current as 1 - s R C_p / 6 into the
+# virtual ground, so it lowers the pole and raises the step alike.
+proc sizing::first_capacitance {passive xhigh_count first_units {scale 1.0}} {
     namespace upvar design unit_side side
-    set c_i   [expr {$integrator_units * [unit_c $passive $side]}]
-    set start [integrator_count $passive $c_i $wanted]
-    set errors [dict create]
-    for {set count [expr {max(1, $start - 4)}]} {$count <= $start + 4} {incr count} {
-        set made [code_peaking $passive $xhigh_count $count $first_units $integrator_units]
-        dict set errors $count [expr {abs($made - $wanted)}]
-    }
-    return [extreme $errors least]
+    set c_s [expr {$first_units * [unit_c $passive $side] * $scale}]
+    return [expr {$c_s - $xhigh_count * [dict get $passive xhigh_c] / 6}]
+}
+
+# tau1 and tau2 of a code at one corner and temperature.
+proc sizing::code_taus {passive xhigh_count nd_count first_units integrator_units {flat 0} {scale 1.0}} {
+    namespace upvar design xhigh_segment length unit_side side
+    set c_i  [expr {$integrator_units * [unit_c $passive $side] * $scale}]
+    set tau1 [expr {$xhigh_count * [segment_r $passive $length $flat] \
+        * [first_capacitance $passive $xhigh_count $first_units $scale]}]
+    lassign [integrator_tau $passive $nd_count $c_i] pole delay
+    return [list $tau1 $pole $delay]
 }
 
 # Peaking time of one code at one corner and temperature, from the segment
-# counts of both strings.
-proc sizing::code_peaking {passive xhigh_count nd_count first_units integrator_units {flat 0}} {
+# counts of both strings and the CSA's rise.
+proc sizing::code_peaking {passive xhigh_count nd_count first_units integrator_units {flat 0} {rise 0.0}} {
+    lassign [code_taus $passive $xhigh_count $nd_count $first_units $integrator_units $flat] tau1 pole delay
+    return [expr {[lindex [crrc_rise_peak $tau1 $pole $rise] 0] + $delay}]
+}
+
+# Segment counts of both strings whose code peaks nearest wanted, searched
+# about the counts whose tau1 and R_i C_i are each wanted less the CSA's rise.
+proc sizing::code_counts {passive first_units integrator_units wanted rise} {
     namespace upvar design xhigh_segment length unit_side side
-    set c_unit [unit_c $passive $side]
-    set tau1 [expr {$xhigh_count * [segment_r $passive $length $flat] * $first_units * $c_unit}]
-    lassign [integrator_tau $passive $nd_count [expr {$integrator_units * $c_unit}]] pole delay
-    return [expr {[lindex [crrc_peak $tau1 $pole] 0] + $delay}]
+    set r_x [segment_r $passive $length]
+    set c_s [expr {$first_units * [unit_c $passive $side]}]
+    set c_i [expr {$integrator_units * [unit_c $passive $side]}]
+    set tau [expr {$wanted - $rise}]
+    set xhigh [expr {max(1, round($tau / ($r_x * $c_s)))}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set xhigh [expr {max(1, round($tau / ($r_x * [first_capacitance $passive $xhigh $first_units])))}]
+    }
+    set nd [integrator_count $passive $c_i $tau]
+    set errors [dict create]
+    for {set dx -2} {$dx <= 2} {incr dx} {
+        for {set dn -3} {$dn <= 3} {incr dn} {
+            set x [expr {$xhigh + $dx}]
+            set n [expr {$nd + $dn}]
+            if {$x < 1 || $n < 1} {
+                continue
+            }
+            set made [code_peaking $passive $x $n $first_units $integrator_units 0 $rise]
+            # Nearest peak first, then the pair of time constants nearest equal.
+            lassign [code_taus $passive $x $n $first_units $integrator_units] tau1 pole delay
+            set balance [expr {abs($tau1 / ($pole + $delay) - 1)}]
+            dict set errors "$x $n" [expr {abs($made / $wanted - 1) + 0.1 * $balance}]
+        }
+    }
+    return [extreme $errors least]
 }
 
 # ============================================================================
@@ -524,26 +560,45 @@ proc sizing::section_first_stage {} {
         extracted_unit extracted resistor_limit limit top_kev_ev top_kev \
         virtual_ground ground saturation_margin margin leakages leakages \
         peaking peaking longest longest unit_side side sink_current sink_current \
-        rc_corners rc_corners
+        rc_corners rc_corners string_share share_limit xhigh_segment x_l \
+        feedback_f feedback detector_f detector wiring_f wiring
     set passives_typ [passives rc_typical [dict get $rc_corners typical]]
     dict set chosen passives_typ $passives_typ
-    set c_unit [unit_c [dict get $passives_typ 27] $side]
+    set p27     [dict get $passives_typ 27]
+    set c_unit  [unit_c $p27 $side]
     dict set chosen unit_c $c_unit
+    set r_x     [segment_r $p27 $x_l]
+    set c_seg   [dict get $p27 xhigh_c]
     set q_top   [expr {$top_kev / $pair_ev * $q}]
     set hot_t   [dict get $corners hot temp]
     set vdsat   [get mos_hot sink_vdsat]
     set leak    [tcl::mathfunc::max {*}$leakages]
     set floor   [expr {2 * ($vdsat + $margin)}]
+    set x_ratio [expr {[segment_r [dict get $passives_typ $hot_t] $x_l] / $r_x}]
+    set n_ratio [nd_ratio $passives_typ $hot_t]
+    set tau1_hot [expr {$peaking * $x_ratio}]
+    set tau2_hot [expr {$peaking * $n_ratio}]
+    dict set chosen hot_taus [list $tau1_hot $tau2_hot]
 
     set lines [list "" "## 3. Shaper's first stage" ""]
     lappend lines "The pole-zero network is N copies of the reset element on its gate and\
         source, in parallel with N units of Cf, so it delivers N times the input\
         charge into the first stage's virtual ground. That stage's feedback is C_s in\
         parallel with the xhigh_po string R_s, with tau1 = R_s C_s. The current noise\
-        4kT / R_s adds at the same node and reaches the input divided by N squared,\
-        so the part of R_s in CR-RC is sqrt(0.924 x 4kT x C_s) / (N q), whatever the\
-        code. The plan holds it at most [fmt %.0f $limit] e- at $hot_t C. A larger\
-        C_s needs more copies for the same part and swings less at 60 keV."
+        4kT / R_s adds at the same node and reaches the input divided by N squared.\
+        With the second stage's tau2 its part is sqrt(4kT C_s tau1 / (4 (tau1 + tau2))) /\
+        (N q P), where P is the CR-RC peak per unit step, and sqrt(0.924 x 4kT x C_s) /\
+        (N q) when tau1 equals tau2. The plan holds it at most [fmt %.0f $limit] e- at\
+        $hot_t C, where the xhigh_po has fallen to [fmt %.3f $x_ratio] of its 27 C value and\
+        the n-diffusion risen to [fmt %.3f $n_ratio], so tau1 and tau2 part and the part\
+        grows."
+    lappend lines "" [sentence "The string's own capacitance to substrate,\
+        [fmt %.2f [expr {$c_seg * 1e15}]] fF a segment of $x_l um (run rc_typical), passes\
+        its current into the virtual ground as 1 - s R C_p / 6. It lowers the pole to\
+        R_s (C_s - C_p / 6) and raises the step by as much, and it grows with the code.\
+        The design holds C_p / 6 at the longest code within [fmt %.0f $share_limit] % of\
+        C_s, so that this first-order term stays small, and carries it in every figure\
+        below."]
     lappend lines "" [sentence "The first stage's output rests at the virtual ground,\
         [fmt %.2f $ground] V, less the copies' current through R_s, and swings down.\
         Its output sink is a cascoded pair of nfet_m leaves, which the hot corner holds\
@@ -554,19 +609,24 @@ proc sizing::section_first_stage {} {
         current through R_s at the longest code and [fmt %.0f [expr {$leak * 1e12}]] pA\
         lowers the rest level further. The table gives each whole number of\
         cap_unit leaves for C_s, with the least N that holds the part on the\
-        extracted unit ([fmt %.1f [expr {($extracted - 1) * 100}]] % above drawn), and the swing\
-        of 60 keV on the drawn C_s."]
+        extracted unit ([fmt %.1f [expr {($extracted - 1) * 100}]] % above drawn) and\
+        tau1 and tau2 at $hot_t C, and the swing of 60 keV on the drawn C_s."]
     set rows {}
     set picked ""
     foreach units $candidates {
-        set drawn  [expr {$units * $c_unit}]
-        set copies [least_copies [expr {$drawn * $extracted}] $hot_t $limit]
-        set part   [resistor_enc [expr {$drawn * $extracted}] $copies $hot_t]
-        set swing  [expr {$copies * $q_top / $drawn}]
-        set shift  [expr {$copies * $leak * $longest / $drawn}]
-        set room   [expr {$ground - $shift - $floor}]
-        set fits   [expr {$swing <= $room ? "fits" : "exceeds"}]
-        if {$picked eq "" && $swing <= $room} {
+        set drawn   [expr {$units * $c_unit}]
+        set longest_count [expr {round($longest / ($drawn * $r_x))}]
+        set share   [expr {100 * $longest_count * $c_seg / 6 / $drawn}]
+        set count9  [expr {round($peaking / ($drawn * $r_x))}]
+        set effective [expr {$drawn * $extracted - $count9 * $c_seg / 6}]
+        set copies  [least_copies $effective $hot_t $limit $tau1_hot $tau2_hot]
+        set part    [resistor_enc $effective $copies $hot_t $tau1_hot $tau2_hot]
+        set step_c  [expr {$drawn - $count9 * $c_seg / 6}]
+        set swing   [expr {$copies * $q_top / $step_c}]
+        set shift   [expr {$copies * $leak * $longest / $drawn}]
+        set room    [expr {$ground - $shift - $floor}]
+        set fits    [expr {$share <= $share_limit && $swing <= $room}]
+        if {$picked eq "" && $fits} {
             set picked $units
             dict set chosen copies $copies
             dict set chosen first_units $units
@@ -574,41 +634,99 @@ proc sizing::section_first_stage {} {
             dict set chosen swing $swing
             dict set chosen room $room
             dict set chosen shift $shift
+            dict set chosen string_share $share
         }
-        lappend rows [list $units [fmt %.1f [expr {$drawn * 1e15}]] $copies [fmt %.2f $part] \
-            [fmt %.3f $swing] [fmt %.1f [expr {$shift * 1e3}]] [fmt %.3f $room] $fits]
+        lappend rows [list $units [fmt %.1f [expr {$drawn * 1e15}]] [fmt %.1f $share] $copies \
+            [fmt %.2f $part] [fmt %.3f $swing] [fmt %.1f [expr {$shift * 1e3}]] [fmt %.3f $room] \
+            [expr {$fits ? "fits" : "misses"}]]
     }
     lappend lines ""
-    lappend lines {*}[table_lines [list "C_s units" "C_s drawn (fF)" "least N" "R_s part at $hot_t C (e-)" "60 keV swing (V)" "rest shift (mV)" "room at 3.135 V (V)" "swing"] $rows]
+    lappend lines {*}[table_lines [list "C_s units" "C_s drawn (fF)" "C_p / 6 at code 15 (% of C_s)" "least N" "R_s part at $hot_t C (e-)" "60 keV swing (V)" "rest shift (mV)" "room at 3.135 V (V)" "string and swing"] $rows]
     if {$picked eq ""} {
-        fail "no C_s of [join $candidates {, }] units swings within the room at the hot corner"
+        fail "no C_s of [join $candidates {, }] units holds the string's share and swings within the room"
     }
     set copies [pick copies]
     set c_s    [pick first_c]
-    set r_s    [expr {$peaking / $c_s}]
-    dict set chosen first_r $r_s
-    lappend lines "" "The design takes the fewest units whose swing fits: C_s is $picked units\
-        ([fmt %.1f [expr {$c_s * 1e15}]] fF drawn) and N = $copies, which swings\
-        [fmt %.3f [pick swing]] V at 60 keV, [fmt %.0f [expr {([pick room] - [pick swing]) * 1e3}]] mV inside the room.\
-        R_s is [fmt %.2f [expr {$r_s / 1e6}]] MOhm at the 3.6 us code. Its part at each corner\
-        is below, on the drawn and on the extracted C_s."
-    set rows {}
-    set worst 0
-    dict for {corner setting} $corners {
-        set temp [dict get $setting temp]
-        set drawn_part [resistor_enc $c_s $copies $temp]
-        set extracted_part [resistor_enc [expr {$c_s * $extracted}] $copies $temp]
-        set worst [expr {max($worst, $extracted_part)}]
-        dict set chosen resistor_part $corner $extracted_part
-        lappend rows [list $corner "$temp C" [fmt %.2f $drawn_part] [fmt %.2f $extracted_part]]
-    }
-    lappend lines ""
-    lappend lines {*}[table_lines {corner temperature "drawn (e-)" "extracted (e-)"} $rows]
-    lappend lines "" "The worst part is [fmt %.2f $worst] e-, which [verdict $worst $limit] the\
-        [fmt %.0f $limit] e- of the plan."
-    dict set chosen verdicts resistor_part [list $worst $limit]
     dict set chosen verdicts swing [list [pick swing] [pick room]]
+    dict set chosen verdicts string_share [list [pick string_share] $share_limit]
+    lappend lines "" "The design takes the fewest units that hold the string's share and whose\
+        swing fits: C_s is $picked units ([fmt %.1f [expr {$c_s * 1e15}]] fF drawn) and\
+        N = $copies, which swings [fmt %.3f [pick swing]] V at 60 keV,\
+        [fmt %.0f [expr {([pick room] - [pick swing]) * 1e3}]] mV inside the room. R_s is about\
+        [fmt %.1f [expr {$peaking / $c_s / 1e6}]] MOhm at the 3.6 us code. Section 5 gives\
+        its part at each corner from the code table's time constants."
+
+    # ---- CSA rise ----------------------------------------------------------------
+    # The reset element's gate sits at a fixed bias, and its source and n-well
+    # on the CSA output, so its gate capacitance loads that output, N + 1 times.
+    set rows {}
+    dict for {corner setting} $corners {
+        set run mos_$corner
+        set cgg  [expr {abs([get $run reset_high_cgg])}]
+        set load [expr {($copies + 1) * $cgg + $copies * $feedback}]
+        set gate [expr {$design::input_fingers * [get $run input_cgg]}]
+        set beta [expr {$feedback / ($detector + $feedback + $wiring + $gate)}]
+        set gm   [expr {$design::input_fingers * [get $run input_gm]}]
+        set tau  [expr {$load / ($gm * $beta)}]
+        dict set chosen csa_rise $corner $tau
+        lappend rows [list $corner $run [fmt %.0f [expr {$cgg * 1e15}]] [fmt %.2f [expr {$load * 1e12}]] \
+            [fmt %.4f $beta] [fmt %.0f [expr {$gm * 1e6}]] [fmt %.0f [expr {$tau * 1e9}]] \
+            [fmt %.0f [expr {2.197 * $tau * 1e9}]]]
+    }
+    lappend lines "" [sentence "The CSA's output carries the gate capacitance of the reset\
+        element and its $copies copies, whose gates sit at a fixed bias while their sources\
+        and n-wells follow the output, and the pole-zero network's $copies units of Cf into\
+        the virtual ground. Its loop closes through Cf against the input's capacitance,\
+        so the charge arrives at the virtual ground with the time constant\
+        C_out / (gm beta), a single pole to first order. The code table of section 6\
+        takes that rise into each code's peaking time."]
+    lappend lines ""
+    lappend lines {*}[table_lines {corner run "Cgg of a reset element at 10 pA (fF)" "C_out (pF)" beta "gm a device (uS)" "rise time constant (ns)" "10-90 % rise (ns)"} $rows]
     return $lines
+}
+
+# ============================================================================
+# Time constants of the 3.6 us code
+# ============================================================================
+
+# Segment counts of every code at typical R and C, 27 C, with the CSA's
+# rise at tt.
+proc sizing::size_codes {} {
+    variable chosen
+    namespace upvar design shortest shortest longest longest codes codes \
+        setting_code setting_code peaking peaking
+    set p27 [dict get [pick passives_typ] 27]
+    lassign [code_table $shortest $peaking $longest $setting_code $codes] table below above
+    set xhigh_counts {}
+    set nd_counts    {}
+    foreach wanted $table {
+        lassign [code_counts $p27 [pick first_units] [pick integrator_units] $wanted \
+            [dict get [pick csa_rise] tt]] xhigh nd
+        lappend xhigh_counts $xhigh
+        lappend nd_counts $nd
+    }
+    dict set chosen code_targets [list $table $below $above]
+    dict set chosen xhigh_counts $xhigh_counts
+    dict set chosen nd_counts $nd_counts
+}
+
+# tau1, tau2 and the CR-RC peak of the 3.6 us code at a temperature, typical
+# R and C, on the extracted capacitors, with the xhigh_po carried by the
+# kit's cards.
+proc sizing::setting_taus {temp} {
+    namespace upvar design setting_code code extracted_unit extracted
+    set p [dict get [pick passives_typ] $temp]
+    lassign [code_taus $p [lindex [pick xhigh_counts] $code] [lindex [pick nd_counts] $code] \
+        [pick first_units] [pick integrator_units] 0 $extracted] tau1 pole delay
+    set tau2 [expr {$pole + $delay}]
+    return [list $tau1 $tau2 [lindex [crrc_peak $tau1 $tau2] 1]]
+}
+
+# Extracted C_s less the string's share at the 3.6 us code.
+proc sizing::setting_first_c {temp} {
+    namespace upvar design setting_code code extracted_unit extracted
+    set p [dict get [pick passives_typ] $temp]
+    return [first_capacitance $p [lindex [pick xhigh_counts] $code] [pick first_units] $extracted]
 }
 
 # ============================================================================
@@ -628,19 +746,23 @@ proc sizing::section_integrator {out} {
     set copies  [pick copies]
     set c_s     [pick first_c]
     set hot_t   [dict get $corners hot temp]
-    set peak    [expr {exp(-1)}]
     set p27     [dict get $passives_typ 27]
     set low_bias [expr {$ground - $drop}]
+    lassign [pick hot_taus] tau1_hot tau2_hot
+    set peak_hot [lindex [crrc_peak $tau1_hot $tau2_hot] 1]
+    set count9  [expr {round($peaking / ($c_s * [segment_r $p27 $design::xhigh_segment]))}]
+    set c_eff   [expr {$c_s * $design::extracted_unit - $count9 * [dict get $p27 xhigh_c] / 6}]
 
     # ---- res_generic_nd ------------------------------------------------------
     set lines [list "" "## 4. Integrator and amplifiers" ""]
     lappend lines "The second stage is an inverting low-pass. Its input resistor R_in runs from\
         the first stage's output to its virtual ground at [fmt %.2f $ground] V, and its\
         feedback is R_i in parallel with C_i, so tau2 = R_i C_i and the gain is\
-        G = R_i / R_in = $gain. R_in and R_i are equal strings of res_generic_nd segments,\
-        W = $nd_w um and L = $nd_l um each, whose tap switches sit on the virtual ground,\
-        a node that does not move with the signal. The stage inverts, so OUT rises with\
-        the charge. The table gives one segment at each R and C corner and temperature,\
+        G = R_i / R_in = $gain. R_i is a string of res_generic_nd segments of W = $nd_w um\
+        and L = $nd_l um, and R_in a string of as many segments of\
+        L = [fmt %g [expr {$nd_l / double($gain)}]] um, so G holds at every code. Their tap\
+        switches sit on the virtual ground, a node that does not move with the signal.\
+        The stage inverts, so OUT rises with the charge. The table gives one segment at each R and C corner and temperature,\
         with its junction capacitance at [fmt %.2f $ground] V and at [fmt %.2f $low_bias] V,\
         [fmt %.1f $drop] V lower, below any swing of the shaper (runs rc_*)."
     set rows {}
@@ -672,9 +794,10 @@ proc sizing::section_integrator {out} {
     foreach units $candidates {
         set c_i   [expr {$units * $c_unit}]
         set count [integrator_count $p27 $c_i $peaking]
-        set part  [integrator_enc $c_s $c_i $copies $hot_t $peak $gain]
+        set part  [integrator_enc $c_eff [expr {$c_i * $design::extracted_unit}] $copies $hot_t $peak_hot $gain]
         lassign [integrator_tau $p27 $count $c_i] pole delay
-        set share [expr {100 * $delay / ($pole + $delay)}]
+        set share [expr {100 * $count * [dict get $p27 nd] * $count * [dict get $p27 junction] / 6 \
+            / ($count * [dict get $p27 nd] * $c_i)}]
         set ok [expr {$part <= $allowance && $share <= $share_limit}]
         if {$picked eq "" && $ok} {
             set picked $units
@@ -687,17 +810,16 @@ proc sizing::section_integrator {out} {
             [expr {$ok ? "meets" : "misses"}]]
     }
     lappend lines "" [sentence "R_i leaves kT / C_i at OUT and R_in G kT / C_i, which reach the\
-        input through the gain G N / C_s and the CR-RC peak of 1/e. Each string's\
+        input through the gain G N / C_s and the CR-RC peak P at $hot_t C. Each string's\
         junction passes the current as 1 - s R C_j / 6, so the feedback string lowers\
-        the pole by R C_j / 6 and the input string delays the signal by as much: the\
-        step still reaches 63 % at R_i C_i, and the junction's change with the signal\
-        moves the peak only in second order. The design allows [fmt %.1f $allowance] e-\
-        for the two resistors at $hot_t C and holds R C_j / 6 within\
-        [fmt %.0f $share_limit] % of tau2, so that the first-order terms stay small. The\
-        table gives each candidate C_i with its segment count at the 3.6 us code (run\
-        rc_typical)."]
+        the pole by R_i C_j / 6 and the input string delays the signal by\
+        R_i C_j / (6 G^2), and the junction's change with the signal moves the peak in\
+        proportion to them. The design allows [fmt %.1f $allowance] e- for the two resistors\
+        at $hot_t C and holds R_i C_j / 6 within [fmt %.0f $share_limit] % of tau2, so that\
+        these first-order terms stay small. The table gives each candidate C_i with its\
+        segment count at the 3.6 us code (run rc_typical)."]
     lappend lines ""
-    lappend lines {*}[table_lines [list "C_i units" "C_i (pF)" "segments a string at 3.6 us" "R_i (kOhm)" "R_in and R_i at $hot_t C (e-)" "R C_j / 6 over tau2 (%)" allowances] $rows]
+    lappend lines {*}[table_lines [list "C_i units" "C_i (pF)" "segments a string at 3.6 us" "R_i (kOhm)" "R_in and R_i at $hot_t C (e-)" "R_i C_j / 6 over tau2 (%)" allowances] $rows]
     if {$picked eq ""} {
         fail "no C_i of [join $candidates {, }] units meets the allowances"
     }
@@ -712,7 +834,7 @@ proc sizing::section_integrator {out} {
     set vdd_hot [dict get $corners hot vdd]
     set shift   [pick shift]
     set rest    [expr {$ground + $gain * $shift}]
-    set top     [expr {$rest + $gain * [pick swing] * $peak}]
+    set top     [expr {$rest + $gain * [pick swing] * exp(-1)}]
     set ceiling [expr {$vdd_hot - 2 * ([get mos_hot source_vdsat] + $margin)}]
     dict set chosen verdicts out_room [list $top $ceiling]
     lappend lines "" "OUT rests at [fmt %.3f $rest] V, the virtual ground plus G times the\
@@ -723,33 +845,47 @@ proc sizing::section_integrator {out} {
         so the top [verdict $top $ceiling] that ceiling."
 
     # ---- Amplifiers ----------------------------------------------------------
+    size_codes
     set rows {}
-    set tau2 [expr {[pick integrator_count] * $r_seg * $c_i}]
     dict for {corner setting} $corners {
         set temp [dict get $setting temp]
+        lassign [setting_taus $temp] tau1 tau2 peak
+        set c_eff [setting_first_c $temp]
         set amp  [pair_figures $out mos_$corner amp amp_noise.txt $amp_fingers $temp]
-        set c_first [expr {$copies * $feedback + $c_s + [dict get $amp cin] + $wiring}]
-        set first_series  [enc_series [dict get $amp white] [expr {$c_first / $copies}] $peaking 1]
-        set first_flicker [enc_flicker [dict get $amp coefficient] [dict get $amp slope] \
-            [expr {$c_first / $copies}] $peaking 1]
+        set c_first [expr {$copies * $feedback * $design::extracted_unit + $c_eff \
+            + [dict get $amp cin] + $wiring}]
+        set first_series  [crrc_series [dict get $amp white] [expr {$c_first / $copies}] $tau1 $tau2]
+        set first_flicker [crrc_flicker [dict get $amp coefficient] [dict get $amp slope] \
+            [expr {$c_first / $copies}] $tau1 $tau2]
         set first [quadrature $first_series $first_flicker]
         set second [second_enc [dict get $amp white] [dict get $amp coefficient] \
-            [dict get $amp slope] $bandwidth $tau2 $gain $c_s $copies $peak]
-        set integrator [integrator_enc $c_s $c_i $copies $temp $peak $gain]
-        dict set chosen shaper_parts $corner [dict create resistor [dict get $chosen resistor_part $corner] \
+            [dict get $amp slope] $bandwidth $tau2 $gain $c_eff $copies $peak]
+        set integrator [integrator_enc $c_eff [expr {$c_i * $design::extracted_unit}] $copies \
+            $temp $peak $gain]
+        set resistor [resistor_enc $c_eff $copies $temp $tau1 $tau2]
+        dict set chosen resistor_part $corner $resistor
+        dict set chosen shaper_parts $corner [dict create resistor $resistor \
             integrator $integrator first $first second $second]
-        lappend rows [list $corner [fmt %.2f [dict get $chosen resistor_part $corner]] \
+        lappend rows [list $corner [fmt %.3f [expr {$tau1 * 1e6}]] [fmt %.3f [expr {$tau2 * 1e6}]] \
+            [fmt %.3f $peak] [fmt %.2f $resistor] \
             [fmt %.2f $integrator] [fmt %.2f $first_series] [fmt %.2f $first_flicker] [fmt %.2f $second]]
     }
+    set worst_part [dict get $chosen resistor_part hot]
+    dict set chosen verdicts resistor_part [list $worst_part $design::resistor_limit]
     lappend lines "" [sentence "Each amplifier of the shaper has an input pair of $amp_fingers pfet_in\
         fingers a side at [fmt %.1f [expr {$amp_current * 1e6}]] uA a device (runs mos_*). The first\
         stage's noise acts across the capacitance of its virtual ground, N units of\
         Cf, C_s, its gate and the wiring, and reaches the input divided by N. The\
         second amplifier's noise gain is 1 + G below 1 / (2 pi tau2) and 1 above it, up to\
         its closed-loop bandwidth of [fmt %.1f [expr {$bandwidth / 1e6}]] MHz, and nothing after\
-        it shapes its 1/f noise, which counts from 1 Hz. The shaper's parts are below."]
+        it shapes its 1/f noise, which counts from 1 Hz. The shaper's parts are below,\
+        each at the time constants and peak of the 3.6 us code at the corner's\
+        temperature, typical R and C, on the extracted capacitors."]
     lappend lines ""
-    lappend lines {*}[table_lines {corner "R_s (e-)" "R_in and R_i (e-)" "first amplifier, white (e-)" "first amplifier, 1/f (e-)" "second amplifier (e-)"} $rows]
+    lappend lines {*}[table_lines {corner "tau1 (us)" "tau2 (us)" "peak P" "R_s (e-)" "R_in and R_i (e-)" "first amplifier, white (e-)" "first amplifier, 1/f (e-)" "second amplifier (e-)"} $rows]
+    lappend lines "" "The R_s part at the hot corner is [fmt %.2f $worst_part] e-, which\
+        [verdict $worst_part $design::resistor_limit] the [fmt %.0f $design::resistor_limit] e-\
+        of the plan."
     return $lines
 }
 
@@ -765,8 +901,9 @@ proc sizing::section_budget {} {
     set pair   [pick pair]
     set copies [pick copies]
     set lines [list "" "## 5. Noise budget" ""]
-    lappend lines "The channel's ENC at 10 pA and 3.6 us is below by part, in quadrature, for\
-        CR-RC. The parallel part is the detector's 2qI and the reset element's 2qI. The\
+    lappend lines "The channel's ENC at 10 pA and the 3.6 us code is below by part, in\
+        quadrature, for CR-RC at each corner's tau1 and tau2 (section 4). The parallel\
+        part is the detector's 2qI and the reset element's 2qI. The\
         pole-zero copies carry N times the leakage into the shaper, and their shot\
         noise reaches the input divided by N squared. The last part is a design\
         allowance of [fmt %.1f $other] e- for the CSA's cascode and output stage, the bias\
@@ -775,11 +912,12 @@ proc sizing::section_budget {} {
     set totals [dict create]
     dict for {corner setting} $corners {
         set d [dict get $pair $corner]
+        lassign [setting_taus [dict get $setting temp]] tau1 tau2 peak
         set total_c [dict get $d total]
-        set series  [enc_series [dict get $d white] $total_c $peaking 1]
-        set flicker [enc_flicker [dict get $d coefficient] [dict get $d slope] $total_c $peaking 1]
-        set parallel [enc_parallel [expr {4 * $q * $leakage}] $peaking 1]
-        set copy    [enc_parallel [expr {2 * $q * $leakage / $copies}] $peaking 1]
+        set series  [crrc_series [dict get $d white] $total_c $tau1 $tau2]
+        set flicker [crrc_flicker [dict get $d coefficient] [dict get $d slope] $total_c $tau1 $tau2]
+        set parallel [crrc_parallel [expr {4 * $q * $leakage}] $tau1 $tau2]
+        set copy    [crrc_parallel [expr {2 * $q * $leakage / $copies}] $tau1 $tau2]
         set shaper  [dict get $chosen shaper_parts $corner]
         set parts [list $series $flicker $parallel $copy [dict get $shaper resistor] \
             [dict get $shaper integrator] [dict get $shaper first] [dict get $shaper second] $other]
@@ -856,33 +994,37 @@ proc sizing::section_peaking {} {
         every bench that signoff runs does."
 
     # ---- Code table ------------------------------------------------------------
-    lassign [code_table $shortest $peaking $longest $setting_code $codes] table below above
-    set xhigh_counts {}
-    set nd_counts    {}
+    lassign [pick code_targets] table below above
+    set xhigh_counts [pick xhigh_counts]
+    set nd_counts    [pick nd_counts]
+    set rise [dict get [pick csa_rise] tt]
+    set base_c [first_capacitance $p27 [lindex $xhigh_counts $setting_code] $first_units]
     set rows {}
     for {set code 0} {$code < $codes} {incr code} {
         set wanted [lindex $table $code]
-        set xhigh  [expr {max(1, round($wanted / ($c_s * $r_x)))}]
-        set nd     [code_nd_count $p27 $xhigh $first_units $int_units $wanted]
-        lappend xhigh_counts $xhigh
-        lappend nd_counts $nd
-        set tau1 [expr {$xhigh * $r_x * $c_s}]
-        set tau2 [tcl::mathop::+ {*}[integrator_tau $p27 $nd $c_i]]
-        set made [code_peaking $p27 $xhigh $nd $first_units $int_units]
+        set xhigh  [lindex $xhigh_counts $code]
+        set nd     [lindex $nd_counts $code]
+        lassign [code_taus $p27 $xhigh $nd $first_units $int_units] tau1 pole delay
+        set made [code_peaking $p27 $xhigh $nd $first_units $int_units 0 $rise]
+        set gain [expr {$base_c / [first_capacitance $p27 $xhigh $first_units]}]
         lappend rows [list $code [format %04b $code] [fmt %.2f [expr {$wanted * 1e6}]] \
-            $xhigh $nd [fmt %.3f [expr {$tau1 * 1e6}]] [fmt %.3f [expr {$tau2 * 1e6}]] \
-            [fmt %.3f [expr {$made * 1e6}]] [fmt %+.2f [expr {($made / $wanted - 1) * 100}]]]
+            $xhigh $nd [fmt %.3f [expr {$tau1 * 1e6}]] [fmt %.3f [expr {($pole + $delay) * 1e6}]] \
+            [fmt %.3f [expr {$made * 1e6}]] [fmt %+.2f [expr {($made / $wanted - 1) * 100}]] \
+            [fmt %.3f $gain]]
     }
-    dict set chosen xhigh_counts $xhigh_counts
-    dict set chosen nd_counts $nd_counts
     lappend lines "" "The codes step by [fmt %.1f [expr {($below - 1) * 100}]] % up to code\
         $setting_code, the 3.6 us setting, and by [fmt %.1f [expr {($above - 1) * 100}]] % above\
         it. C_s is $first_units units ([fmt %.1f [expr {$c_s * 1e15}]] fF) and C_i is $int_units\
         units ([fmt %.2f [expr {$c_i * 1e12}]] pF). The table gives each code's taps at typical\
-        R and C, 27 C (run rc_typical). R_in and R_i take the same count, and tau2 is\
-        R_i C_i, the pole and the strings' delay together."
+        R and C, 27 C, on the drawn capacitors (run rc_typical). R_in and R_i take the same\
+        count. tau1 is R_s (C_s - C_p / 6), tau2 is R_i C_i, the pole and the strings' delay\
+        together, and the peaking time includes the CSA's rise at tt\
+        ([fmt %.0f [expr {$rise * 1e9}]] ns, section 3). The last column is the step at the first\
+        stage's output against the 3.6 us code's, which the string's C_p / 6 raises at the\
+        longer codes. On the extracted capacitors every code peaks about\
+        [fmt %.1f [expr {($design::extracted_unit - 1) * 100}]] % later."
     lappend lines ""
-    lappend lines {*}[table_lines {code "PT[3:0]" "target (us)" "xhigh_po segments" "n-diffusion segments a string" "tau1 (us)" "tau2 (us)" "peaking (us)" "error (%)"} $rows]
+    lappend lines {*}[table_lines {code "PT[3:0]" "target (us)" "xhigh_po segments" "n-diffusion segments a string" "tau1 (us)" "tau2 (us)" "peaking (us)" "error (%)" "step over code 9"} $rows]
 
     # ---- Tap switches ------------------------------------------------------------
     namespace upvar design switch_crossing crossing switch_share switch_share \
@@ -919,9 +1061,9 @@ proc sizing::section_peaking {} {
             set seen {}
             foreach t $temperatures {
                 lappend true [code_peaking [dict get $p $t] [lindex $xhigh_counts $code] \
-                    [lindex $nd_counts $code] $first_units $int_units]
+                    [lindex $nd_counts $code] $first_units $int_units 0 $rise]
                 lappend seen [code_peaking [dict get $p $t] [lindex $xhigh_counts $code] \
-                    [lindex $nd_counts $code] $first_units $int_units 1]
+                    [lindex $nd_counts $code] $first_units $int_units 1 $rise]
             }
             set spread [spread_pct $true]
             dict lappend spreads $name $spread
@@ -962,12 +1104,12 @@ proc sizing::section_peaking {} {
     set rows {}
     set p [dict get $chosen passives typical]
     set base [code_peaking [dict get $p 27] [lindex $xhigh_counts $setting_code] \
-        [lindex $nd_counts $setting_code] $first_units $int_units]
+        [lindex $nd_counts $setting_code] $first_units $int_units 0 $rise]
     foreach t {-40 27 85} {
         set true [code_peaking [dict get $p $t] [lindex $xhigh_counts $setting_code] \
-            [lindex $nd_counts $setting_code] $first_units $int_units]
+            [lindex $nd_counts $setting_code] $first_units $int_units 0 $rise]
         set seen [code_peaking [dict get $p $t] [lindex $xhigh_counts $setting_code] \
-            [lindex $nd_counts $setting_code] $first_units $int_units 1]
+            [lindex $nd_counts $setting_code] $first_units $int_units 1 $rise]
         dict set chosen setting_true $t $true
         dict set chosen setting_seen $t $seen
         lappend rows [list "$t C" [fmt %.3f [expr {$true * 1e6}]] [fmt %.3f [expr {$true / $base}]] \
@@ -984,16 +1126,16 @@ proc sizing::section_peaking {} {
         set peaks {}
         for {set code 0} {$code < $codes} {incr code} {
             lappend peaks [code_peaking [dict get $p 27] [lindex $xhigh_counts $code] \
-                [lindex $nd_counts $code] $first_units $int_units]
+                [lindex $nd_counts $code] $first_units $int_units 0 $rise]
         }
         lassign [trim_code $peaks 1.0 $peaking] trim made
         set over {}
         foreach t $temperatures {
             lappend over [code_peaking [dict get $p $t] [lindex $xhigh_counts $trim] \
-                [lindex $nd_counts $trim] $first_units $int_units]
+                [lindex $nd_counts $trim] $first_units $int_units 0 $rise]
         }
-        set cold [code_peaking [dict get $p -40] [lindex $xhigh_counts $trim] [lindex $nd_counts $trim] $first_units $int_units]
-        set hot  [code_peaking [dict get $p 85] [lindex $xhigh_counts $trim] [lindex $nd_counts $trim] $first_units $int_units]
+        set cold [code_peaking [dict get $p -40] [lindex $xhigh_counts $trim] [lindex $nd_counts $trim] $first_units $int_units 0 $rise]
+        set hot  [code_peaking [dict get $p 85] [lindex $xhigh_counts $trim] [lindex $nd_counts $trim] $first_units $int_units 0 $rise]
         dict set chosen trim $name $trim
         lappend rows [list $name rc_$name [fmt %.2f [expr {[lindex $peaks $setting_code] * 1e6}]] \
             $trim [format %04b $trim] [fmt %.2f [expr {$made * 1e6}]] \
@@ -1119,6 +1261,7 @@ proc sizing::section_wakeup {} {
         set run  mos_$corner
         set temp [dict get $setting temp]
         set ut   [thermal_voltage $temp]
+        lassign [setting_taus $temp] tau1 tau2 peak
         foreach {label leak} {low 0.7 high 10} {
             lassign [dict get $decays $corner $label] n tau
             # Replica and copy mismatch, 3 sigma each, and the hold pedestal.
@@ -1127,9 +1270,9 @@ proc sizing::section_wakeup {} {
             set offset    [expr {$replica + $pedestal}]
             set excursion [expr {$offset + $replica + $pedestal}]
             set copy      [expr {3 * $sigma_reset * sqrt(1 + 1.0 / $copies) / ($n * $ut)}]
-            set residual  [wakeup_residual_pct $copy $excursion $v6 $peaking $tau \
-                [expr {$wakeup_time - $opening}]]
-            set last      [latest_opening $copy $excursion $v6 $peaking $tau $wakeup_time $residual_limit]
+            set residual  [wakeup_residual_pct $copy $excursion $v6 $tau1 $tau \
+                [expr {$wakeup_time - $opening}] $peak]
+            set last      [latest_opening $copy $excursion $v6 $tau1 $tau $wakeup_time $residual_limit $peak]
             dict set residuals "$corner and $leak pA" $residual
             dict set openings "$corner and $leak pA" $last
             lappend rows [list $corner "$leak pA" [fmt %.2f [expr {$offset * 1e3}]] \
@@ -1145,7 +1288,8 @@ proc sizing::section_wakeup {} {
     dict set chosen verdicts residual [list $worst_residual $residual_limit]
     dict set chosen verdicts opening [list $opening $latest]
     lappend lines "" "The residual follows from the copy's 3 sigma mismatch, the worst excursion\
-        and the CSA decay, counted from the opening of the output hold. The design opens\
+        and the CSA decay, counted from the opening of the output hold and shaped by the\
+        3.6 us code's tau1 and peak at the corner's temperature (section 4). The design opens\
         that hold [fmt %.0f [expr {$opening * 1e6}]] us after PD falls, and the table gives the\
         residual at [fmt %.0f [expr {$wakeup_time * 1e6}]] us after PD falls, with the latest\
         opening that still keeps the [fmt %.1f $residual_limit] % split of the channel rule\
@@ -1288,6 +1432,7 @@ proc sizing::section_verdicts {} {
         resistor_part "R_s part at 85 C (e-)"
         swing         "60 keV swing against the first stage's room at 3.135 V (V)"
         out_room      "top of OUT at 60 keV against its ceiling at 3.135 V (V)"
+        string_share  "xhigh_po string's C_p / 6 at code 15 (% of C_s)"
         enc           "channel ENC, worst corner (e-)"
         spread        "true peaking-time spread, worst code and corner (%)"
         residual      "wake-up residual at 100 us (% of 6 keV)"

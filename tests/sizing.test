@@ -231,6 +231,12 @@ test sizing-reference-garbled {a resistor ratio of zero fails} -body {
     sizing::reference_factor 85 0
 } -returnCodes error -match glob -result {*resistor ratio: expected more than zero*}
 
+test sizing-residual-peak {with a peak P the residual scales by (1/e) / P: 0.42 at -40 C gives 0.876 of the 1/e figure} -body {
+    set at_e  [sizing::wakeup_residual_pct 0.08 8.6e-3 5.31e-3 4.07e-6 181e-6 80e-6]
+    set at_p  [sizing::wakeup_residual_pct 0.08 8.6e-3 5.31e-3 4.07e-6 181e-6 80e-6 0.42]
+    near [expr {$at_p / $at_e}] [expr {exp(-1) / 0.42}] 1e-9
+} -result 1
+
 test sizing-opening-limit {an opening at the latest meets the 0.5 % split, 1 us later misses it} -body {
     set args {0.08 8.6e-3 5.31e-3 3.6e-6 181e-6}
     set latest [sizing::latest_opening {*}$args 100e-6 0.5]
@@ -254,7 +260,7 @@ test sizing-part-limit {a resistor part of 10 e- meets the plan's 10 e-, 10.01 e
 
 test sizing-verdicts-missed {a judged figure just past its limit is written as missed} -body {
     set saved $sizing::chosen
-    set sizing::chosen [dict create verdicts [dict create resistor_part {10.01 10} swing {0.6 0.65} out_room {1.9 2.3} \
+    set sizing::chosen [dict create verdicts [dict create resistor_part {10.01 10} swing {0.6 0.65} out_room {1.9 2.3} string_share {7.8 10} \
         enc {35 40} spread {7.5 8} residual {0.45 0.5} opening {20e-6 40e-6} power {236 350}]]
     set lines [sizing::section_verdicts]
     set sizing::chosen $saved
@@ -391,46 +397,91 @@ test sizing-rc-missing {an R and C run without the junction at the low bias fail
     list $code $message
 } -result {1 {sizing: rc_cut: figure 'nd_junction_low@27' is missing}}
 
-test sizing-chosen-part {the report's R_s part at 85 C is the closed form on its own C_s and N} -body {
-    set c_s [expr {[sizing::pick first_c] * $sizing::design::extracted_unit}]
-    set n   [sizing::pick copies]
-    set hand [expr {sqrt(exp(2) / 8 * 4 * 1.380649e-23 * 358.15 * $c_s) / ($n * $q)}]
+test sizing-chosen-part {the report's R_s part at 85 C is the closed form on its own C_s, N, tau1 and tau2} -body {
+    lassign [sizing::setting_taus 85] tau1 tau2 peak
+    set c_s  [sizing::setting_first_c 85]
+    set n    [sizing::pick copies]
+    set hand [expr {sqrt(4 * 1.380649e-23 * 358.15 * $c_s * $tau1 / (4 * ($tau1 + $tau2))) / ($n * $q * $peak)}]
     near [dict get [sizing::pick resistor_part] hot] $hand [expr {0.01 * $hand}]
 } -result 1
 
-test sizing-setting-peaking {the 3.6 us code peaks within 2 % of the root of tau1 and R_i C_i, and within 5 % of 3.6 us} -body {
+test sizing-setting-peaking {the 3.6 us code without the CSA's rise peaks within 2 % of the root of tau1 and tau2, and with it within 2 % of 3.6 us} -body {
     set p [dict get [sizing::pick passives_typ] 27]
     set code $sizing::design::setting_code
     set x  [lindex [sizing::pick xhigh_counts] $code]
     set nd [lindex [sizing::pick nd_counts] $code]
-    set c  [sizing::pick unit_c]
-    set tau1 [expr {$x * [sizing::segment_r $p $sizing::design::xhigh_segment] * [sizing::pick first_units] * $c}]
-    set tau2 [tcl::mathop::+ {*}[sizing::integrator_tau $p $nd [expr {[sizing::pick integrator_units] * $c}]]]
-    set made [sizing::code_peaking $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]]
-    list [near $made [expr {sqrt($tau1 * $tau2)}] [expr {0.02 * $made}]] [near $made 3.6e-6 0.18e-6]
+    lassign [sizing::code_taus $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]] tau1 pole delay
+    set bare [sizing::code_peaking $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]]
+    set made [sizing::code_peaking $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units] \
+        0 [dict get [sizing::pick csa_rise] tt]]
+    list [near $bare [expr {sqrt($tau1 * ($pole + $delay))}] [expr {0.02 * $bare}]] [near $made 3.6e-6 0.072e-6]
 } -result {1 1}
+
+test sizing-rise-shift {a step rising with 0.3 us moves the CR-RC peak of 3.6 us by about its time constant, not by twice it} -body {
+    lassign [sizing::crrc_rise_peak 3.6e-6 3.6e-6 0.3e-6] time peak
+    list [expr {$time > 3.6e-6 + 0.2e-6 && $time < 3.6e-6 + 0.4e-6}] [expr {$peak < exp(-1) && $peak > 0.36}]
+} -result {1 1}
+
+test sizing-rise-none {no rise gives the CR-RC peak} -body {
+    lassign [sizing::crrc_rise_peak 3.6e-6 3.6e-6 0] time peak
+    list [near $time 3.6e-6 1e-15] [near $peak [expr {exp(-1)}] 1e-12]
+} -result {1 1}
+
+test sizing-unequal-equal {the unequal-tau forms give the CR-RC forms when tau1 equals tau2} -body {
+    set density [expr {2 * $q * 10e-12}]
+    list [near [sizing::crrc_parallel $density 3.6e-6 3.6e-6] [sizing::enc_parallel $density 3.6e-6 1] 1e-9] \
+         [near [sizing::crrc_series 1e-17 600e-15 3.6e-6 3.6e-6] [sizing::enc_series 1e-17 600e-15 3.6e-6 1] 1e-9] \
+         [near [sizing::crrc_flicker 1e-12 0.88 600e-15 3.6e-6 3.6e-6] [sizing::enc_flicker 1e-12 0.88 600e-15 3.6e-6 1] 1e-3]
+} -result {1 1 1}
+
+test sizing-unequal-orders {tau1 of 3.0 us against 4.0 us, in both orders: parallel noise is tau1^2 / (4 (tau1 + tau2)) over the peak} -body {
+    set density [expr {2 * $q * 10e-12}]
+    set result {}
+    foreach {a b} {3.0e-6 4.0e-6 4.0e-6 3.0e-6} {
+        set peak [lindex [sizing::crrc_peak $a $b] 1]
+        set hand [expr {sqrt($density * $a ** 2 / (4 * ($a + $b))) / ($q * $peak)}]
+        lappend result [near [sizing::crrc_parallel $density $a $b] $hand [expr {1e-9 * $hand}]]
+    }
+    set result
+} -result {1 1}
+
+test sizing-resistor-unequal {at 85 C the R_s part with tau1 0.866 and tau2 1.085 of 3.6 us exceeds the equal-tau form by about 6 %} -body {
+    set equal [sizing::resistor_enc 250e-15 45 85]
+    set hot   [sizing::resistor_enc 250e-15 45 85 [expr {0.866 * 3.6e-6}] [expr {1.085 * 3.6e-6}]]
+    expr {$hot / $equal > 1.04 && $hot / $equal < 1.08}
+} -result 1
+
+test sizing-string-share {the string's C_p / 6 lowers tau1 and raises the step alike} -body {
+    set p [dict get [sizing::pick passives_typ] 27]
+    set with    [sizing::first_capacitance $p 40 5]
+    set without [expr {5 * [sizing::unit_c $p $sizing::design::unit_side]}]
+    near [expr {$without - $with}] [expr {40 * [dict get $p xhigh_c] / 6}] 1e-20
+} -result 1
 
 # A second simulation of the integrator: its strings drawn as the kit's own
 # res_generic_nd segments around an ideal amplifier, a bench element of this
-# test only. The first stage's output is an ideal decaying step with tau1,
-# and the stage inverts it, so OUT peaks at its least.
+# test only. The first stage's output is an ideal falling step that decays
+# with tau1, and the stage inverts it, so OUT peaks at its greatest.
 proc integrator_deck {folder count c_i tau1 vg} {
     set lines [list "integrator ladder" [sizing::kit::library tt res_typical__cap_typical] ".options gmin=1e-15"]
     lappend lines "Vground vg_ref 0 $vg"
-    lappend lines "Vstep step 0 dc 0 pwl(0 0 1n 0.1)"
+    lappend lines "Vstep step 0 dc 0 pwl(0 0 1n -0.1)"
     lappend lines "Cfirst step first [expr {$tau1}]"
     lappend lines "Rfirst first vg_ref 1"
-    foreach {name from} {in first feedback out} {
+    set gain $sizing::design::second_gain
+    foreach {name from length} [list in first [expr {$sizing::design::nd_segment / double($gain)}] \
+            feedback out $sizing::design::nd_segment] {
         set previous $from
         for {set k 1} {$k <= $count} {incr k} {
             set next [expr {$k == $count ? "vg" : "${name}_$k"}]
-            lappend lines "X${name}_$k $previous $next 0 sky130_fd_pr__res_generic_nd w=$sizing::design::nd_w l=$sizing::design::nd_segment"
+            lappend lines "X${name}_$k $previous $next 0 sky130_fd_pr__res_generic_nd w=$sizing::design::nd_w l=$length"
             set previous $next
         }
     }
     lappend lines "Cintegrator out vg $c_i" "Eamp out vg_ref vg_ref vg 1e6"
+    # The first stage's output falls with the charge, so OUT, inverted, rises.
     lappend lines ".control" "set num_threads=1" "tran 2n 20u"
-    lappend lines "meas tran top_time min_at v(out) from=10n" \
+    lappend lines "meas tran top_time max_at v(out) from=10n" \
         "echo \"top_time = \$&top_time\"" "echo \"deck_end = 1\"" ".endc" ".end"
     tests::write_text [file join $folder deck.sp] [join $lines "\n"]
 }
@@ -441,7 +492,7 @@ test sizing-integrator-ladder {the 3.6 us code's peak in a ladder of the kit's s
     set x  [lindex [sizing::pick xhigh_counts] $code]
     set nd [lindex [sizing::pick nd_counts] $code]
     set c  [sizing::pick unit_c]
-    set tau1 [expr {$x * [sizing::segment_r $p $sizing::design::xhigh_segment] * [sizing::pick first_units] * $c}]
+    set tau1 [lindex [sizing::code_taus $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]] 0]
     set made [sizing::code_peaking $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]]
     set folder [tests::folder ladder]
     integrator_deck $folder $nd [expr {[sizing::pick integrator_units] * $c}] $tau1 $sizing::design::virtual_ground
@@ -450,16 +501,21 @@ test sizing-integrator-ladder {the 3.6 us code's peak in a ladder of the kit's s
     list [near $simulated $made [expr {0.015 * $made}]] [format %.3f [expr {$simulated * 1e6}]] [format %.3f [expr {$made * 1e6}]]
 } -match glob -result {1 * *}
 
+# The plan's figures are the shaper's alone, without the CSA's rise.
+proc drift {temp flat} {
+    set p [sizing::pick passives_typ]
+    set code $sizing::design::setting_code
+    set args [list [lindex [sizing::pick xhigh_counts] $code] [lindex [sizing::pick nd_counts] $code] \
+        [sizing::pick first_units] [sizing::pick integrator_units] $flat]
+    expr {[sizing::code_peaking [dict get $p $temp] {*}$args] / [sizing::code_peaking [dict get $p 27] {*}$args]}
+}
+
 test sizing-drift-signoff {signoff sees the 3.6 us code at 0.953 and 1.041 of 27 C, the plan's figures, within 0.5 %} -body {
-    set base [dict get [sizing::pick setting_seen] 27]
-    list [near [expr {[dict get [sizing::pick setting_seen] -40] / $base}] 0.953 0.005] \
-         [near [expr {[dict get [sizing::pick setting_seen] 85] / $base}] 1.041 0.005]
+    list [near [drift -40 1] 0.953 0.005] [near [drift 85 1] 1.041 0.005]
 } -result {1 1}
 
 test sizing-drift-true {the 3.6 us code truly moves to about 1.034 and 0.969 of 27 C, the plan's root of the product, within 1 %} -body {
-    set base [dict get [sizing::pick setting_true] 27]
-    list [near [expr {[dict get [sizing::pick setting_true] -40] / $base}] 1.034 0.01] \
-         [near [expr {[dict get [sizing::pick setting_true] 85] / $base}] 0.969 0.01]
+    list [near [drift -40 0] 1.034 0.01] [near [drift 85 0] 0.969 0.01]
 } -result {1 1}
 
 test sizing-power-hand {the worst power is 62 uA times the reference's 1.100 at 85 C times 3.465 V, 236 uW within 1 %} -body {
@@ -469,12 +525,12 @@ test sizing-power-hand {the worst power is 62 uA times the reference's 1.100 at 
 
 test sizing-integrator-count-orders {the segment count nearest R_i C_i is found from either side} -body {
     set p [dict get [sizing::pick passives_typ] 27]
-    set c [expr {120 * [sizing::pick unit_c]}]
-    set below [expr {43 * [dict get $p nd] * $c}]
-    set above [expr {44 * [dict get $p nd] * $c}]
+    set c [expr {140 * [sizing::pick unit_c]}]
+    set below [expr {37 * [dict get $p nd] * $c}]
+    set above [expr {38 * [dict get $p nd] * $c}]
     list [sizing::integrator_count $p $c [expr {$below + 0.1 * ($above - $below)}]] \
          [sizing::integrator_count $p $c [expr {$above - 0.1 * ($above - $below)}]]
-} -result {43 44}
+} -result {37 38}
 
 test sizing-switch-width {each tap switch holds its on resistance within 1 % of code 0's resistor, and half a step narrower would not} -body {
     lassign [sizing::pick switch_widths] w_s w_i

@@ -95,6 +95,7 @@ let reset_high_gm  = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let reset_high_gds = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let reset_high_id  = abs(@m.xreset.msky130_fd_pr__pfet_g5v0d10v5[id])
 let reset_high_vs  = v(reset_source)
+let reset_high_cgg = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 let wide_on   = @m.xwide_on.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xwide_on.msky130_fd_pr__pfet_g5v0d10v5[qd]
 let wide_off  = @m.xwide_off.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xwide_off.msky130_fd_pr__pfet_g5v0d10v5[qd]
 let small_on  = @m.xsmall_on.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xsmall_on.msky130_fd_pr__pfet_g5v0d10v5[qd]
@@ -104,7 +105,7 @@ let switch_small_fc = abs(small_on - small_off) * 1e15
 print input_id input_gm input_cgg
 print amp_id amp_gm amp_cgg
 print sink_vdsat sink_id source_vdsat
-print reset_high_gm reset_high_gds reset_high_id reset_high_vs
+print reset_high_gm reset_high_gds reset_high_id reset_high_vs reset_high_cgg
 print switch_wide_fc switch_small_fc
 
 alter Ireset dc = 0.7p

@@ -13,6 +13,10 @@ Xxhigh_short   xhigh_short   0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_SHO
 Vxhigh_long    xhigh_long    0             0.1
 Xxhigh_long    xhigh_long    0  0 sky130_fd_pr__res_xhigh_po_0p35 l=@SEGMENT_LONG@
 
+* ---- xhigh_po segment of the shaper, its capacitance to substrate ------------
+Vxhigh_cap     xhigh_cap     0             dc 1.6 ac 1
+Xxhigh_cap     xhigh_cap     xhigh_cap  0  sky130_fd_pr__res_xhigh_po_0p35 l=@XHIGH_L@
+
 * ---- n-diffusion segment: resistance, and junction at two biases ------------
 * Both ends of the second copy sit on one AC source, so its current is that
 * of the junction alone. The low bias lies below any swing of the shaper.
@@ -43,6 +47,8 @@ foreach t @TEMPERATURES@
   let mim_small_c = abs(imag(i(Vmim_small))) / (2 * pi * 1000)
   let mim_large_c = abs(imag(i(Vmim_large))) / (2 * pi * 1000)
   let junction_high = abs(imag(i(Vnd_junction))) / (2 * pi * 1000)
+  let xhigh_c = abs(imag(i(Vxhigh_cap))) / (2 * pi * 1000)
+  echo "xhigh_c@$t = $&xhigh_c"
   echo "mim_small@$t = $&mim_small_c"
   echo "mim_large@$t = $&mim_large_c"
   echo "nd_junction_high@$t = $&junction_high"
