@@ -135,6 +135,61 @@ proc draw_input {name dummy} {
 }
 
 # ============================================================================
+# Reset leaf, one finger of W = 10 um and L = 20 um
+# ============================================================================
+# The gate runs from x 0.925 to 20.925 and the channel from y 0.46 to 10.46.
+# The source and drain columns are centred on the grid lines x 0.69 and
+# 21.16, and the gate pad on y 11.04. Each contact stands 0.15 um from the
+# gate, not 0.065 um as in the MOS leaf, so that both columns land on grid
+# lines with a gate of exactly 20 um. An n-tap strip runs along the top of
+# the leaf, because in an array of several rows the middle rows lie more
+# than 15 um from the guard ring, the farthest that p-diffusion may lie
+# from an n-tap (LU.3). It ties the leaf's n-well in local interconnect
+# alone, so no pin of the leaf touches it.
+
+proc draw_reset {name dummy} {
+    start_leaf $name
+    paint_box nwell 0 0 21.85 12.42
+
+    # Diffusion and gate
+    paint_box mvpdiff 0.34  0.46 21.51  10.46
+    paint_box poly    0.925 0.16 20.925 11.205
+
+    # Source and drain columns
+    foreach x {0.605 21.075} {
+        set x1 [expr {$x + 0.17}]
+        paint_box mvpdiffc $x 0.52 $x1 10.40
+        paint_box locali   $x 0.44 $x1 10.48
+        paint_box viali    $x 0.52 $x1 10.40
+        paint_box metal1   [expr {$x - 0.03}] 0.46 [expr {$x1 + 0.03}] 10.46
+    }
+
+    # Gate contact and pad
+    paint_box polycont 1.085 10.955 20.765 11.125
+    paint_box locali   1.005 10.955 20.845 11.125
+    paint_box viali    1.085 10.955 20.765 11.125
+    paint_box metal1   1.025 10.925 20.825 11.155
+
+    # Well tap
+    paint_box mvnsubdiff     0.34 11.50 21.51 11.91
+    paint_box mvnsubdiffcont 0.60 11.62 21.25 11.79
+    paint_box locali         0.52 11.62 21.33 11.79
+
+    if {$dummy} {
+        # Gate, source and drain tied
+        paint_box metal1 0.575  0.46   0.805  11.155
+        paint_box metal1 21.045 0.46   21.275 11.155
+        paint_box metal1 0.575  10.925 21.275 11.155
+        label_box S metal1 0.575 0.46 0.805 10.46
+    } else {
+        label_box S metal1 0.575  0.46   0.805  10.46
+        label_box D metal1 21.045 0.46   21.275 10.46
+        label_box G metal1 1.025  10.925 20.825 11.155
+    }
+    save_leaf $name
+}
+
+# ============================================================================
 # Tap segments, 0.92 um square
 # ============================================================================
 
@@ -236,6 +291,8 @@ draw_mos pfet_m       p 0
 draw_mos pfet_m_dummy p 1
 draw_input pfet_in       0
 draw_input pfet_in_dummy 1
+draw_reset pfet_reset       0
+draw_reset pfet_reset_dummy 1
 draw_tap ptap_seg psub
 draw_tap ntap_seg nwell
 draw_cap cap_unit       0

@@ -86,6 +86,35 @@ dict set leaf::table pfet_in_dummy {
     pins     {S {metal1 {0.575 0.46 0.805 5.46}}}
 }
 
+# ---- Reset leaves ------------------------------------------------------------
+# The CSA's reset element and its pole-zero copy. Source column on x 0.69,
+# drain column on x 21.16 and gate pad on y 11.04. An n-tap strip in local
+# interconnect along the top ties the leaf's n-well, which the ring labels
+# B, and keeps every p-diffusion of a many-row array within 15 um of a tap.
+
+dict set leaf::table pfet_reset {
+    kind     mos
+    device   sky130_fd_pr__pfet_g5v0d10v5
+    polarity p
+    w        10
+    l        20
+    size     {21.85 12.42}
+    pins     {S {metal1 {0.575 0.46 0.805 10.46}}
+              D {metal1 {21.045 0.46 21.275 10.46}}
+              G {metal1 {1.025 10.925 20.825 11.155}}}
+    dummy    pfet_reset_dummy
+}
+
+dict set leaf::table pfet_reset_dummy {
+    kind     dummy
+    device   sky130_fd_pr__pfet_g5v0d10v5
+    polarity p
+    w        10
+    l        20
+    size     {21.85 12.42}
+    pins     {S {metal1 {0.575 0.46 0.805 10.46}}}
+}
+
 # ---- Tap segments --------------------------------------------------------------
 # A segment fills its square with tap, local interconnect and metal1, so
 # abutted segments merge into one ring. The n-well of ntap_seg reaches

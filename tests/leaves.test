@@ -79,6 +79,59 @@ foreach leaf [dict keys $leaf::table] {
     } -result same
 }
 
+# ============================================================================
+# Committed leaves against the table
+# ============================================================================
+# Each pin of the table is a label on its layer in the committed file, and
+# a MOS leaf or its dummy has one channel of the table's W and L. The gate
+# runs up the leaf, so L lies along x and W along y.
+
+source [file join $tests::root tests support layout.tcl]
+
+# Pin labels of a .mag file: name -> {layer {x0 y0 x1 y1}}, in 0.005 um steps.
+proc mag_labels {path} {
+    set scale 2
+    set labels [dict create]
+    foreach line [split [tests::read_text $path] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            magscale {
+                set scale [expr {2 * [lindex $words 1] / [lindex $words 2]}]
+            }
+            rlabel {
+                lassign $words - layer x0 y0 x1 y1 - name
+                dict set labels $name [list $layer [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]]
+            }
+        }
+    }
+    return $labels
+}
+
+dict for {leaf facts} $leaf::table {
+    test leaves-$leaf-pins "leaf/$leaf.mag labels each pin of the table on its layer and place" -body {
+        set found [mag_labels [file join $committed $leaf.mag]]
+        set wanted [dict create]
+        dict for {pin place} [dict get $facts pins] {
+            lassign $place layer rect
+            dict set wanted $pin [list $layer [lmap value $rect {tests::steps $value}]]
+        }
+        expr {$found eq $wanted ? "as the table" : "labels {$found}, table {$wanted}"}
+    } -result {as the table}
+
+    if {[dict exists $facts polarity]} {
+        test leaves-$leaf-channel "leaf/$leaf.mag has one channel of L by W as the table gives" -body {
+            set mag [tests::read_mag [file join $committed $leaf.mag]]
+            set channels [tests::rects_of $mag {^(mv)?[np]mos$}]
+            if {[llength $channels] != 1} {
+                return "[llength $channels] channel shapes"
+            }
+            lassign [lindex $channels 0] x0 y0 x1 y1
+            list [expr {($x1 - $x0) == [tests::steps [dict get $facts l]]}] \
+                 [expr {($y1 - $y0) == [tests::steps [dict get $facts w]]}]
+        } -result {1 1}
+    }
+}
+
 test leaves-committed-untouched {a repaint into LEAF_OUT leaves the committed files as they were} -body {
     repaint
     set changed {}
