@@ -20,6 +20,7 @@ set suites {
     figures     tclsh
     parameters  magic
     order       magic
+    rows        magic
     netlist     magic
     ring        magic
     grid        magic

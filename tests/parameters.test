@@ -53,7 +53,7 @@ test parameters-missing-leaf {a mirror without -leaf is refused} -body {
 
 test parameters-unknown-option {an unknown mirror option is refused} -body {
     tests::rejected {tiles::mirror m -leaf nfet_m -ratio {1 4} -units 5}
-} -result {{TILES -units} {tiles::mirror: bad -units: one of -leaf, -ratio} {nothing written}}
+} -result {{TILES -units} {tiles::mirror: bad -units: one of -leaf, -ratio, -rows} {nothing written}}
 
 test parameters-option-without-value {an option without its value is refused} -body {
     tests::rejected {tiles::mirror m -leaf nfet_m -ratio}
