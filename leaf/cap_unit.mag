@@ -1,26 +1,26 @@
 magic
 tech sky130A
-timestamp 1797966803
+timestamp 1797983142
 << checkpaint >>
-rect -630 -518 1228 1254
+rect -630 -380 1228 1392
 << metal3 >>
-rect 0 112 598 624
+rect 0 250 598 762
 << mimcap >>
-rect 57 550 541 610
-rect 57 186 117 550
-rect 481 186 541 550
-rect 57 126 541 186
+rect 57 688 541 748
+rect 57 324 117 688
+rect 481 324 541 688
+rect 57 264 541 324
 << mimcapcontact >>
-rect 117 186 481 550
+rect 117 324 481 688
 << metal4 >>
-rect 111 550 487 556
-rect 111 186 117 550
-rect 481 186 487 550
-rect 111 180 487 186
+rect 111 688 487 694
+rect 111 324 117 688
+rect 481 324 487 688
+rect 111 318 487 324
 << labels >>
-rlabel metal4 111 180 487 556 0 C
+rlabel metal4 111 318 487 694 0 C
 port 1 nsew
-rlabel metal3 0 112 598 624 0 B
+rlabel metal3 0 250 598 762 0 B
 port 2 nsew
 << properties >>
 string generator leaf/draw.tcl

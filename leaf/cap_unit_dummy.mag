@@ -1,34 +1,34 @@
 magic
 tech sky130A
-timestamp 1797966803
+timestamp 1797983142
 << checkpaint >>
-rect -630 -518 1228 1254
+rect -630 -380 1228 1392
 << metal3 >>
-rect 0 384 598 624
-rect 0 352 551 384
-rect 583 352 598 384
-rect 0 112 598 352
+rect 0 522 598 762
+rect 0 490 551 522
+rect 583 490 598 522
+rect 0 250 598 490
 << via3 >>
-rect 551 352 583 384
+rect 551 490 583 522
 << mimcap >>
-rect 57 550 541 610
-rect 57 186 117 550
-rect 481 186 541 550
-rect 57 126 541 186
+rect 57 688 541 748
+rect 57 324 117 688
+rect 481 324 541 688
+rect 57 264 541 324
 << mimcapcontact >>
-rect 117 186 481 550
+rect 117 324 481 688
 << metal4 >>
-rect 111 550 487 556
-rect 111 186 117 550
-rect 481 389 487 550
-rect 481 384 588 389
-rect 481 352 551 384
-rect 583 352 588 384
-rect 481 347 588 352
-rect 481 186 487 347
-rect 111 180 487 186
+rect 111 688 487 694
+rect 111 324 117 688
+rect 481 527 487 688
+rect 481 522 588 527
+rect 481 490 551 522
+rect 583 490 588 522
+rect 481 485 588 490
+rect 481 324 487 485
+rect 111 318 487 324
 << labels >>
-rlabel metal3 0 112 598 624 0 B
+rlabel metal3 0 250 598 762 0 B
 port 1 nsew
 << properties >>
 string generator leaf/draw.tcl

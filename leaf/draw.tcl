@@ -221,19 +221,19 @@ proc draw_cap {name dummy} {
     start_leaf $name
 
     # Bottom plate strip, plate and contact
-    paint_box metal3 0    1.12 5.98 6.24
-    paint_box mimcap 0.57 1.26 5.41 6.10
-    paint_box mimcc  1.17 1.86 4.81 5.50
-    paint_box metal4 1.11 1.80 4.87 5.56
+    paint_box metal3 0    2.50 5.98 7.62
+    paint_box mimcap 0.57 2.64 5.41 7.48
+    paint_box mimcc  1.17 3.24 4.81 6.88
+    paint_box metal4 1.11 3.18 4.87 6.94
 
     if {$dummy} {
         # Top plate tied to the strip
-        paint_box metal4 4.87 3.47 5.88 3.89
-        paint_box via3   5.51 3.52 5.83 3.84
-        label_box B metal3 0 1.12 5.98 6.24
+        paint_box metal4 4.87 4.85 5.88 5.27
+        paint_box via3   5.51 4.90 5.83 5.22
+        label_box B metal3 0 2.50 5.98 7.62
     } else {
-        label_box C metal4 1.11 1.80 4.87 5.56
-        label_box B metal3 0 1.12 5.98 6.24
+        label_box C metal4 1.11 3.18 4.87 6.94
+        label_box B metal3 0 2.50 5.98 7.62
     }
     save_leaf $name
 }

@@ -136,22 +136,23 @@ dict set leaf::table ntap_seg {
 
 # ---- MIM capacitor leaves ----------------------------------------------------
 # The plate is 4.84 um square, centred in the leaf. Its metal3 bottom plate
-# runs the full width in a strip from y 1.12 to 6.24, so leaves abutted in a
-# row share one strip. Rows stand 2.24 um apart, and the top plates' metal4
-# fingers run midway, 0.97 um from either strip. With rows 1.32 um apart
-# the fingers came 0.51 um from the strips, and their fringe to the bottom
-# plate put cap_csa's ratio 1.2 % low. The top plate reaches metal4 through
-# the MIM contact under pad C. A dummy ties its top plate down to its strip
-# on pin B.
+# runs the full width in a strip from y 2.50 to 7.62, so leaves abutted in a
+# row share one strip. Rows stand 5.00 um apart, and the top plates' metal4
+# fingers run midway, 2.35 um from either strip. The fringe of a finger to
+# the bottom plate counts against its own device alone, and Cf's finger runs
+# about 28 um from the centre of cap_csa to its spine. With rows 1.32 um
+# apart cap_csa's ratio read 1.2 % low at 1:8, and with rows 2.24 um apart
+# it read 1.7 % low at 1:28. The top plate reaches metal4 through the MIM
+# contact under pad C. A dummy ties its top plate down to its strip on pin B.
 
 dict set leaf::table cap_unit {
     kind     cap
     device   sky130_fd_pr__cap_mim_m3_1
     w        4.84
     l        4.84
-    size     {5.98 7.36}
-    pins     {C {metal4 {1.11 1.80 4.87 5.56}}
-              B {metal3 {0 1.12 5.98 6.24}}}
+    size     {5.98 10.12}
+    pins     {C {metal4 {1.11 3.18 4.87 6.94}}
+              B {metal3 {0 2.50 5.98 7.62}}}
     dummy    cap_unit_dummy
 }
 
@@ -160,8 +161,8 @@ dict set leaf::table cap_unit_dummy {
     device   sky130_fd_pr__cap_mim_m3_1
     w        4.84
     l        4.84
-    size     {5.98 7.36}
-    pins     {B {metal3 {0 1.12 5.98 6.24}}}
+    size     {5.98 10.12}
+    pins     {B {metal3 {0 2.50 5.98 7.62}}}
 }
 
 # ---- Resistor segments -------------------------------------------------------

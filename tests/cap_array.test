@@ -11,9 +11,9 @@ set tiles::build [file join $tests::run build]
 # Helpers
 # ============================================================================
 
-# Unit count of each device, whether the border is all dummies and the
-# inside has none, and the devices whose centroid is off the centre. The
-# centroid is compared in half places, so the test is exact.
+# Unit count of each device, whether the border is all dummies, the number
+# of dummies inside it, and the devices whose centroid is off the centre.
+# The centroid is compared in half places, so the test is exact.
 proc placement_facts {placement devices} {
     set rows [llength $placement]
     set columns [llength [lindex $placement 0]]
@@ -38,16 +38,19 @@ proc placement_facts {placement devices} {
         }
     }
     set ring ok
+    set pads 0
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set border [expr {$row == 0 || $column == 0 || $row == $rows - 1 || $column == $columns - 1}]
             set dummy [expr {[lindex $placement $row $column] == 0}]
-            if {$border != $dummy} {
+            if {$border && !$dummy} {
                 set ring "place $row $column"
+            } elseif {!$border && $dummy} {
+                incr pads
             }
         }
     }
-    return [list counts $counts ring $ring off_centre $off_centre]
+    return [list counts $counts ring $ring pads $pads off_centre $off_centre]
 }
 
 # Element lines of a built cell's own subcircuit.
@@ -105,24 +108,26 @@ test cap-leaves-on-grid {both capacitor leaves have sizes and pin centres on the
 # ============================================================================
 
 set instances {
-    csa     {1 8}
-    shaper  {40 40}
-    small   {1 2}
-    large   {4 16}
+    csa     {1 28}  6
+    shaper  {40 40} 0
+    small   {1 2}   0
+    large   {4 16}  0
 }
-foreach {label units} $instances {
+foreach {label units pads} $instances {
     build cap_${label}_test $units
 }
 
-foreach {label units} $instances {
+foreach {label units pads} $instances {
     test cap-placement-$label "the placement of {$units} holds each count, centred, in a dummy ring" -body {
         placement_facts [dict get $built(cap_${label}_test) placement] 2
-    } -result [list counts $units ring ok off_centre {}]
+    } -result [list counts $units ring ok pads $pads off_centre {}]
 }
 
-test cap-placement-csa-picture {the 1:8 array puts Cf in the centre of eight units} -body {
+# 29 units fill no rectangle of at most 16 a side, so 5 x 7 places take
+# six dummies in the pairs farthest from the centre.
+test cap-placement-csa-picture {the 1:28 array puts Cf in the centre of 28 units} -body {
     dict get $built(cap_csa_test) placement
-} -result {{0 0 0 0 0} {0 2 2 2 0} {0 2 1 2 0} {0 2 2 2 0} {0 0 0 0 0}}
+} -result {{0 0 0 0 0 0 0 0 0} {0 0 2 2 2 2 2 0 0} {0 2 2 2 2 2 2 0 0} {0 2 2 2 1 2 2 2 0} {0 0 2 2 2 2 2 2 0} {0 0 2 2 2 2 2 0 0} {0 0 0 0 0 0 0 0 0}}
 
 test cap-placement-shaper-checkerboard {equal counts alternate with every neighbour in a row and a column} -body {
     set placement [dict get $built(cap_shaper_test) placement]
@@ -156,8 +161,8 @@ foreach {units reversed} {
         set backward [dict get [build cap_order_[join $reversed _] $reversed] placement]
         list [expr {$backward eq [swapped $forward] ? "swapped" : "forward {$forward} backward {$backward}"}] \
             [placement_facts $forward 2] [placement_facts $backward 2]
-    } -result [list swapped [list counts $units ring ok off_centre {}] \
-                            [list counts $reversed ring ok off_centre {}]]
+    } -result [list swapped [list counts $units ring ok pads 0 off_centre {}] \
+                            [list counts $reversed ring ok pads 0 off_centre {}]]
 }
 
 # ============================================================================
@@ -174,7 +179,7 @@ foreach {units devices} {
 } {
     test cap-placement-[join $units -] "the placement of {$units} holds each count, centred" -body {
         placement_facts [dict get [build cap_other_[join $units _] $units] placement] $devices
-    } -result [list counts $units ring ok off_centre {}]
+    } -result [list counts $units ring ok pads 0 off_centre {}]
 }
 
 test cap-one-device-ports {one device has the ports C1 and BOTTOM} -body {
@@ -185,7 +190,7 @@ test cap-one-device-ports {one device has the ports C1 and BOTTOM} -body {
 # Netlists
 # ============================================================================
 
-foreach {label units} $instances {
+foreach {label units pads} $instances {
     set name cap_${label}_test
 
     test cap-netlist-counts-$label "$name has one kit line a place, each device's count and the ring's dummies" -body {
@@ -234,10 +239,10 @@ test cap-netlist-ring-ports {the ring around a capacitor array adds the substrat
 # ============================================================================
 # Layout against the netlist
 # ============================================================================
-# Magic extracts the 1:8 array hierarchically, so each leaf is one instance
-# line whose nets are the array's.
+# Magic extracts the 1:28 array hierarchically, so each leaf is one
+# instance line whose nets are the array's.
 
-test cap-layout-extracts-csa {the 1:8 layout extracts to 1 unit on C1, 8 on C2 and 16 tied dummies} -body {
+test cap-layout-extracts-csa {the 1:28 layout extracts to 1 unit on C1, 28 on C2 and 34 tied dummies} -body {
     set folder [tests::folder extract]
     load cap_csa_test -silent
     extract path $folder
@@ -251,7 +256,7 @@ test cap-layout-extracts-csa {the 1:8 layout extracts to 1 unit on C1, 8 on C2 a
         dict incr counts [lrange $line 1 end]
     }
     lsort -stride 2 -index 0 $counts
-} -result {{BOTTOM cap_unit_dummy} 16 {C1 BOTTOM cap_unit} 1 {C2 BOTTOM cap_unit} 8}
+} -result {{BOTTOM cap_unit_dummy} 34 {C1 BOTTOM cap_unit} 1 {C2 BOTTOM cap_unit} 28}
 
 # ============================================================================
 # Limits
@@ -275,11 +280,27 @@ test cap-one-unit-past-fails {257 units fail, naming -units and the limit} -body
 
 test cap-rectangle-builds {18 units, 3 x 6, build} -body {
     placement_facts [dict get [build cap_rectangle {2 16}] placement] 2
-} -result {counts {2 16} ring ok off_centre {}}
+} -result {counts {2 16} ring ok pads 0 off_centre {}}
 
-test cap-no-rectangle-fails {17 units, prime and over 16, fail} -body {
-    tests::rejected {tiles::cap_array c -units {1 16}}
-} -result {{TILES -units} {tiles::cap_array: bad -units: a total that fills a rectangle of at most 16 units a side; 17 units make only 1 x 17} {nothing written}}
+# 17 is prime and over 16, so it takes the rectangle of fewest rows and
+# columns that leaves an even number over, 3 x 7 with four dummies.
+test cap-prime-builds {17 units build in 3 x 7, centred, with four dummies inside} -body {
+    set placement [dict get [build cap_prime {1 16}] placement]
+    list [llength $placement] [llength [lindex $placement 0]] [placement_facts $placement 2]
+} -result {5 9 {counts {1 16} ring ok pads 4 off_centre {}}}
+
+test cap-prime-odd-second-builds {19 units, with the odd count second, build in 3 x 7 with two dummies inside} -body {
+    placement_facts [dict get [build cap_prime_second {2 17}] placement] 2
+} -result {counts {2 17} ring ok pads 2 off_centre {}}
+
+test cap-odd-total-past-fails {227 units, odd and past 15 x 15, fail} -body {
+    tests::rejected {tiles::cap_array c -units {1 226}}
+} -result {{TILES -units} {tiles::cap_array: bad -units: at most 225 units for an odd total, as its odd count needs a centre place and the largest array of at most 16 units a side with one is 15 x 15, not 227} {nothing written}}
+
+test cap-odd-total-largest-builds {225 units, odd, build in 15 x 15} -body {
+    set placement [dict get [build cap_odd_largest {1 224}] placement]
+    list [llength $placement] [placement_facts $placement 2]
+} -result {17 {counts {1 224} ring ok pads 0 off_centre {}}}
 
 test cap-three-devices-fail {three counts fail} -body {
     tests::rejected {tiles::cap_array c -units {2 2 2}}

@@ -15,21 +15,46 @@ namespace eval tiles {
 # ============================================================================
 
 # Rows and columns of the active rectangle: the factor pair nearest a
-# square, rows no more than columns.
-proc tiles::cap_shape {total} {
+# square, rows no more than columns. A total with no such pair within the
+# side, as a prime over it, takes the rectangle of fewest rows and columns
+# together, then of least area, that leaves an even number of places over.
+# Those places become dummies in pairs, so an odd total keeps its centre
+# place. Returns {} when no rectangle within the side holds the total.
+proc tiles::cap_shape {total side} {
     set rows 1
     for {set divisor 1} {$divisor * $divisor <= $total} {incr divisor} {
         if {$total % $divisor == 0} {
             set rows $divisor
         }
     }
-    return [list $rows [expr {$total / $rows}]]
+    if {$total / $rows <= $side} {
+        return [list $rows [expr {$total / $rows}]]
+    }
+    set best {}
+    for {set rows 1} {$rows <= $side} {incr rows} {
+        for {set columns $rows} {$columns <= $side} {incr columns} {
+            set places [expr {$rows * $columns}]
+            if {$places < $total || ($places - $total) % 2} {
+                continue
+            }
+            set key [list [expr {$rows + $columns}] $places]
+            if {![llength $best] || [lindex $key 0] < [lindex $best 0 0]
+                    || ([lindex $key 0] == [lindex $best 0 0] && $places < [lindex $best 0 1])} {
+                set best [list $key $rows $columns]
+            }
+        }
+    }
+    if {![llength $best]} {
+        return {}
+    }
+    return [lrange $best 1 2]
 }
 
-# Device of each active place, bottom row first, left to right. Places pair
-# with their mirror image through the centre, and each pair goes to one
-# device, so every device's centroid is the centre. The one odd count, if
-# any, takes the centre place.
+# Device of each active place, bottom row first, left to right, 0 for a
+# dummy. Places pair with their mirror image through the centre, and each
+# pair goes to one device, so every device's centroid is the centre. The one
+# odd count, if any, takes the centre place. Places left over by the
+# rectangle go as dummies to the pairs farthest from the centre.
 #
 # Unequal counts put the smaller device on the pairs nearest the centre,
 # which gathers its units beside the fewest channels and so keeps its own
@@ -40,26 +65,39 @@ proc tiles::cap_shape {total} {
 proc tiles::cap_placement {units rows columns} {
     set total [expr {$rows * $columns}]
     set half [expr {$total / 2}]
-    set places [lrepeat $total 0]
+    set places [lrepeat $total ""]
     set devices [llength $units]
+
+    # Pairs by distance from the centre, nearest first
+    set nearest {}
+    for {set index 0} {$index < $half} {incr index} {
+        set row [expr {$index / $columns}]
+        set column [expr {$index % $columns}]
+        set distance [expr {(2 * $row - $rows + 1) ** 2 + (2 * $column - $columns + 1) ** 2}]
+        lappend nearest [list $index $distance]
+    }
+    set nearest [lsort -integer -index 1 [lsort -integer -index 0 $nearest]]
+
+    # Dummies over
+    set over [expr {($total - [tcl::mathop::+ {*}$units]) / 2}]
+    foreach pair [lrange [lreverse $nearest] 0 [expr {$over - 1}]] {
+        set index [lindex $pair 0]
+        lset places $index 0
+        lset places [expr {$total - 1 - $index}] 0
+    }
 
     if {$devices == 2 && [lindex $units 0] != [lindex $units 1]} {
         # Pairs nearest the centre to the smaller device
-        set nearest {}
-        for {set index 0} {$index < $half} {incr index} {
-            set row [expr {$index / $columns}]
-            set column [expr {$index % $columns}]
-            set distance [expr {(2 * $row - $rows + 1) ** 2 + (2 * $column - $columns + 1) ** 2}]
-            lappend nearest [list $index $distance]
-        }
-        set nearest [lsort -integer -index 1 [lsort -integer -index 0 $nearest]]
         set smaller [expr {[lindex $units 0] < [lindex $units 1] ? 1 : 2}]
         set larger [expr {3 - $smaller}]
         set small_pairs [expr {[lindex $units [expr {$smaller - 1}]] / 2}]
         set step 0
         foreach pair $nearest {
-            set device [expr {$step < $small_pairs ? $smaller : $larger}]
             set index [lindex $pair 0]
+            if {[lindex $places $index] ne ""} {
+                continue
+            }
+            set device [expr {$step < $small_pairs ? $smaller : $larger}]
             lset places $index $device
             lset places [expr {$total - 1 - $index}] $device
             incr step
@@ -71,7 +109,7 @@ proc tiles::cap_placement {units rows columns} {
             set line {}
             for {set column 0} {$column < $columns} {incr column} {
                 set index [expr {$row * $columns + $column}]
-                if {$index < $half} {
+                if {$index < $half && [lindex $places $index] eq ""} {
                     lappend line $index
                 }
             }
@@ -88,10 +126,11 @@ proc tiles::cap_placement {units rows columns} {
             lappend pairs [expr {$count / 2}]
             lappend used 0
         }
+        set shares [tcl::mathop::+ 0 {*}$pairs]
         set step 0
         foreach index $walk {
             incr step
-            set best [tiles::most_short $pairs $used $step $half]
+            set best [tiles::most_short $pairs $used $step $shares]
             lset used $best [expr {[lindex $used $best] + 1}]
             lset places $index [expr {$best + 1}]
             lset places [expr {$total - 1 - $index}] [expr {$best + 1}]
@@ -176,12 +215,15 @@ proc tiles::cap_array {name args} {
             "at most one odd count: [join $odd { and }] are both odd, so the $total places have\
              no centre place, and an odd count is centred only on that place"
     }
-    lassign [tiles::cap_shape $total] rows columns
-    if {$columns > $cap_side} {
+    set shape [tiles::cap_shape $total $cap_side]
+    if {![llength $shape]} {
+        set largest [expr {$cap_side % 2 ? $cap_side : $cap_side - 1}]
         tiles::fail $command -units \
-            "a total that fills a rectangle of at most $cap_side units a side; $total units\
-             make only $rows x $columns"
+            "at most [expr {$largest * $largest}] units for an odd total, as its odd count needs\
+             a centre place and the largest array of at most $cap_side units a side with one is\
+             $largest x $largest, not $total"
     }
+    lassign $shape rows columns
 
     set leaf cap_unit
     set dummy [dict get [tiles::leaf $leaf] dummy]
