@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 
 # Every primitive instance that make builds; recipes in blocks/primitives.tcl
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large \
-              pair_input pair_small pair_large \
+              pair_input pair_small pair_large reset_csa \
               cap_csa cap_shaper cap_small cap_large \
               res_shaper res_small res_large
 

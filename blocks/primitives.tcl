@@ -35,15 +35,27 @@ set primitives {
     }
 }
 
+# ---- Reset element and its copy ----------------------------------------------
+# D1 is the CSA's reset element, D2 its pole-zero copy of 28 (sizing report,
+# section 3). Five rows of seven places keep the array about three times as
+# wide as tall, and the element's drain track, the CSA input, runs in the
+# middle row alone. The ring's tap B is the n-well, which sits on the CSA
+# output, so the ring is not tied to VDD.
+
+dict set primitives reset_csa {
+    tiles::mirror reset_csa_core -leaf pfet_reset -ratio {1 28} -rows 5
+    tiles::ring   reset_csa -around reset_csa_core -kind nwell
+}
+
 # ---- MIM capacitor arrays --------------------------------------------------
-# cap_csa holds Cf and the pole-zero copy of eight units, cap_shaper two
-# 2.00 pF capacitors, as the first sizing took them. The sizing report now
-# takes a copy of 28 units, and C_s of 2 units against C_i of 120 (sections
-# 3 and 4). The CSA and shaper steps rebuild both (signoff/pending,
-# unbuilt:csa and unbuilt:shaper).
+# cap_csa holds Cf and the pole-zero network's 28 units (sizing report,
+# sections 3 and 7). Its 29 units fill 5 x 7 places with six dummies over.
+# cap_shaper holds two 2.00 pF capacitors, as the first sizing took them.
+# The sizing report now takes C_s of 2 units against C_i of 120 (section 4),
+# and the shaper step rebuilds it (signoff/pending, unbuilt:shaper).
 
 dict set primitives cap_csa {
-    tiles::cap_array cap_csa_core -units {1 8}
+    tiles::cap_array cap_csa_core -units {1 28}
     tiles::ring      cap_csa -around cap_csa_core -kind psub
 }
 dict set primitives cap_shaper {

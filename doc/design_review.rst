@@ -198,9 +198,10 @@ to the channel's plan, sections 2 to 4.
      - Not covered yet. The sizing report (section 7) sizes the reset
        element (200 um2), its copy of 28 such devices and the hold offset,
        and gives a worst 3 sigma residual of 0.450 % at cold and 10 pA. The
-       rows
+       primitives' sign-off checks the copy's current ratio alone over 30
+       mismatch samples (row ``reset_copy_mismatch``). The rows
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold the
-       simulated check.
+       simulated check of the channel.
    * - 2
      - The corner crossings run only the shortest bench, the supply bench,
        whose two figures are easiest to meet at slow and cold. A signal path

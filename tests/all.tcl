@@ -33,6 +33,7 @@ set suites {
     pair_bench  tclsh
     res_array   magic
     res_bench   tclsh
+    reset_bench tclsh
     guard_rings tclsh
 }
 

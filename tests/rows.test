@@ -231,6 +231,32 @@ test rows-wide-ratio-one-row-fails {61 units in one row fail, naming -ratio and 
 } -match glob -result {{TILES -ratio} {tiles::mirror: bad -ratio: at most 46 units in all, *-rows*} {nothing written}}
 
 # ============================================================================
+# The reset element's ring
+# ============================================================================
+# The recipe of reset_csa, flattened and extracted by Magic. The ring's tap
+# is the n-well, which sits on the CSA output, so B must be a net of its own
+# and the body of every device.
+
+test rows-reset-body-own-net {reset_csa extracts with B apart from D1, D2, G and S, on every body} -body {
+    source [file join $tests::root blocks primitives.tcl]
+    eval [dict get $primitives reset_csa]
+    set folder [tests::folder extract]
+    load reset_csa -silent
+    magic::flatten reset_csa_flat
+    load reset_csa_flat -silent
+    extract path $folder
+    extract all
+    ext2spice lvs
+    ext2spice -p $folder -o [file join $folder reset_csa_flat.spice]
+    set spice [tests::subcircuits [tests::read_text [file join $folder reset_csa_flat.spice]]]
+    set counts [dict create]
+    foreach line [dict get $spice reset_csa_flat lines] {
+        dict incr counts [lrange $line 1 4]
+    }
+    list [dict get $spice reset_csa_flat ports] [lsort -stride 2 -index 0 $counts]
+} -result {{D1 D2 G S B} {{D1 G S B} 1 {D2 G S B} 28 {S S S B} 16}}
+
+# ============================================================================
 # Bad values of -rows
 # ============================================================================
 

@@ -14,4 +14,24 @@ X6 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 X7 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 X8 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 X9 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X10 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X11 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X12 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X13 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X14 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X15 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X16 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X17 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X18 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X19 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X20 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X21 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X22 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X23 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X24 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X25 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X26 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X27 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X28 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X29 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 .ends cap_csa

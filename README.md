@@ -14,10 +14,11 @@ preamplifier and shaper of a silicon drift detector readout channel, laid out
 whole.
 
 The primitives built today are the guard ring (`tiles::ring`), the
-interdigitated current mirror (`tiles::mirror`), the common-centroid pair
-(`tiles::pair`), the MIM capacitor array (`tiles::cap_array`) and the
-xhigh_po resistor string with taps (`tiles::res_array`). The channel
-follows. signoff/pending lists every part that is not built or not met.
+interdigitated current mirror in one or more rows (`tiles::mirror`), the
+common-centroid pair (`tiles::pair`), the MIM capacitor array
+(`tiles::cap_array`) and the xhigh_po resistor string with taps
+(`tiles::res_array`). The CSA's reset element and its pole-zero copy
+(reset_csa) are built, and the rest of the channel follows. signoff/pending lists every part that is not built or not met.
 
 ## 2. Set-up and use
 
