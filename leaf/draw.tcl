@@ -135,6 +135,61 @@ proc draw_input {name dummy} {
 }
 
 # ============================================================================
+# Reset leaf, one finger of W = 10 um and L = 20 um
+# ============================================================================
+# The gate runs from x 0.925 to 20.925 and the channel from y 0.46 to 10.46.
+# The source and drain columns are centred on the grid lines x 0.69 and
+# 21.16, and the gate pad on y 11.04. Each contact stands 0.15 um from the
+# gate, not 0.065 um as in the MOS leaf, so that both columns land on grid
+# lines with a gate of exactly 20 um. An n-tap strip runs along the top of
+# the leaf, because in an array of several rows the middle rows lie more
+# than 15 um from the guard ring, the farthest that p-diffusion may lie
+# from an n-tap (LU.3). It ties the leaf's n-well in local interconnect
+# alone, so no pin of the leaf touches it.
+
+proc draw_reset {name dummy} {
+    start_leaf $name
+    paint_box nwell 0 0 21.85 12.42
+
+    # Diffusion and gate
+    paint_box mvpdiff 0.34  0.46 21.51  10.46
+    paint_box poly    0.925 0.16 20.925 11.205
+
+    # Source and drain columns
+    foreach x {0.605 21.075} {
+        set x1 [expr {$x + 0.17}]
+        paint_box mvpdiffc $x 0.52 $x1 10.40
+        paint_box locali   $x 0.44 $x1 10.48
+        paint_box viali    $x 0.52 $x1 10.40
+        paint_box metal1   [expr {$x - 0.03}] 0.46 [expr {$x1 + 0.03}] 10.46
+    }
+
+    # Gate contact and pad
+    paint_box polycont 1.085 10.955 20.765 11.125
+    paint_box locali   1.005 10.955 20.845 11.125
+    paint_box viali    1.085 10.955 20.765 11.125
+    paint_box metal1   1.025 10.925 20.825 11.155
+
+    # Well tap
+    paint_box mvnsubdiff     0.34 11.50 21.51 11.91
+    paint_box mvnsubdiffcont 0.60 11.62 21.25 11.79
+    paint_box locali         0.52 11.62 21.33 11.79
+
+    if {$dummy} {
+        # Gate, source and drain tied
+        paint_box metal1 0.575  0.46   0.805  11.155
+        paint_box metal1 21.045 0.46   21.275 11.155
+        paint_box metal1 0.575  10.925 21.275 11.155
+        label_box S metal1 0.575 0.46 0.805 10.46
+    } else {
+        label_box S metal1 0.575  0.46   0.805  10.46
+        label_box D metal1 21.045 0.46   21.275 10.46
+        label_box G metal1 1.025  10.925 20.825 11.155
+    }
+    save_leaf $name
+}
+
+# ============================================================================
 # Tap segments, 0.92 um square
 # ============================================================================
 
@@ -166,19 +221,19 @@ proc draw_cap {name dummy} {
     start_leaf $name
 
     # Bottom plate strip, plate and contact
-    paint_box metal3 0    1.12 5.98 6.24
-    paint_box mimcap 0.57 1.26 5.41 6.10
-    paint_box mimcc  1.17 1.86 4.81 5.50
-    paint_box metal4 1.11 1.80 4.87 5.56
+    paint_box metal3 0    2.50 5.98 7.62
+    paint_box mimcap 0.57 2.64 5.41 7.48
+    paint_box mimcc  1.17 3.24 4.81 6.88
+    paint_box metal4 1.11 3.18 4.87 6.94
 
     if {$dummy} {
         # Top plate tied to the strip
-        paint_box metal4 4.87 3.47 5.88 3.89
-        paint_box via3   5.51 3.52 5.83 3.84
-        label_box B metal3 0 1.12 5.98 6.24
+        paint_box metal4 4.87 4.85 5.88 5.27
+        paint_box via3   5.51 4.90 5.83 5.22
+        label_box B metal3 0 2.50 5.98 7.62
     } else {
-        label_box C metal4 1.11 1.80 4.87 5.56
-        label_box B metal3 0 1.12 5.98 6.24
+        label_box C metal4 1.11 3.18 4.87 6.94
+        label_box B metal3 0 2.50 5.98 7.62
     }
     save_leaf $name
 }
@@ -236,6 +291,8 @@ draw_mos pfet_m       p 0
 draw_mos pfet_m_dummy p 1
 draw_input pfet_in       0
 draw_input pfet_in_dummy 1
+draw_reset pfet_reset       0
+draw_reset pfet_reset_dummy 1
 draw_tap ptap_seg psub
 draw_tap ntap_seg nwell
 draw_cap cap_unit       0

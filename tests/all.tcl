@@ -20,6 +20,7 @@ set suites {
     figures     tclsh
     parameters  magic
     order       magic
+    rows        magic
     netlist     magic
     ring        magic
     grid        magic
@@ -32,6 +33,7 @@ set suites {
     pair_bench  tclsh
     res_array   magic
     res_bench   tclsh
+    reset_bench tclsh
     guard_rings tclsh
 }
 
