@@ -8,7 +8,7 @@ cap_array bench: ratio error of the listed capacitor arrays
 * plates or to the substrate carries no current. The analysis runs at 100 kHz,
 * where the wiring's series resistance leaves the imaginary part unchanged.
 
-* ---- cap_csa: Cf of 1 unit and the pole-zero network of 28 ---------------
+* ---- cap_csa: Cf of 1 unit and the pole-zero network of 46 ---------------
 Vdrive_csa bottom_csa 0    dc 0 ac 1
 Vc1_csa    c1_csa     0    0
 Vc2_csa    c2_csa     0    0
@@ -56,7 +56,7 @@ let error_shaper = 1000
 let error_small  = 1000
 let error_large  = 1000
 if (c1_csa > 1e-15) & (c2_csa > 1e-15)
-  let error_csa = (c2_csa / c1_csa / 28 - 1) * 100
+  let error_csa = (c2_csa / c1_csa / 46 - 1) * 100
 end
 if (c1_shaper > 1e-15) & (c2_shaper > 1e-15)
   let error_shaper = (c2_shaper / c1_shaper / 1 - 1) * 100

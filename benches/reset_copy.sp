@@ -26,7 +26,7 @@ xreset     e1 d2 g s s reset_csa
 
 * ---- Measurement -------------------------------------------------------------
 * The ratio error starts at 1000 %. An element that carries nothing, or a
-* copy current under a tenth of 28 times the element's, as an open drain
+* copy current under a tenth of 46 times the element's, as an open drain
 * gives, leaves it there, so a failed measurement prints a figure that
 * fails its row.
 
@@ -37,7 +37,7 @@ let element = i(Velement)
 let copy    = i(Vcopy)
 let error   = 1000
 if (element > 0) & (copy > 2.8 * element)
-  let error = (28 * element / copy - 1) * 100
+  let error = (46 * element / copy - 1) * 100
 end
 let element_pa = element * 1e12
 let copy_pa    = copy * 1e12

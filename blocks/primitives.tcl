@@ -36,14 +36,14 @@ set primitives {
 }
 
 # ---- Reset element and its copy ----------------------------------------------
-# D1 is the CSA's reset element, D2 its pole-zero copy of 28 (sizing report,
-# section 3). Five rows of seven places keep the array about three times as
-# wide as tall, and the element's drain track, the CSA input, runs in the
-# middle row alone. The ring's tap B is the n-well, which sits on the CSA
+# D1 is the CSA's reset element, D2 its pole-zero copy of 46 (sizing report,
+# section 3). Seven rows of nine places keep the array about twice as wide
+# as tall, and the element's drain track, the CSA input, runs in the middle
+# row alone. The ring's tap B is the n-well, which sits on the CSA
 # output, so the ring is not tied to VDD.
 
 dict set primitives reset_csa {
-    tiles::mirror reset_csa_core -leaf pfet_reset -ratio {1 28} -rows 5
+    tiles::mirror reset_csa_core -leaf pfet_reset -ratio {1 46} -rows 7
     tiles::ring   reset_csa -around reset_csa_core -kind nwell
 }
 
@@ -55,7 +55,7 @@ dict set primitives reset_csa {
 # (signoff/pending, unbuilt:shaper).
 
 dict set primitives cap_csa {
-    tiles::cap_array cap_csa_core -units {1 28}
+    tiles::cap_array cap_csa_core -units {1 46}
     tiles::ring      cap_csa -around cap_csa_core -kind psub
 }
 dict set primitives cap_shaper {

@@ -38,11 +38,15 @@ namespace eval sizing::design {
     variable input_fingers    64
     variable finger_candidates {8 12 16 24 32 40 48 56 64 80 96 112 128 160 192 224 256}
     variable virtual_ground   1.6
+    variable cascode_fingers  12
+    variable cascode_current  3e-6
 
     # ---- Reset element, pole-zero copy and hold switches -----------------------
     variable reset_w          10
     variable reset_l          20
     variable reset_gate       1.8
+    variable gate_share       0.1
+    variable gate_leaf_l      5
     variable switch_w         0.42
     variable dummy_residual   0.2
     variable hold_opening     20e-6

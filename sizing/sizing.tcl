@@ -69,6 +69,7 @@ proc sizing::write_mos_decks {out} {
         dict set values AMP_IFINGER  [expr {$scale * $amp_current / $amp_fingers}]
         dict set values SINK_CURRENT [expr {$scale * $sink_current}]
         dict set values SOURCE_CURRENT [expr {$scale * $source_current}]
+        dict set values CASCODE_CURRENT [expr {$scale * $design::cascode_current / $design::cascode_fingers}]
         dict set values RESET_W      $reset_w
         dict set values RESET_L      $reset_l
         dict set values RESET_GATE   $reset_gate
@@ -608,9 +609,11 @@ proc sizing::section_first_stage {} {
         (run mos_hot), so the output may fall to [fmt %.2f $floor] V. The copies'\
         current through R_s at the longest code and [fmt %.0f [expr {$leak * 1e12}]] pA\
         lowers the rest level further. The table gives each whole number of\
-        cap_unit leaves for C_s, with the least N that holds the part on the\
+        cap_unit leaves for C_s, with the least even N that holds the part on the\
         extracted unit ([fmt %.1f [expr {($extracted - 1) * 100}]] % above drawn) and\
-        tau1 and tau2 at $hot_t C, and the swing of 60 keV on the drawn C_s."]
+        tau1 and tau2 at $hot_t C, and the swing of 60 keV on the drawn C_s. N is even\
+        because reset_csa sets the reset element alone at the centre of its rows, and\
+        tiles::mirror centres only one odd count in more than one row."]
     set rows {}
     set picked ""
     foreach units $candidates {
@@ -620,6 +623,7 @@ proc sizing::section_first_stage {} {
         set count9  [expr {round($peaking / ($drawn * $r_x))}]
         set effective [expr {$drawn * $extracted - $count9 * $c_seg / 6}]
         set copies  [least_copies $effective $hot_t $limit $tau1_hot $tau2_hot]
+        set copies  [expr {$copies + $copies % 2}]
         set part    [resistor_enc $effective $copies $hot_t $tau1_hot $tau2_hot]
         set step_c  [expr {$drawn - $count9 * $c_seg / 6}]
         set swing   [expr {$copies * $q_top / $step_c}]
@@ -641,7 +645,7 @@ proc sizing::section_first_stage {} {
             [expr {$fits ? "fits" : "misses"}]]
     }
     lappend lines ""
-    lappend lines {*}[table_lines [list "C_s units" "C_s drawn (fF)" "C_p / 6 at code 15 (% of C_s)" "least N" "R_s part at $hot_t C (e-)" "60 keV swing (V)" "rest shift (mV)" "room at 3.135 V (V)" "string and swing"] $rows]
+    lappend lines {*}[table_lines [list "C_s units" "C_s drawn (fF)" "C_p / 6 at code 15 (% of C_s)" "least even N" "R_s part at $hot_t C (e-)" "60 keV swing (V)" "rest shift (mV)" "room at 3.135 V (V)" "string and swing"] $rows]
     if {$picked eq ""} {
         fail "no C_s of [join $candidates {, }] units holds the string's share and swings within the room"
     }
@@ -656,32 +660,60 @@ proc sizing::section_first_stage {} {
         [fmt %.1f [expr {$peaking / $c_s / 1e6}]] MOhm at the 3.6 us code. Section 5 gives\
         its part at each corner from the code table's time constants."
 
-    # ---- CSA rise ----------------------------------------------------------------
-    # The reset element's gate sits at a fixed bias, and its source and n-well
-    # on the CSA output, so its gate capacitance loads that output, N + 1 times.
+    # ---- Reset gate and CSA rise ------------------------------------------------
+    # The reset element's gate would load the CSA output N + 1 times over, since
+    # its source and n-well follow that output. A string of res_seg leaves holds
+    # the gate at its bias and lets it follow the output above 1 / (2 pi tau_g).
+    set p27   [dict get $passives_typ 27]
+    set r_leaf [segment_r $p27 $design::gate_leaf_l]
+    set decays {}
+    set gates  {}
+    dict for {corner setting} $corners {
+        lassign [reset_decay mos_$corner high [dict get $setting temp]] n tau_d
+        lappend decays $tau_d
+        lappend gates [expr {($copies + 1) * abs([get mos_$corner reset_high_cgg])}]
+    }
+    set fastest [tcl::mathfunc::min {*}$decays]
+    set largest [tcl::mathfunc::max {*}$gates]
+    set leaves  [expr {int(floor($design::gate_share * $fastest / ($largest * $r_leaf)))}]
+    dict set chosen gate_leaves $leaves
+    set r_gate  [expr {$leaves * $r_leaf}]
+    lappend lines "" [sentence "The reset element and its $copies copies share a gate and hold their\
+        sources and n-wells on the CSA output, so at a fixed gate their gate capacitance,\
+        [fmt %.1f [expr {$largest * 1e12}]] pF at most, would load that output. The gate is\
+        instead held at its bias through a string of $leaves res_seg leaves\
+        ([fmt %.2f [expr {$r_gate / 1e6}]] MOhm), so that it follows the output at the\
+        loop's frequencies. The copies share the gate, so the pole-zero network still\
+        delivers N times the input charge. The gate's time constant R_b C_gate is held at\
+        [fmt %.0f [expr {$design::gate_share * 100}]] % of the fastest CSA decay,\
+        [fmt %.0f [expr {$fastest * 1e6}]] us at the cold corner and 10 pA, so that the decay\
+        stays first order, and the string's leaf count is the greatest that meets it."]
     set rows {}
     dict for {corner setting} $corners {
         set run mos_$corner
-        set cgg  [expr {abs([get $run reset_high_cgg])}]
-        set load [expr {($copies + 1) * $cgg + $copies * $feedback}]
-        set gate [expr {$design::input_fingers * [get $run input_cgg]}]
-        set beta [expr {$feedback / ($detector + $feedback + $wiring + $gate)}]
-        set gm   [expr {$design::input_fingers * [get $run input_gm]}]
-        set tau  [expr {$load / ($gm * $beta)}]
+        set cgg   [expr {abs([get $run reset_high_cgg])}]
+        set tau_g [expr {$r_gate * ($copies + 1) * $cgg}]
+        set load  [expr {($copies + 1) * $feedback}]
+        set gate  [expr {$design::input_fingers * [get $run input_cgg]}]
+        set gm    [expr {$design::input_fingers * [get $run input_gm]}]
+        set gm_c  [expr {$design::cascode_fingers * [get $run cascode_gm]}]
+        set miller [expr {$design::input_fingers * [get $run input_cgd] * (1 + $gm / $gm_c)}]
+        set beta  [expr {$feedback / ($detector + $feedback + $wiring + $gate + $miller)}]
+        set tau   [expr {$load / ($gm * $beta)}]
         dict set chosen csa_rise $corner $tau
-        lappend rows [list $corner $run [fmt %.0f [expr {$cgg * 1e15}]] [fmt %.2f [expr {$load * 1e12}]] \
-            [fmt %.4f $beta] [fmt %.0f [expr {$gm * 1e6}]] [fmt %.0f [expr {$tau * 1e9}]] \
-            [fmt %.0f [expr {2.197 * $tau * 1e9}]]]
+        lappend rows [list $corner $run [fmt %.1f [expr {$tau_g * 1e6}]] [fmt %.2f [expr {$load * 1e12}]] \
+            [fmt %.0f [expr {$miller * 1e15}]] [fmt %.4f $beta] [fmt %.0f [expr {$gm * 1e6}]] \
+            [fmt %.0f [expr {$tau * 1e9}]] [fmt %.0f [expr {2.197 * $tau * 1e9}]]]
     }
-    lappend lines "" [sentence "The CSA's output carries the gate capacitance of the reset\
-        element and its $copies copies, whose gates sit at a fixed bias while their sources\
-        and n-wells follow the output, and the pole-zero network's $copies units of Cf into\
-        the virtual ground. Its loop closes through Cf against the input's capacitance,\
-        so the charge arrives at the virtual ground with the time constant\
-        C_out / (gm beta), a single pole to first order. The code table of section 6\
-        takes that rise into each code's peaking time."]
+    lappend lines "" [sentence "The CSA's output then carries the pole-zero network's $copies units\
+        of Cf into the virtual ground and Cf itself. Its loop closes through Cf against\
+        the input's capacitance, where the pair's gate-drain capacitance counts\
+        1 + gm / gm_c times over, since the folding node swings by the pair's current over\
+        the gm of its $design::cascode_fingers cascode leaves. The charge arrives at the virtual\
+        ground with the time constant C_out / (gm beta), a single pole to first order, and\
+        the code table of section 6 takes that rise into each code's peaking time."]
     lappend lines ""
-    lappend lines {*}[table_lines {corner run "Cgg of a reset element at 10 pA (fF)" "C_out (pF)" beta "gm a device (uS)" "rise time constant (ns)" "10-90 % rise (ns)"} $rows]
+    lappend lines {*}[table_lines {corner run "gate time constant (us)" "C_out (pF)" "Miller part of the input (fF)" beta "gm a device (uS)" "rise time constant (ns)" "10-90 % rise (ns)"} $rows]
     return $lines
 }
 
@@ -938,6 +970,20 @@ proc sizing::section_budget {} {
         [verdict $worst $enc_stretch] the $enc_stretch e- stretch row. The input pair with\
         the detector and reset element gives\
         [fmt %.1f [dict get $chosen budget hot input]] e- at the hot corner."
+    set rows {}
+    dict for {corner setting} $corners {
+        set share [get mos_$corner reset_share]
+        dict set chosen reset_share $corner $share
+        lappend rows [list $corner mos_$corner [fmt %.3f $share] [fmt %.3f [expr {1 - $share}]]]
+    }
+    lappend lines "" "The budget takes the reset element's shot noise as 2qI, the figure of a MOS\
+        in weak inversion. The kit's model gives it only the share below of 2qI at\
+        10 pA, between 10 Hz and 100 Hz, with its source held (runs mos_*). The noise\
+        bench adds the rest of the tt share with a pair of reverse-biased diodes that\
+        carry no net DC current (sibling-tiles architecture, section 8.1), so its\
+        parallel part stays within a few % of the budget's at every corner."
+    lappend lines ""
+    lappend lines {*}[table_lines {corner run "kit's share of 2qI" "share the bench adds"} $rows]
     lappend lines "" "The floor of CR-RC at 10 pA is\
         [fmt %.1f [enc_parallel [expr {4 * $q * $leakage}] $peaking 1]] e- from the parallel\
         noise alone. CR-(RC)^2 lowers it to\

@@ -108,7 +108,7 @@ test cap-leaves-on-grid {both capacitor leaves have sizes and pin centres on the
 # ============================================================================
 
 set instances {
-    csa     {1 28}  6
+    csa     {1 46}  2
     shaper  {40 40} 0
     small   {1 2}   0
     large   {4 16}  0
@@ -123,11 +123,11 @@ foreach {label units pads} $instances {
     } -result [list counts $units ring ok pads $pads off_centre {}]
 }
 
-# 29 units fill no rectangle of at most 16 a side, so 5 x 7 places take
-# six dummies in the pairs farthest from the centre.
-test cap-placement-csa-picture {the 1:28 array puts Cf in the centre of 28 units} -body {
+# 47 units fill no rectangle of at most 16 a side, so 7 x 7 places take
+# two dummies in the pair farthest from the centre.
+test cap-placement-csa-picture {the 1:46 array puts Cf in the centre of 46 units} -body {
     dict get $built(cap_csa_test) placement
-} -result {{0 0 0 0 0 0 0 0 0} {0 0 2 2 2 2 2 0 0} {0 2 2 2 2 2 2 0 0} {0 2 2 2 1 2 2 2 0} {0 0 2 2 2 2 2 2 0} {0 0 2 2 2 2 2 0 0} {0 0 0 0 0 0 0 0 0}}
+} -result {{0 0 0 0 0 0 0 0 0} {0 2 2 2 2 2 2 0 0} {0 2 2 2 2 2 2 2 0} {0 2 2 2 2 2 2 2 0} {0 2 2 2 1 2 2 2 0} {0 2 2 2 2 2 2 2 0} {0 2 2 2 2 2 2 2 0} {0 0 2 2 2 2 2 2 0} {0 0 0 0 0 0 0 0 0}}
 
 test cap-placement-shaper-checkerboard {equal counts alternate with every neighbour in a row and a column} -body {
     set placement [dict get $built(cap_shaper_test) placement]
@@ -239,10 +239,10 @@ test cap-netlist-ring-ports {the ring around a capacitor array adds the substrat
 # ============================================================================
 # Layout against the netlist
 # ============================================================================
-# Magic extracts the 1:28 array hierarchically, so each leaf is one
+# Magic extracts the 1:46 array hierarchically, so each leaf is one
 # instance line whose nets are the array's.
 
-test cap-layout-extracts-csa {the 1:28 layout extracts to 1 unit on C1, 28 on C2 and 34 tied dummies} -body {
+test cap-layout-extracts-csa {the 1:46 layout extracts to 1 unit on C1, 46 on C2 and 34 tied dummies} -body {
     set folder [tests::folder extract]
     load cap_csa_test -silent
     extract path $folder
@@ -256,7 +256,7 @@ test cap-layout-extracts-csa {the 1:28 layout extracts to 1 unit on C1, 28 on C2
         dict incr counts [lrange $line 1 end]
     }
     lsort -stride 2 -index 0 $counts
-} -result {{BOTTOM cap_unit_dummy} 34 {C1 BOTTOM cap_unit} 1 {C2 BOTTOM cap_unit} 28}
+} -result {{BOTTOM cap_unit_dummy} 34 {C1 BOTTOM cap_unit} 1 {C2 BOTTOM cap_unit} 46}
 
 # ============================================================================
 # Limits

@@ -86,10 +86,10 @@ test cap-bench-unit {the bench's C1 of cap_csa is one unit of 49.80 fF within 0.
     expr {abs($value / $unit_ff - 1) <= 1e-3 ? "one unit" : "$value fF"}
 } -result {one unit}
 
-test cap-bench-copy {the bench's C2 of cap_csa is 28 units within 0.1 %} -body {
+test cap-bench-copy {the bench's C2 of cap_csa is 46 units within 0.1 %} -body {
     set value [tests::figure [bench_output] c2_csa_ff]
-    expr {abs($value / (28 * $unit_ff) - 1) <= 1e-3 ? "28 units" : "$value fF"}
-} -result {28 units}
+    expr {abs($value / (46 * $unit_ff) - 1) <= 1e-3 ? "46 units" : "$value fF"}
+} -result {46 units}
 
 test cap-bench-shaper {the bench's C1 and C2 of cap_shaper are 40 units each within 0.1 %} -body {
     set found {}
@@ -126,7 +126,7 @@ test cap-bench-floor-below {a C1 of 0.9 fF, under the 1 fF floor, prints 1000 %}
 test cap-bench-floor-above {a C1 of 1.1 fF, over the floor, prints its ratio error} -body {
     lassign [direct_run above [list cap_shaper cap_small cap_large [ideal_c1 1.1]]] code output
     set value [tests::figure $output ratio_error_csa_pct]
-    set hand [expr {(28 * $unit_ff / 1.1 / 28 - 1) * 100}]
+    set hand [expr {(46 * $unit_ff / 1.1 / 46 - 1) * 100}]
     expr {abs($value / $hand - 1) <= 1e-3 ? "as by hand" : "$value % against $hand %"}
 } -result {as by hand}
 

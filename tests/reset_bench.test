@@ -83,7 +83,7 @@ proc row_limits {row} {
 # ============================================================================
 # Stand-ins with a set ratio
 # ============================================================================
-# The ideal copies are @SCALE@ times 1 / 28 of the element, so the bench
+# The ideal copies are @SCALE@ times 1 / 46 of the element, so the bench
 # must read @SCALE@ less one, in %. The loop holds the element at ileak.
 
 test reset-bench-ratio-from-stub {a copy 0.05 % high in resistance reads +0.05 % at 10 pA and 0.7 pA} -body {
@@ -143,7 +143,7 @@ test reset-bench-missing-cell {a deck without reset_csa prints no ratio error} -
 # Hand comparison
 # ============================================================================
 # In weak inversion a threshold step of sigma_VT moves the current by
-# sigma_VT / (n UT). The element and the mean of its 28 copies differ by
+# sigma_VT / (n UT). The element and the mean of its 46 copies differ by
 # sigma_VT sqrt(1 + 1/N), so the ratio's sigma is
 # sigma_VT sqrt(1 + 1/N) / (n UT). sigma_VT is the kit's Avt for a pair
 # over the root of twice the gate area, and Avt and n at tt and 10 pA come
@@ -179,9 +179,9 @@ proc agrees {sigma hand} {
     expr {abs($sigma / $hand - 1) <= $tolerance ? "agrees" : "sigma $sigma %, hand $hand %"}
 }
 
-test reset-bench-hand-sigma {the hand sigma of the ratio from the report's Avt and n is 2.08 %} -body {
+test reset-bench-hand-sigma {the hand sigma of the ratio from the report's Avt and n is 2.06 %} -body {
     format %.2f [hand_sigma_pct]
-} -result 2.08
+} -result 2.06
 
 test reset-bench-sigma {the ratio error's sigma over 30 samples at tt and 10 pA agrees with the hand figure within 35 %} -body {
     agrees [sigma_of copy_error_pct] [hand_sigma_pct]

@@ -179,7 +179,7 @@ set cases {
     rows_16_4     pfet_m      {16 4}   2
     rows_1_4      nfet_m      {1 4}    3
     rows_2_3_4    nfet_m      {2 3 4}  3
-    rows_reset    pfet_reset  {1 28}   5
+    rows_reset    pfet_reset  {1 46}   7
 }
 foreach {name leaf ratio rows} $cases {
     if {![info exists built($name)]} {
@@ -213,9 +213,9 @@ foreach {name leaf ratio rows} $cases {
     } -result [list 1 $ratio {}]
 }
 
-test rows-reset-picture {the reset copy in five rows puts the element in the centre of 28 copies} -body {
+test rows-reset-picture {the reset copy in seven rows puts the element in the centre of 46 copies} -body {
     dict get $built(rows_reset) rows
-} -result {{0 0 2 2 2 2 2 0 0} {0 0 2 2 2 2 2 2 0} {0 2 2 2 1 2 2 2 0} {0 2 2 2 2 2 2 0 0} {0 0 2 2 2 2 2 0 0}}
+} -result {{0 0 2 2 2 2 2 2 0} {0 2 2 2 2 2 2 2 0} {0 2 2 2 2 2 2 2 0} {0 2 2 2 1 2 2 2 0} {0 2 2 2 2 2 2 2 0} {0 2 2 2 2 2 2 2 0} {0 2 2 2 2 2 2 0 0}}
 
 # ============================================================================
 # Wide ratios
@@ -254,7 +254,7 @@ test rows-reset-body-own-net {reset_csa extracts with B apart from D1, D2, G and
         dict incr counts [lrange $line 1 4]
     }
     list [dict get $spice reset_csa_flat ports] [lsort -stride 2 -index 0 $counts]
-} -result {{D1 D2 G S B} {{D1 G S B} 1 {D2 G S B} 28 {S S S B} 16}}
+} -result {{D1 D2 G S B} {{D1 G S B} 1 {D2 G S B} 46 {S S S B} 16}}
 
 # ============================================================================
 # Bad values of -rows

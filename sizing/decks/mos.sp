@@ -37,6 +37,17 @@ Vreset_gate    reset_gate    0             @RESET_GATE@
 Vreset_drain   reset_drain   0             @VIRTUAL_GROUND@
 Xreset reset_drain reset_gate reset_source reset_source sky130_fd_pr__pfet_g5v0d10v5 w=@RESET_W@ l=@RESET_L@
 
+* ---- Reset element with its source held, for its own shot noise ------------
+* The source is set to the level that carries 10 pA, so the channel's noise
+* current flows to the drain, which a 0 V source senses.
+Vreset_held    reset_held    0             2.4
+Vreset_sense   reset_drain_held 0          @VIRTUAL_GROUND@
+Hreset_noise   reset_noise   0             Vreset_sense  1
+Rreset_noise   reset_noise   0             1e9
+Vreset_input   reset_input   0             dc 0 ac 1
+Greset_input   reset_drain_held 0          reset_input   0   1e-15
+Xreset_held reset_drain_held reset_gate reset_held reset_held sky130_fd_pr__pfet_g5v0d10v5 w=@RESET_W@ l=@RESET_L@
+
 * ---- Hold switches, on and off ---------------------------------------------
 Vhold          hold          0             1.6
 Vswitch_body   switch_body   0             {vdd}
@@ -53,6 +64,12 @@ Isink          0             sink_gate     @SINK_CURRENT@
 Xsink_mirror sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 Vsink_drain    sink_drain    0             1.0
 Xsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+
+* ---- CSA cascode leaf at its branch current --------------------------------
+Icascode       0             cascode_gate  @CASCODE_CURRENT@
+Xcascode_mirror cascode_gate cascode_gate  0  0  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Vcascode_drain cascode_drain 0             1.0
+Xcascode cascode_drain cascode_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 
 * ---- Output source of a shaper stage ---------------------------------------
 * The pfet_m leaf at the output branch's current, its drain 1 V below VDD.
@@ -85,6 +102,8 @@ op
 let input_id  = abs(@m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[id])
 let input_gm  = @m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let input_cgg = @m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+let input_cgd = abs(@m.xnoise.msky130_fd_pr__pfet_g5v0d10v5[cgd])
+let cascode_gm = @m.xcascode.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let amp_id    = abs(@m.xamp.msky130_fd_pr__pfet_g5v0d10v5[id])
 let amp_gm    = @m.xamp.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let amp_cgg   = @m.xamp.msky130_fd_pr__pfet_g5v0d10v5[cgg]
@@ -102,11 +121,12 @@ let small_on  = @m.xsmall_on.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xsmall_on.ms
 let small_off = @m.xsmall_off.msky130_fd_pr__pfet_g5v0d10v5[qs] + @m.xsmall_off.msky130_fd_pr__pfet_g5v0d10v5[qd]
 let switch_wide_fc  = abs(wide_on - wide_off) * 1e15
 let switch_small_fc = abs(small_on - small_off) * 1e15
-print input_id input_gm input_cgg
+print input_id input_gm input_cgg input_cgd cascode_gm
 print amp_id amp_gm amp_cgg
 print sink_vdsat sink_id source_vdsat
 print reset_high_gm reset_high_gds reset_high_id reset_high_vs reset_high_cgg
 print switch_wide_fc switch_small_fc
+alter Vreset_held dc = $&reset_high_vs
 
 alter Ireset dc = 0.7p
 op
@@ -115,6 +135,18 @@ let reset_low_gds = @m.xreset.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let reset_low_id  = abs(@m.xreset.msky130_fd_pr__pfet_g5v0d10v5[id])
 let reset_low_vs  = v(reset_source)
 print reset_low_gm reset_low_gds reset_low_id reset_low_vs
+
+* ---- Reset element's shot noise at 10 pA ----------------------------------------
+alter Ireset dc = 10p
+op
+let reset_held_id = abs(i(Vreset_sense))
+print reset_held_id
+set held_current = $&reset_held_id
+noise v(reset_noise) Vreset_input lin 2 10 100
+setplot previous
+let reset_share = mean(onoise_spectrum^2) / (2 * 1.602176634e-19 * $held_current)
+echo "reset_share = $&reset_share"
+setplot const
 
 * ---- Input noise ---------------------------------------------------------------
 noise v(drain_noise) Vinput dec 10 1 10meg

@@ -34,4 +34,22 @@ X26 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 X27 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 X28 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 X29 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X30 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X31 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X32 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X33 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X34 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X35 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X36 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X37 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X38 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X39 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X40 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X41 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X42 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X43 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X44 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X45 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X46 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
+X47 C2   BOTTOM sky130_fd_pr__cap_mim_m3_1 W=4.84 L=4.84
 .ends cap_csa

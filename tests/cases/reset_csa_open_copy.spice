@@ -6,5 +6,5 @@
 
 .subckt reset_csa D1 D2 G S B
 Relement S D1    80G
-Rcopy    S open  {80G / 28}
+Rcopy    S open  {80G / 46}
 .ends reset_csa

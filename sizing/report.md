@@ -50,27 +50,29 @@ The pole-zero network is N copies of the reset element on its gate and source, i
 
 The string's own capacitance to substrate, 1.62 fF a segment of 50 um (run rc_typical), passes its current into the virtual ground as 1 - s R C_p / 6. It lowers the pole to R_s (C_s - C_p / 6) and raises the step by as much, and it grows with the code. The design holds C_p / 6 at the longest code within 10 % of C_s, so that this first-order term stays small, and carries it in every figure below.
 
-The first stage's output rests at the virtual ground, 1.60 V, less the copies' current through R_s, and swings down. Its output sink is a cascoded pair of nfet_m leaves, which the hot corner holds in saturation down to two saturation voltages and two margins of 50 mV. The sink's saturation voltage at 2.5 uA is 0.219 V at the hot corner (run mos_hot), so the output may fall to 0.54 V. The copies' current through R_s at the longest code and 10 pA lowers the rest level further. The table gives each whole number of cap_unit leaves for C_s, with the least N that holds the part on the extracted unit (5.8 % above drawn) and tau1 and tau2 at 85 C, and the swing of 60 keV on the drawn C_s.
+The first stage's output rests at the virtual ground, 1.60 V, less the copies' current through R_s, and swings down. Its output sink is a cascoded pair of nfet_m leaves, which the hot corner holds in saturation down to two saturation voltages and two margins of 50 mV. The sink's saturation voltage at 2.5 uA is 0.219 V at the hot corner (run mos_hot), so the output may fall to 0.54 V. The copies' current through R_s at the longest code and 10 pA lowers the rest level further. The table gives each whole number of cap_unit leaves for C_s, with the least even N that holds the part on the extracted unit (5.8 % above drawn) and tau1 and tau2 at 85 C, and the swing of 60 keV on the drawn C_s. N is even because reset_csa sets the reset element alone at the centre of its rows, and tiles::mirror centres only one odd count in more than one row.
 
-| C_s units | C_s drawn (fF) | C_p / 6 at code 15 (% of C_s) | least N | R_s part at 85 C (e-) | 60 keV swing (V) | rest shift (mV) | room at 3.135 V (V) | string and swing |
+| C_s units | C_s drawn (fF) | C_p / 6 at code 15 (% of C_s) | least even N | R_s part at 85 C (e-) | 60 keV swing (V) | rest shift (mV) | room at 3.135 V (V) | string and swing |
 |---|---|---|---|---|---|---|---|---|
 | 2 | 99.6 | 48.9 | 26 | 9.65 | 0.945 | 17.2 | 1.045 | misses |
 | 3 | 149.4 | 21.7 | 34 | 9.85 | 0.685 | 15.0 | 1.047 | misses |
 | 4 | 199.2 | 12.2 | 40 | 9.93 | 0.571 | 13.3 | 1.049 | misses |
-| 5 | 249.0 | 7.8 | 45 | 9.99 | 0.501 | 11.9 | 1.050 | fits |
+| 5 | 249.0 | 7.8 | 46 | 9.77 | 0.512 | 12.2 | 1.050 | fits |
 | 6 | 298.8 | 5.4 | 50 | 9.90 | 0.458 | 11.0 | 1.051 | fits |
 | 7 | 348.6 | 4.0 | 54 | 9.95 | 0.420 | 10.2 | 1.052 | fits |
 | 8 | 398.4 | 3.1 | 58 | 9.92 | 0.393 | 9.6 | 1.052 | fits |
 
-The design takes the fewest units that hold the string's share and whose swing fits: C_s is 5 units (249.0 fF drawn) and N = 45, which swings 0.501 V at 60 keV, 549 mV inside the room. R_s is about 14.5 MOhm at the 3.6 us code. Section 5 gives its part at each corner from the code table's time constants.
+The design takes the fewest units that hold the string's share and whose swing fits: C_s is 5 units (249.0 fF drawn) and N = 46, which swings 0.512 V at 60 keV, 537 mV inside the room. R_s is about 14.5 MOhm at the 3.6 us code. Section 5 gives its part at each corner from the code table's time constants.
 
-The CSA's output carries the gate capacitance of the reset element and its 45 copies, whose gates sit at a fixed bias while their sources and n-wells follow the output, and the pole-zero network's 45 units of Cf into the virtual ground. Its loop closes through Cf against the input's capacitance, so the charge arrives at the virtual ground with the time constant C_out / (gm beta), a single pole to first order. The code table of section 6 takes that rise into each code's peaking time.
+The reset element and its 46 copies share a gate and hold their sources and n-wells on the CSA output, so at a fixed gate their gate capacitance, 8.8 pF at most, would load that output. The gate is instead held at its bias through a string of 56 res_seg leaves (2.05 MOhm), so that it follows the output at the loop's frequencies. The copies share the gate, so the pole-zero network still delivers N times the input charge. The gate's time constant R_b C_gate is held at 10 % of the fastest CSA decay, 181 us at the cold corner and 10 pA, so that the decay stays first order, and the string's leaf count is the greatest that meets it.
 
-| corner | run | Cgg of a reset element at 10 pA (fF) | C_out (pF) | beta | gm a device (uS) | rise time constant (ns) | 10-90 % rise (ns) |
-|---|---|---|---|---|---|---|---|
-| tt | mos_tt | 180 | 10.55 | 0.0856 | 365 | 338 | 742 |
-| cold | mos_cold | 173 | 10.20 | 0.0867 | 380 | 310 | 680 |
-| hot | mos_hot | 187 | 10.85 | 0.0848 | 344 | 372 | 817 |
+The CSA's output then carries the pole-zero network's 46 units of Cf into the virtual ground and Cf itself. Its loop closes through Cf against the input's capacitance, where the pair's gate-drain capacitance counts 1 + gm / gm_c times over, since the folding node swings by the pair's current over the gm of its 12 cascode leaves. The charge arrives at the virtual ground with the time constant C_out / (gm beta), a single pole to first order, and the code table of section 6 takes that rise into each code's peaking time.
+
+| corner | run | gate time constant (us) | C_out (pF) | Miller part of the input (fF) | beta | gm a device (uS) | rise time constant (ns) | 10-90 % rise (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | mos_tt | 17.4 | 2.35 | 8 | 0.0844 | 365 | 76 | 167 |
+| cold | mos_cold | 16.7 | 2.35 | 8 | 0.0855 | 380 | 72 | 159 |
+| hot | mos_hot | 18.0 | 2.35 | 7 | 0.0838 | 344 | 82 | 179 |
 
 ## 4. Integrator and amplifiers
 
@@ -100,30 +102,30 @@ R_i leaves kT / C_i at OUT and R_in G kT / C_i, which reach the input through th
 
 | C_i units | C_i (pF) | segments a string at 3.6 us | R_i (kOhm) | R_in and R_i at 85 C (e-) | R_i C_j / 6 over tau2 (%) | allowances |
 |---|---|---|---|---|---|---|
-| 60 | 2.99 | 88 | 1208 | 3.67 | 10.1 | misses |
-| 80 | 3.98 | 66 | 906 | 3.18 | 5.7 | misses |
-| 100 | 4.98 | 53 | 728 | 2.84 | 3.7 | misses |
-| 120 | 5.98 | 44 | 604 | 2.60 | 2.5 | misses |
-| 140 | 6.97 | 38 | 522 | 2.40 | 1.9 | meets |
-| 160 | 7.97 | 33 | 453 | 2.25 | 1.4 | meets |
-| 180 | 8.96 | 29 | 398 | 2.12 | 1.1 | meets |
-| 200 | 9.96 | 26 | 357 | 2.01 | 0.9 | meets |
-| 220 | 10.96 | 24 | 330 | 1.92 | 0.8 | meets |
-| 240 | 11.95 | 22 | 302 | 1.84 | 0.6 | meets |
+| 60 | 2.99 | 88 | 1208 | 3.59 | 10.1 | misses |
+| 80 | 3.98 | 66 | 906 | 3.11 | 5.7 | misses |
+| 100 | 4.98 | 53 | 728 | 2.78 | 3.7 | misses |
+| 120 | 5.98 | 44 | 604 | 2.54 | 2.5 | misses |
+| 140 | 6.97 | 38 | 522 | 2.35 | 1.9 | meets |
+| 160 | 7.97 | 33 | 453 | 2.20 | 1.4 | meets |
+| 180 | 8.96 | 29 | 398 | 2.07 | 1.1 | meets |
+| 200 | 9.96 | 26 | 357 | 1.97 | 0.9 | meets |
+| 220 | 10.96 | 24 | 330 | 1.88 | 0.8 | meets |
+| 240 | 11.95 | 22 | 302 | 1.80 | 0.6 | meets |
 
 The design takes the fewest units that meet both: C_i is 140 units (6.97 pF), and R_i C_i is 3.6 us with 38 segments a string (522 kOhm). Section 6 sets each code's count by its peaking time.
 
-OUT rests at 1.624 V, the virtual ground plus G times the first stage's rest shift, and a 60 keV charge lifts it to 1.993 V at the hot corner. The output's cascoded pfet_m source at the branch current keeps saturated up to 2.274 V, two saturation voltages of 0.380 V and two margins below 3.135 V (run mos_hot), so the top meets that ceiling.
+OUT rests at 1.624 V, the virtual ground plus G times the first stage's rest shift, and a 60 keV charge lifts it to 2.001 V at the hot corner. The output's cascoded pfet_m source at the branch current keeps saturated up to 2.274 V, two saturation voltages of 0.380 V and two margins below 3.135 V (run mos_hot), so the top meets that ceiling.
 
 Each amplifier of the shaper has an input pair of 8 pfet_in fingers a side at 2.5 uA a device (runs mos_*). The first stage's noise acts across the capacitance of its virtual ground, N units of Cf, C_s, its gate and the wiring, and reaches the input divided by N. The second amplifier's noise gain is 1 + G below 1 / (2 pi tau2) and 1 above it, up to its closed-loop bandwidth of 1.0 MHz, and nothing after it shapes its 1/f noise, which counts from 1 Hz. The shaper's parts are below, each at the time constants and peak of the 3.6 us code at the corner's temperature, typical R and C, on the extracted capacitors.
 
 | corner | tau1 (us) | tau2 (us) | peak P | R_s (e-) | R_in and R_i (e-) | first amplifier, white (e-) | first amplifier, 1/f (e-) | second amplifier (e-) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.457 | 3.403 | 0.371 | 8.61 | 1.95 | 3.02 | 3.00 | 1.87 |
-| cold | 4.071 | 3.089 | 0.420 | 7.12 | 1.52 | 2.48 | 2.82 | 1.51 |
-| hot | 2.992 | 3.690 | 0.330 | 9.95 | 2.39 | 3.51 | 3.20 | 2.28 |
+| tt | 3.725 | 3.699 | 0.369 | 8.42 | 1.91 | 2.89 | 2.98 | 1.82 |
+| cold | 4.387 | 3.358 | 0.418 | 6.97 | 1.48 | 2.38 | 2.80 | 1.47 |
+| hot | 3.225 | 4.012 | 0.329 | 9.74 | 2.34 | 3.36 | 3.17 | 2.21 |
 
-The R_s part at the hot corner is 9.95 e-, which meets the 10 e- of the plan.
+The R_s part at the hot corner is 9.74 e-, which meets the 10 e- of the plan.
 
 ## 5. Noise budget
 
@@ -131,11 +133,19 @@ The channel's ENC at 10 pA and the 3.6 us code is below by part, in quadrature, 
 
 | corner | pair series (e-) | pair 1/f (e-) | detector and reset (e-) | copies (e-) | R_s (e-) | R_in and R_i (e-) | first amplifier (e-) | second amplifier (e-) | allowance (e-) | input pair, detector and reset (e-) | total (e-) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.5 | 10.4 | 28.1 | 3.0 | 8.6 | 1.9 | 4.3 | 1.9 | 3.0 | 31.8 | 33.6 |
-| cold | 8.5 | 9.7 | 28.6 | 3.0 | 7.1 | 1.5 | 3.8 | 1.5 | 3.0 | 31.4 | 32.8 |
-| hot | 12.3 | 11.2 | 27.7 | 2.9 | 10.0 | 2.4 | 4.7 | 2.3 | 3.0 | 32.3 | 34.6 |
+| tt | 10.1 | 10.4 | 29.3 | 3.1 | 8.4 | 1.9 | 4.2 | 1.8 | 3.0 | 32.6 | 34.3 |
+| cold | 8.2 | 9.6 | 29.8 | 3.1 | 7.0 | 1.5 | 3.7 | 1.5 | 3.0 | 32.4 | 33.7 |
+| hot | 11.8 | 11.2 | 28.8 | 3.0 | 9.7 | 2.3 | 4.6 | 2.2 | 3.0 | 33.1 | 35.2 |
 
-The worst total is 34.6 e- at the hot corner, which meets the 40.0 e- row and misses the 27.0 e- stretch row. The input pair with the detector and reset element gives 32.3 e- at the hot corner.
+The worst total is 35.2 e- at the hot corner, which meets the 40.0 e- row and misses the 27.0 e- stretch row. The input pair with the detector and reset element gives 33.1 e- at the hot corner.
+
+The budget takes the reset element's shot noise as 2qI, the figure of a MOS in weak inversion. The kit's model gives it only the share below of 2qI at 10 pA, between 10 Hz and 100 Hz, with its source held (runs mos_*). The noise bench adds the rest of the tt share with a pair of reverse-biased diodes that carry no net DC current (sibling-tiles architecture, section 8.1), so its parallel part stays within a few % of the budget's at every corner.
+
+| corner | run | kit's share of 2qI | share the bench adds |
+|---|---|---|---|
+| tt | mos_tt | 0.097 | 0.903 |
+| cold | mos_cold | 0.120 | 0.880 |
+| hot | mos_hot | 0.084 | 0.916 |
 
 The floor of CR-RC at 10 pA is 28.8 e- from the parallel noise alone. CR-(RC)^2 lowers it to 24.0 e- and CR-(RC)^3 to 21.6 e-, but each further integrator is one more amplifier carrying the 60 keV swing, and its peak falls from 0.368 of the step to 0.271 and 0.224. The channel is built as CR-RC, so the stretch row stays unmet with this analysis as its reason (sibling-tiles architecture, section 13, R2).
 
@@ -145,83 +155,83 @@ R_s is a string of xhigh_po segments (W = 0.35 um, L = 50 um, 369 kOhm each) and
 
 ngspice applies no model card's coefficients to a resistor whose value depends on its voltage, which the xhigh_po body is ("ngspice does not apply tc1, tc2 to resistors with equation for r", skywater-pdk issue tracker). The figures here therefore measure the xhigh_po at 27 C and carry it to each temperature with the kit's cards, while the n-diffusion and its junction come from the runs at each temperature. The columns 'signoff sees' keep the xhigh_po at its 27 C value, as every bench that signoff runs does.
 
-The codes step by 9.4 % up to code 9, the 3.6 us setting, and by 10.6 % above it. C_s is 5 units (249.0 fF) and C_i is 140 units (6.97 pF). The table gives each code's taps at typical R and C, 27 C, on the drawn capacitors (run rc_typical). R_in and R_i take the same count. tau1 is R_s (C_s - C_p / 6), tau2 is R_i C_i, the pole and the strings' delay together, and the peaking time includes the CSA's rise at tt (338 ns, section 3). The last column is the step at the first stage's output against the 3.6 us code's, which the string's C_p / 6 raises at the longer codes. On the extracted capacitors every code peaks about 5.8 % later.
+The codes step by 9.4 % up to code 9, the 3.6 us setting, and by 10.6 % above it. C_s is 5 units (249.0 fF) and C_i is 140 units (6.97 pF). The table gives each code's taps at typical R and C, 27 C, on the drawn capacitors (run rc_typical). R_in and R_i take the same count. tau1 is R_s (C_s - C_p / 6), tau2 is R_i C_i, the pole and the strings' delay together, and the peaking time includes the CSA's rise at tt (76 ns, section 3). The last column is the step at the first stage's output against the 3.6 us code's, which the string's C_p / 6 raises at the longer codes. On the extracted capacitors every code peaks about 5.8 % later.
 
 | code | PT[3:0] | target (us) | xhigh_po segments | n-diffusion segments a string | tau1 (us) | tau2 (us) | peaking (us) | error (%) | step over code 9 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 0000 | 1.60 | 13 | 12 | 1.176 | 1.144 | 1.577 | -1.43 | 0.974 |
-| 1 | 0001 | 1.75 | 15 | 14 | 1.354 | 1.333 | 1.759 | +0.49 | 0.976 |
-| 2 | 0010 | 1.92 | 17 | 16 | 1.532 | 1.523 | 1.939 | +1.23 | 0.978 |
-| 3 | 0011 | 2.10 | 19 | 18 | 1.708 | 1.712 | 2.118 | +1.03 | 0.980 |
-| 4 | 0100 | 2.29 | 21 | 20 | 1.884 | 1.901 | 2.296 | +0.09 | 0.982 |
-| 5 | 0101 | 2.51 | 24 | 22 | 2.145 | 2.089 | 2.516 | +0.23 | 0.986 |
-| 6 | 0110 | 2.75 | 26 | 25 | 2.319 | 2.371 | 2.740 | -0.25 | 0.988 |
-| 7 | 0111 | 3.01 | 29 | 28 | 2.578 | 2.653 | 3.006 | -0.01 | 0.991 |
-| 8 | 1000 | 3.29 | 33 | 31 | 2.920 | 2.934 | 3.314 | +0.72 | 0.995 |
-| 9 | 1001 | 3.60 | 37 | 34 | 3.260 | 3.214 | 3.620 | +0.56 | 1.000 |
-| 10 | 1010 | 3.98 | 41 | 38 | 3.596 | 3.587 | 3.972 | -0.26 | 1.005 |
-| 11 | 1011 | 4.41 | 46 | 43 | 4.011 | 4.051 | 4.410 | +0.10 | 1.010 |
-| 12 | 1100 | 4.87 | 52 | 48 | 4.503 | 4.514 | 4.886 | +0.24 | 1.017 |
-| 13 | 1101 | 5.39 | 59 | 53 | 5.068 | 4.974 | 5.398 | +0.11 | 1.026 |
-| 14 | 1110 | 5.97 | 65 | 60 | 5.545 | 5.617 | 5.961 | -0.08 | 1.033 |
-| 15 | 1111 | 6.60 | 73 | 67 | 6.169 | 6.255 | 6.595 | -0.07 | 1.042 |
+| 0 | 0000 | 1.60 | 17 | 16 | 1.532 | 1.523 | 1.609 | +0.54 | 0.975 |
+| 1 | 0001 | 1.75 | 18 | 18 | 1.620 | 1.712 | 1.747 | -0.25 | 0.976 |
+| 2 | 0010 | 1.92 | 21 | 19 | 1.884 | 1.806 | 1.926 | +0.52 | 0.979 |
+| 3 | 0011 | 2.10 | 23 | 21 | 2.058 | 1.995 | 2.108 | +0.52 | 0.981 |
+| 4 | 0100 | 2.29 | 25 | 23 | 2.232 | 2.183 | 2.289 | -0.21 | 0.983 |
+| 5 | 0101 | 2.51 | 27 | 26 | 2.406 | 2.465 | 2.518 | +0.28 | 0.985 |
+| 6 | 0110 | 2.75 | 30 | 28 | 2.664 | 2.653 | 2.741 | -0.22 | 0.989 |
+| 7 | 0111 | 3.01 | 33 | 31 | 2.920 | 2.934 | 3.011 | +0.15 | 0.992 |
+| 8 | 1000 | 3.29 | 36 | 34 | 3.175 | 3.214 | 3.279 | -0.32 | 0.995 |
+| 9 | 1001 | 3.60 | 40 | 37 | 3.512 | 3.494 | 3.588 | -0.32 | 1.000 |
+| 10 | 1010 | 3.98 | 45 | 41 | 3.928 | 3.866 | 3.984 | +0.02 | 1.006 |
+| 11 | 1011 | 4.41 | 50 | 46 | 4.340 | 4.329 | 4.424 | +0.41 | 1.011 |
+| 12 | 1100 | 4.87 | 55 | 51 | 4.747 | 4.790 | 4.861 | -0.28 | 1.017 |
+| 13 | 1101 | 5.39 | 61 | 57 | 5.228 | 5.342 | 5.381 | -0.21 | 1.024 |
+| 14 | 1110 | 5.97 | 69 | 63 | 5.858 | 5.891 | 5.974 | +0.14 | 1.034 |
+| 15 | 1111 | 6.60 | 77 | 70 | 6.476 | 6.528 | 6.608 | +0.12 | 1.044 |
 
-Each tap switch is a pfet_g5v0d10v5 of L = 0.5 um with its source on a virtual ground at 1.60 V, its gate at 0 V when on and its n-well at VDD. At the slow and cold crossing (ss, 3.135 V, -40 C) a switch of W = 1 um is 53.3 kOhm (run switch_slow_cold). Each string's switches are as wide as holds the on resistance within 1 % of the shortest code's resistor, in steps of 0.5 um: W = 1.5 um on R_s, against 4.79 MOhm at code 0, and W = 32.5 um on R_in and R_i, against 165 kOhm. A longer code sees less of it.
+Each tap switch is a pfet_g5v0d10v5 of L = 0.5 um with its source on a virtual ground at 1.60 V, its gate at 0 V when on and its n-well at VDD. At the slow and cold crossing (ss, 3.135 V, -40 C) a switch of W = 1 um is 53.3 kOhm (run switch_slow_cold). Each string's switches are as wide as holds the on resistance within 1 % of the shortest code's resistor, in steps of 0.5 um: W = 1.0 um on R_s, against 6.27 MOhm at code 0, and W = 24.5 um on R_in and R_i, against 220 kOhm. A longer code sees less of it.
 
 The true spread of each code over -40, -20, 0, 27, 50, 85 C, the greatest over the least peaking time less one, is below at each R and C corner.
 
 | code | typical (%) | high (%) | low (%) | r_high (%) | r_low (%) |
 |---|---|---|---|---|---|
-| 0 | 4.7 | 5.6 | 4.0 | 5.3 | 4.2 |
-| 1 | 4.9 | 5.8 | 4.1 | 5.5 | 4.3 |
-| 2 | 5.0 | 6.0 | 4.2 | 5.6 | 4.4 |
-| 3 | 5.2 | 6.1 | 4.3 | 5.7 | 4.6 |
-| 4 | 5.3 | 6.2 | 4.4 | 5.9 | 4.7 |
-| 5 | 5.3 | 6.2 | 4.4 | 5.9 | 4.7 |
-| 6 | 5.5 | 6.5 | 4.6 | 6.2 | 4.9 |
-| 7 | 5.7 | 6.6 | 4.7 | 6.3 | 5.0 |
-| 8 | 5.7 | 6.6 | 4.7 | 6.3 | 5.1 |
-| 9 | 5.7 | 6.6 | 4.7 | 6.3 | 5.1 |
-| 10 | 5.8 | 6.7 | 4.9 | 6.5 | 5.2 |
-| 11 | 5.9 | 6.8 | 5.0 | 6.6 | 5.3 |
-| 12 | 5.9 | 6.9 | 5.0 | 6.6 | 5.3 |
-| 13 | 5.9 | 6.8 | 5.0 | 6.6 | 5.3 |
-| 14 | 6.0 | 7.0 | 5.1 | 6.7 | 5.4 |
-| 15 | 6.1 | 7.0 | 5.2 | 6.7 | 5.4 |
+| 0 | 6.2 | 7.1 | 5.4 | 6.9 | 5.5 |
+| 1 | 6.5 | 7.3 | 5.6 | 7.2 | 5.8 |
+| 2 | 6.1 | 7.0 | 5.3 | 6.8 | 5.4 |
+| 3 | 6.2 | 7.0 | 5.3 | 6.9 | 5.5 |
+| 4 | 6.2 | 7.1 | 5.4 | 6.9 | 5.5 |
+| 5 | 6.4 | 7.3 | 5.6 | 7.2 | 5.7 |
+| 6 | 6.3 | 7.2 | 5.5 | 7.0 | 5.6 |
+| 7 | 6.4 | 7.2 | 5.5 | 7.1 | 5.6 |
+| 8 | 6.4 | 7.3 | 5.6 | 7.1 | 5.7 |
+| 9 | 6.3 | 7.2 | 5.5 | 7.0 | 5.6 |
+| 10 | 6.3 | 7.1 | 5.5 | 7.0 | 5.6 |
+| 11 | 6.3 | 7.2 | 5.5 | 7.1 | 5.7 |
+| 12 | 6.4 | 7.3 | 5.5 | 7.1 | 5.7 |
+| 13 | 6.4 | 7.3 | 5.6 | 7.1 | 5.7 |
+| 14 | 6.3 | 7.2 | 5.5 | 7.1 | 5.7 |
+| 15 | 6.3 | 7.2 | 5.5 | 7.0 | 5.7 |
 
-The widest true spread is 7.0 % at the high corner, which meets the 8 % allowed. Each string is one material, so the spread hardly moves with the code. The widest spread over the codes at each corner is below, true and as signoff sees it with the xhigh_po flat.
+The widest true spread is 7.3 % at the high corner, which meets the 8 % allowed. Each string is one material, so the spread hardly moves with the code. The widest spread over the codes at each corner is below, true and as signoff sees it with the xhigh_po flat.
 
 | R and C corner | true (%) | signoff sees (%) |
 |---|---|---|
-| typical | 6.1 | 8.8 |
-| high | 7.0 | 9.0 |
-| low | 5.2 | 8.6 |
-| r_high | 6.7 | 8.9 |
-| r_low | 5.4 | 8.7 |
+| typical | 6.5 | 9.3 |
+| high | 7.3 | 9.4 |
+| low | 5.6 | 9.2 |
+| r_high | 7.2 | 9.4 |
+| r_low | 5.8 | 9.2 |
 
-The spread that signoff sees reaches 9.0 % because it sees the n-diffusion's drift alone. signoff judges no spread, only the peaking time at each corner, which the table of the 3.6 us code below gives.
+The spread that signoff sees reaches 9.4 % because it sees the n-diffusion's drift alone. signoff judges no spread, only the peaking time at each corner, which the table of the 3.6 us code below gives.
 
 The 3.6 us code at typical R and C is below, true and as signoff sees it.
 
 | temperature | true (us) | true over 27 C | signoff sees (us) | signoff sees, over 27 C |
 |---|---|---|---|---|
-| -40 C | 3.717 | 1.027 | 3.467 | 0.958 |
-| 27 C | 3.620 | 1.000 | 3.620 | 1.000 |
-| 85 C | 3.517 | 0.972 | 3.753 | 1.037 |
+| -40 C | 3.695 | 1.030 | 3.420 | 0.953 |
+| 27 C | 3.588 | 1.000 | 3.588 | 1.000 |
+| 85 C | 3.475 | 0.968 | 3.734 | 1.041 |
 
 At each R and C corner the code below restores 3.6 us at 27 C, searched at 27 C and held at -40 C and 85 C.
 
 | R and C corner | run | code 9 at 27 C (us) | trim code | PT[3:0] | trimmed at 27 C (us) | at -40 C (us) | at 85 C (us) | spread (%) |
 |---|---|---|---|---|---|---|---|---|
-| typical | rc_typical | 3.62 | 9 | 1001 | 3.62 | 3.72 | 3.52 | 5.7 |
-| high | rc_high | 4.59 | 6 | 0110 | 3.44 | 3.54 | 3.33 | 6.5 |
-| low | rc_low | 2.82 | 12 | 1100 | 3.76 | 3.86 | 3.67 | 5.0 |
-| r_high | rc_r_high | 3.50 | 9 | 1001 | 3.50 | 3.61 | 3.39 | 6.3 |
-| r_low | rc_r_low | 3.66 | 9 | 1001 | 3.66 | 3.75 | 3.57 | 5.1 |
+| typical | rc_typical | 3.59 | 9 | 1001 | 3.59 | 3.70 | 3.48 | 6.3 |
+| high | rc_high | 4.65 | 6 | 0110 | 3.54 | 3.66 | 3.42 | 7.2 |
+| low | rc_low | 2.71 | 12 | 1100 | 3.66 | 3.76 | 3.56 | 5.5 |
+| r_high | rc_r_high | 3.46 | 9 | 1001 | 3.46 | 3.57 | 3.34 | 7.0 |
+| r_low | rc_r_low | 3.63 | 9 | 1001 | 3.63 | 3.73 | 3.53 | 5.6 |
 
 ## 7. Wake-up
 
-Cf is one MIM unit of 50 fF, so 6 keV (0.266 fC) steps the CSA output by 5.31 mV. The reset element is a pfet_g5v0d10v5 of W = 10 um and L = 20 um (200 um2 of gate) with its source at the CSA output, its drain at the input and its gate at 1.80 V, so that its incremental resistance is n UT / I. The pole-zero copy is 45 such devices (9000 um2) on the same gate, with their drains at the shaper's virtual ground, across 45 MIM units. The decay time constant Cf / (gm + gds) at each corner and leakage is below.
+Cf is one MIM unit of 50 fF, so 6 keV (0.266 fC) steps the CSA output by 5.31 mV. The reset element is a pfet_g5v0d10v5 of W = 10 um and L = 20 um (200 um2 of gate) with its source at the CSA output, its drain at the input and its gate at 1.80 V, so that its incremental resistance is n UT / I. The pole-zero copy is 46 such devices (9200 um2) on the same gate, with their drains at the shaper's virtual ground, across 46 MIM units. The decay time constant Cf / (gm + gds) at each corner and leakage is below.
 
 | corner | run | leakage | n | tau (us) | output level at gate 1.80 V (V) |
 |---|---|---|---|---|---|
@@ -248,14 +258,14 @@ The residual follows from the copy's 3 sigma mismatch, the worst excursion and t
 
 | corner | leakage | hold offset (mV) | worst excursion (mV) | copy mismatch, 3 sigma (%) | residual (% of 6 keV) | latest opening (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.7 pA | 4.37 | 8.74 | 6.23 | 0.028 | 100 |
-| tt | 10 pA | 4.37 | 8.74 | 6.18 | 0.290 | 100 |
-| cold | 0.7 pA | 4.30 | 8.59 | 8.01 | 0.047 | 100 |
-| cold | 10 pA | 4.30 | 8.59 | 7.93 | 0.443 | 42 |
-| hot | 0.7 pA | 4.43 | 8.86 | 5.22 | 0.019 | 100 |
-| hot | 10 pA | 4.43 | 8.86 | 5.18 | 0.212 | 100 |
+| tt | 0.7 pA | 4.37 | 8.74 | 6.23 | 0.030 | 100 |
+| tt | 10 pA | 4.37 | 8.74 | 6.18 | 0.313 | 100 |
+| cold | 0.7 pA | 4.30 | 8.59 | 8.01 | 0.051 | 100 |
+| cold | 10 pA | 4.30 | 8.59 | 7.93 | 0.479 | 28 |
+| hot | 0.7 pA | 4.43 | 8.86 | 5.22 | 0.021 | 100 |
+| hot | 10 pA | 4.43 | 8.86 | 5.18 | 0.230 | 100 |
 
-The worst residual is 0.443 %, which meets the 0.5 % split. The latest opening is 42 us after PD falls, at cold and 10 pA, and the design's 20 us meets it.
+The worst residual is 0.479 %, which meets the 0.5 % split. The latest opening is 28 us after PD falls, at cold and 10 pA, and the design's 20 us meets it.
 
 ## 8. Power
 
@@ -268,7 +278,7 @@ Every branch is mirrored from one reference, self-biased over res_generic_nd, wh
 | shaper_first | 5.0 | 16.5 | 19.1 |
 | shaper_second | 5.0 | 16.5 | 19.1 |
 | bias | 6.0 | 19.8 | 22.9 |
-| reset and 45 copies | 0.00046 | 0.00152 | 0.00159 |
+| reset and 46 copies | 0.00047 | 0.00155 | 0.00163 |
 | total | 62.0 | 204.6 | 236.3 |
 
 The worst point draws 236 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 263 uW, a crossing outside signoff's corners.
@@ -300,14 +310,14 @@ Every limit that this report judges is below, with its figure.
 
 | limit | figure | at most | verdict |
 |---|---|---|---|
-| R_s part at 85 C (e-) | 9.955 | 10 | meets |
-| 60 keV swing against the first stage's room at 3.135 V (V) | 0.5011 | 1.05 | meets |
-| top of OUT at 60 keV against its ceiling at 3.135 V (V) | 1.993 | 2.274 | meets |
+| R_s part at 85 C (e-) | 9.745 | 10 | meets |
+| 60 keV swing against the first stage's room at 3.135 V (V) | 0.5122 | 1.05 | meets |
+| top of OUT at 60 keV against its ceiling at 3.135 V (V) | 2.001 | 2.274 | meets |
 | xhigh_po string's C_p / 6 at code 15 (% of C_s) | 7.821 | 10 | meets |
-| channel ENC, worst corner (e-) | 34.56 | 40 | meets |
-| true peaking-time spread, worst code and corner (%) | 6.977 | 8 | meets |
-| wake-up residual at 100 us (% of 6 keV) | 0.4429 | 0.5 | meets |
-| output hold opening against the latest (s) | 2e-05 | 4.192e-05 | meets |
+| channel ENC, worst corner (e-) | 35.21 | 40 | meets |
+| true peaking-time spread, worst code and corner (%) | 7.345 | 8 | meets |
+| wake-up residual at 100 us (% of 6 keV) | 0.479 | 0.5 | meets |
+| output hold opening against the latest (s) | 2e-05 | 2.774e-05 | meets |
 | power at 85 C and 3.465 V (uW) | 236.3 | 350 | meets |
 
 Every limit is met.
