@@ -134,15 +134,29 @@ segment, which passes its current into the virtual ground as
 C_p / 6 against C_s. C_s is therefore sized so that C_p / 6 stays within
 10 % of it at the longest code, and the copy count N is then the least that
 holds the first resistor's part at 10 e- at 85 C with the unequal time
-constants of that temperature. This takes C_s to five cap_unit leaves and
-N to 45, against the plan's 141.6 fF and 32, and the 60 keV swing to
-0.50 V.
+constants of that temperature. N is even, because reset_csa sets the reset
+element alone at the centre of its rows. This takes C_s to five cap_unit
+leaves and N to 46, against the plan's 141.6 fF and 32, and the 60 keV
+swing to 0.51 V.
 
-The reset element and its copies hold their gates at a fixed bias while
-their sources and n-wells follow the CSA output, so their gate capacitance
-loads that output N + 1 times, and the CSA's step rises with a time
-constant of about 340 ns at tt. The code table takes that rise into each
-code's peaking time, and the CSA's step bench measures it.
+The reset element and its copies hold their sources and n-wells on the CSA
+output, so at a fixed gate their gate capacitance, about 8.8 pF, loads that
+output and slows the CSA until it slews at 60 keV. Their shared gate is
+therefore held at its bias through a string of res_seg leaves, about
+2 MOhm, so that it follows the output above about 10 kHz. The string's time
+constant with the gate capacitance stays within a tenth of the CSA's
+fastest decay, 181 us, so that the decay stays first order. The copies
+share the gate, so the pole-zero network still delivers N times the input
+charge. The CSA's step then rises in about 0.2 us, and the code table takes
+the rise into each code's peaking time.
+
+Each shaper amplifier is two stages: an input pair of 72 pfet_in fingers a
+side at 2.5 uA a device, whose mismatch keeps the baseline within 80 % of
+the baseline_offset row, and an output stage of 6 uA that drives R_in. The
+first needs an open-loop gain of about 1200 into R_in and the second about
+300, for a charge gain within 1 %. The output hold opens 10 us after PD
+falls, and the wake-up residual counts the zero's wiring error beside the
+copy's mismatch.
 
 6. Where each rule is tracked
 -----------------------------

@@ -17,7 +17,9 @@ Section 4 has the findings of the fresh review of those added rules.
 Section 5 lists the design review's smaller findings (sibling-tiles design
 review, section 3). Section 6 has the findings of the design review of the
 channel's circuit plan (sibling-tiles design review, section 4), and
-section 7 the findings on the sizing report for the shaper's noise.
+section 7 the findings on the sizing report for the shaper's noise, and
+section 8 those of the fresh review of the shaper's rules (Rules added to
+the channel's plan, section 5).
 
 Each row gives the failing case, the fix or the reason for none, and the test
 or run that covers it. Where nothing covers a finding yet, the row names the
@@ -52,10 +54,15 @@ severity.
        and a diode pair with no net DC current brings the reset element's
        noise to 2qI. The noise bench prints its series, parallel and 1/f parts
        (sibling-tiles architecture, sections 8.1 and 8.3).
-     - Not covered yet. The hand comparison of the parallel part and the
-       trnoise comparison are not built. The rows ``sdd_channel:spec:enc``,
-       ``unbuilt:bench_noise``, ``unbuilt:bench_trnoise`` and
-       ``unbuilt:noise_hand_comparison`` hold it.
+     - Partly covered. The CSA's noise bench (benches/noise_csa.sp) has
+       the detector diode and the diode pair, whose share comes from the
+       sizing report's run of the reset element (section 5). Its parallel
+       part is 28.9 e- at tt and 10 pA, within 10 % of the hand figure,
+       and scales by 1.45 to 20 pA and to 0.45 e- at 0 pA (tests
+       csa-parallel-hand, csa-parallel-20pa and csa-parallel-0pa). The
+       trnoise comparison and the channel's own noise bench are not
+       built. The rows ``sdd_channel:spec:enc``, ``unbuilt:bench_noise``
+       and ``unbuilt:bench_trnoise`` hold them.
    * - F2
      - When power-down is released at the cold corner with 0.7 pA, a hold
        error on the side where the reset element is cut off recovers only at
@@ -150,9 +157,11 @@ severity.
      - medium
      - Both configurations set ``options = "gmin=1e-15"`` under ``[spice]``.
        The fix is in place.
-     - Not covered yet. The test that the reset element carries ileak within
-       2 % at 10 pA is not built. The rows ``unbuilt:csa`` and
-       ``unbuilt:bench_noise`` hold it.
+     - Covered on the CSA's schematic. The row csa_reset_current holds the
+       current that the CSA's input sources within 2 % of ileak at 10 pA
+       at the three corners, and reads 0.016 % at most. The layout's item
+       waits for the CSA's layout, held by
+       ``sdd_channel:spec:csa_reset_current``.
    * - F9
      - The baseline offset is signed. With a maximum alone, a channel whose
        offset is -20 % on every sample passes.
@@ -197,8 +206,8 @@ to the channel's plan, sections 2 to 4.
      - Holds for the plan as written. Not built yet. A rule is added for the
        wake-up bench and ``make mc``.
      - Not covered yet. The sizing report (section 7) sizes the reset
-       element (200 um2), its copy of 45 such devices and the hold offset,
-       and gives a worst 3 sigma residual of 0.443 % at cold and 10 pA. The
+       element (200 um2), its copy of 46 such devices and the hold offset,
+       and gives a worst residual of 0.499 % at cold and 10 pA. The
        primitives' sign-off checks the copy's current ratio alone over 30
        mismatch samples (row ``reset_copy_mismatch``). The rows
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold the
@@ -255,8 +264,8 @@ show, and "by reading" one that rests on reading alone.
        and the sizing script prints the area and the 3 sigma residual at
        every corner and leakage (Rules added to the channel's plan,
        section 2). The sizing report fits the split with a reset element of
-       10 um by 20 um and a copy of 45 such devices, a worst residual of
-       0.443 % by its arithmetic. The wake-up bench has not checked it, and
+       10 um by 20 um and a copy of 46 such devices, a worst residual of
+       0.499 % by its arithmetic. The wake-up bench has not checked it, and
        ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold it.
    * - A2
      - Thirty samples that must all settle within 100 us bound the failure
@@ -398,10 +407,10 @@ tests/sizing.test.
      - Covered by the sizing. The report (sections 3 to 5) takes C_s as
        5 cap_unit leaves (249.0 fF drawn), large enough that the xhigh_po
        string's own capacitance stays within 10 % of it (section 7, H2),
-       and N = 45, the least N that holds the part on the extracted unit
-       with the unequal time constants of 85 C, 9.95 e-. The 60 keV swing
-       of 0.501 V fits the first stage's room of 1.05 V at 3.135 V. The
-       channel's total is 34.6 e- at the hot corner. The tests
+       and N = 46, the least even N that holds the part on the extracted
+       unit with the unequal time constants of 85 C, 9.75 e-. The 60 keV
+       swing of 0.512 V fits the first stage's room of 1.05 V at 3.135 V.
+       The channel's total is 35.0 e- at the hot corner. The tests
        sizing-resistor-closed-form, sizing-resistor-copies,
        sizing-resistor-unequal, sizing-least-copies-limit,
        sizing-part-limit and sizing-chosen-part cover the arithmetic and
@@ -470,9 +479,10 @@ tests/sizing.test.
        release order keeps it at 100 us after PD falls (sibling-tiles
        architecture, section 6.3).
      - Covered by the sizing for the arithmetic. The report (section 7)
-       counts the residual from an opening 20 us after PD falls, a worst
-       0.443 % at the cold corner and 10 pA, and gives the latest opening
-       that keeps 0.5 %, 42 us after PD falls. The tests
+       counts the residual from an opening 10 us after PD falls, with the
+       zero's wiring error beside the copy's mismatch, a worst 0.499 % at
+       the cold corner and 10 pA, and gives the latest opening that keeps
+       0.5 %, 10.4 us after PD falls. The tests
        sizing-residual-hand, sizing-opening-limit and sizing-opening-small
        cover it. The wake-up bench and ``make mc`` come with power-down in
        step 8, held by ``unbuilt:bench_wakeup``, ``unbuilt:mc_target`` and
@@ -517,7 +527,8 @@ The sizing report for the shaper's noise was checked by a fresh reviewer
 given the report, its generator and the plan. It worked by reading, by
 arithmetic on the sizing's runs and by small ngspice decks of its own, and
 stopped at five findings on the report's first version. The report was then
-reworked, and the sizing found two more points of its own, H6 and H7. Each
+reworked, and the sizing and the CSA's benches found three more points of
+their own, H6 to H8. Each
 is listed below with where it stands.
 
 .. list-table::
@@ -580,12 +591,101 @@ is listed below with where it stands.
        builds them, held by ``unbuilt:shaper``.
    * - H7
      - The reset element and its copies hold their gates at a fixed bias
-       while their sources and n-wells follow the CSA output, so their
-       gate capacitance, 180 fF each, loads that output 46 times over. The
-       CSA rises with a time constant of about 340 ns, which the code
-       table must carry.
+       while their sources and n-wells follow the CSA output, so their gate
+       capacitance, about 180 fF each, loads that output 47 times over. The
+       CSA's step bench read a rise of 740 ns, and at 60 keV on a piled-up
+       output the CSA slewed on its 3 uA cascode branch and the pole-zero
+       charge read 1.3 % nonlinear at tt.
+     - high
+     - Mended. The shared gate is held at its bias through 56 res_seg leaves
+       (sizing report, section 3; channel rules, section 5), so that it
+       follows the output at the loop's frequencies. The step bench reads a
+       rise of 202 ns to 278 ns and a nonlinearity of 0.014 % at most
+       (rows csa_rise and csa_nonlinearity, on the schematic). The code
+       table takes the rise into each code's peaking time. The test
+       csa-rise-hand compares the rise with the report's estimate.
+   * - H8
+     - ngspice gives the kit's xhigh_po body no thermal noise, since its
+       value is an expression. A 50 um segment reads 1.9 nV/rtHz, the
+       noise of its contact ends, against 78 nV/rtHz for 369 kOhm. Every
+       signoff noise bench would miss the shaper's first resistor, about
+       10 e- of the 40 e- row.
+     - high
+     - Not mended yet. The shaper's noise bench must add R_s's 4kT / R at
+       the first virtual ground, as the diode pair adds the reset
+       element's missing shot noise. The shaper of step 7 builds it, held
+       by ``unbuilt:shaper``. The CSA's gate string carries no signal
+       current, and its missing noise is negligible.
+
+8. Findings on the shaper's rules
+---------------------------------
+
+The rules of section 5 of Rules added to the channel's plan were given, with
+the specification and the sizing report, to one fresh reviewer. It worked
+concrete cases with ngspice decks of its own against the kit's models,
+among them the shaper as the rules draw it with the kit's strings, switches
+and capacitors, and stopped at five findings. Each is listed below with
+where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 48
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Where it stands
+   * - J1
+     - Amplifiers of one stage at 5 uA have an open-loop gain of about 11
+       into R_in. The reviewer's shaper deck peaked at 4.90 us at code 9
+       and tt against 4.14 us, and the first stage must also drive 3.6 uA
+       into R_in at 60 keV and code 0.
+     - high
+     - Mended in the sizing. Each amplifier is two stages with an output
+       stage of 6 uA. The report (section 4) gives the open-loop gains
+       needed for a charge gain within 1 %, about 1200 and 300, and the
+       first stage's largest drive, 4.7 uA. The power table carries the
+       output stages, 282 uW at 85 C and 3.465 V. The shaper of step 7
+       builds the amplifiers, held by ``unbuilt:shaper``.
+   * - J2
+     - The second stage's gain of 2 carries the first amplifier's offset
+       to OUT twice and the second's three times. With pairs of 8 fingers
+       a side the baseline moves by 12.6 % of the 60 keV peak at 3 sigma,
+       against the baseline_offset row's 5 %.
+     - high
+     - Mended in the sizing. Each amplifier's pair takes 72 fingers a
+       side, and the report (section 4) gives the baseline's spread from
+       the kit's mismatch as 3.9 % at 3 sigma, within the 4 % share that
+       the design gives the amplifiers. The row itself waits for the
+       shaper and the baseline bench, held by ``unbuilt:bench_baseline``.
+   * - J3
+     - The kit draws res_generic_nd's width from the FET corner's active
+       critical dimension, so ss and ff move the n-diffusion string by
+       about 10 %. At the hot corner (ss, 85 C) it reads 0.983 of its tt
+       value at 27 C and at the cold corner (ff, -40 C) 1.000, so the
+       temperature scheme cancels at the signed-off corners.
+     - high
+     - Shown unmet. The report (section 6) gives the 3.6 us code at each
+       corner's own process and temperature, a true spread of 17.9 %
+       against the 8 % of the drift check, while the longest peaking
+       time, 3.91 us, stays inside 4.14 us. The row
+       ``sizing:corner_spread`` holds it, and the test sizing-report is a
+       listed miss. Mending it needs an integrating resistor that the FET
+       corner does not move, or a trim at the corners.
+   * - J4
+     - At the slow and cold crossing (ss, -40 C, 3.135 V) the CSA output
+       rests at 2.67 V and reaches 2.72 V at 60 keV, 0.41 V below VDD,
+       less than a cascoded pfet source needs.
      - medium
-     - Carried in the sizing. The report (section 3) estimates the rise at
-       each corner and takes it into each code's peaking time (section 6).
-       The CSA's step bench measures the rise, held by ``unbuilt:csa``
-       until the CSA is signed off on its schematic.
+     - Holds for the shaper's stages, not for the CSA, whose load is a
+       simple pfet mirror with one saturation voltage of about 0.25 V. The
+       crossings of step 11 run the CSA there, held by
+       ``unbuilt:corner_crossings``.
+   * - J5
+     - The R_in and R_i tap switches of W = 32.5 um take 1.2 % of code 0's
+       R_i at the slow and cold crossing, where the string is 0.82 of
+       typical, and 1.6 % with the n-well at 3.465 V. G falls to 1.97 at
+       code 0 there.
+     - low
+     - Not mended yet. The shaper of step 7 sizes the switches at the
+       crossing's own string and well, held by ``unbuilt:shaper``.

@@ -49,7 +49,8 @@ namespace eval sizing::design {
     variable gate_leaf_l      5
     variable switch_w         0.42
     variable dummy_residual   0.2
-    variable hold_opening     20e-6
+    variable hold_opening     10e-6
+    variable zero_systematic  0.008
     variable wakeup_time      100e-6
     variable residual_limit   0.5
 
@@ -72,7 +73,10 @@ namespace eval sizing::design {
     variable junction_share   5.0
     variable junction_drop    0.8
     variable amp_current      2.5e-6
-    variable amp_fingers      8
+    variable amp_fingers      72
+    variable amp_output       6e-6
+    variable offset_share     0.8
+    variable gain_error       0.01
     variable second_bandwidth 1e6
     variable other_allowance  3.0
 
@@ -86,8 +90,8 @@ namespace eval sizing::design {
     variable branches {
         csa_input      40e-6
         csa_output     6e-6
-        shaper_first   5e-6
-        shaper_second  5e-6
+        shaper_first   11e-6
+        shaper_second  11e-6
         bias           6e-6
     }
 

@@ -40,6 +40,14 @@ proc sizing::write_passive_decks {out} {
         kit::write_deck rc [file join $out rc_$name] $values
         lappend runs rc_$name
     }
+    # The kit draws the n-diffusion's width from the FET corner's active
+    # critical dimension, so the MOS corners move it too.
+    foreach process {ff ss} {
+        set values [deck_values]
+        dict set values LIBRARY [kit::library $process res_typical__cap_typical]
+        kit::write_deck rc [file join $out rc_process_$process] $values
+        lappend runs rc_process_$process
+    }
     foreach case {iso_fed iso_held} {
         set values [deck_values]
         dict set values LIBRARY [kit::library tt res_typical__cap_typical]
@@ -902,6 +910,38 @@ proc sizing::section_integrator {out} {
             [fmt %.3f $peak] [fmt %.2f $resistor] \
             [fmt %.2f $integrator] [fmt %.2f $first_series] [fmt %.2f $first_flicker] [fmt %.2f $second]]
     }
+    # ---- Amplifier offset, gain and drive --------------------------------------
+    set sigma_pair [expr {sqrt(2) * [mismatch_sigma input] / sqrt($amp_fingers)}]
+    set offset_out [expr {$sigma_pair * sqrt($gain ** 2 + (1 + $gain) ** 2)}]
+    lassign [setting_taus 27] tau1_tt tau2_tt peak_tt
+    set top_out [expr {$gain * [pick swing] * $peak_tt}]
+    set offset_pct [expr {300 * $offset_out / $top_out}]
+    set offset_limit [expr {$design::offset_share * 5.0}]
+    dict set chosen verdicts amp_offset [list $offset_pct $offset_limit]
+    set c_vg [expr {$copies * $feedback + $c_s + $amp_fingers * [get mos_tt amp_cgg] + $wiring}]
+    set gain_first  [expr {(1 + $c_vg / [setting_first_c 27]) / $design::gain_error}]
+    set gain_second [expr {(1 + $gain) / $design::gain_error}]
+    set r_in0 [expr {[lindex [pick nd_counts] 0] * $r_seg / $gain}]
+    set drive [expr {[pick swing] / $r_in0}]
+    dict set chosen verdicts amp_drive [list [expr {$drive * 1e6}] [expr {$design::amp_output * 1e6}]]
+    lappend lines "" "Each amplifier's input pair holds the shaper's baseline. The first\
+        amplifier's offset reaches OUT G times and the second's 1 + G times, so with\
+        $amp_fingers fingers a side, a pair sigma of [fmt %.2f [expr {$sigma_pair * 1e3}]] mV from the\
+        kit's mismatch (section 7), OUT moves by [fmt %.2f [expr {$offset_out * 1e3}]] mV, 1\
+        sigma. That is [fmt %.1f $offset_pct] % of the 60 keV peak at OUT,\
+        [fmt %.3f $top_out] V at tt, at 3 sigma, against the [fmt %.0f [expr {$design::offset_share * 100}]] %\
+        share of the baseline_offset row's 5 % that the design gives the amplifiers."
+    lappend lines "" "Both amplifiers need an output stage of their own. The first drives R_in,\
+        [fmt %.0f [expr {$r_in0 / 1e3}]] kOhm at code 0, with up to\
+        [fmt %.2f [expr {$drive * 1e6}]] uA at 60 keV, against an output stage of\
+        [fmt %.0f [expr {$design::amp_output * 1e6}]] uA. To hold the charge gain within\
+        [fmt %.0f [expr {$design::gain_error * 100}]] % the first amplifier needs an open-loop gain\
+        of [fmt %.0f $gain_first] into that load, since its virtual ground carries\
+        [fmt %.2f [expr {$c_vg * 1e12}]] pF against C_s, and the second one of\
+        [fmt %.0f $gain_second]. A single stage of [fmt %.0f [expr {$amp_current * 2e6}]] uA gives\
+        about ten into R_in, so each amplifier is two stages, and the power table of\
+        section 8 carries the output stages."
+
     set worst_part [dict get $chosen resistor_part hot]
     dict set chosen verdicts resistor_part [list $worst_part $design::resistor_limit]
     lappend lines "" [sentence "Each amplifier of the shaper has an input pair of $amp_fingers pfet_in\
@@ -1165,6 +1205,48 @@ proc sizing::section_peaking {} {
     lappend lines ""
     lappend lines {*}[table_lines {temperature "true (us)" "true over 27 C" "signoff sees (us)" "signoff sees, over 27 C"} $rows]
 
+    # ---- The 3.6 us code at the signed-off corners ---------------------------
+    set rows {}
+    set corner_peaks [dict create]
+    set seen_peaks   [dict create]
+    dict for {corner setting} $design::corners {
+        set process [dict get $setting process]
+        set temp    [dict get $setting temp]
+        set run     [expr {$process eq "tt" ? "rc_typical" : "rc_process_$process"}]
+        set p [passives $run res_typical__cap_typical]
+        set args [list [lindex $xhigh_counts $setting_code] [lindex $nd_counts $setting_code] \
+            $first_units $int_units]
+        set true [code_peaking [dict get $p $temp] {*}$args 0 $rise]
+        set seen [code_peaking [dict get $p $temp] {*}$args 1 $rise]
+        set segment [expr {[dict get $p $temp nd] / [dict get $passives_typ 27 nd]}]
+        dict set corner_peaks $corner $true
+        dict set seen_peaks $corner $seen
+        lappend rows [list $corner $run "$process, $temp C" [fmt %.3f $segment] \
+            [fmt %.3f [expr {$true * 1e6}]] [fmt %.3f [expr {$seen * 1e6}]]]
+    }
+    set corner_spread [spread_pct [dict values $corner_peaks]]
+    set widest_peak [dict get $corner_peaks [extreme $corner_peaks greatest]]
+    set narrowest_peak [dict get $corner_peaks [extreme $corner_peaks least]]
+    dict set chosen verdicts corner_spread [list $corner_spread 8.0]
+    dict set chosen verdicts corner_longest [list [expr {$widest_peak * 1e6}] 4.14]
+    dict set chosen corner_peaks $corner_peaks
+    lappend lines "" "The kit draws the n-diffusion's width from the FET corner's active\
+        critical dimension, 22.5 nm narrower or wider at ss or ff, so the MOS corners\
+        move the n-diffusion string and leave the xhigh_po and the MIM alone. At each\
+        signed-off corner's own process and temperature (runs rc_typical,\
+        rc_process_ff and rc_process_ss) the 3.6 us code peaks as below. The segment\
+        column is the n-diffusion segment against its tt value at 27 C."
+    lappend lines ""
+    lappend lines {*}[table_lines {corner run "process, temperature" "n-diffusion segment" "true (us)" "signoff sees (us)"} $rows]
+    lappend lines "" "Across the three corners the true peaking time spreads by\
+        [fmt %.1f $corner_spread] %, which [verdict $corner_spread 8.0] the 8 % that the drift\
+        check allows, from [fmt %.3f [expr {$narrowest_peak * 1e6}]] us to\
+        [fmt %.3f [expr {$widest_peak * 1e6}]] us against the peaking_time row's 3.06 us to\
+        4.14 us. The ss corner's wider n-diffusion cancels its rise with temperature at\
+        85 C, and the ff corner's narrower one its fall at -40 C, so the compensation\
+        holds only at typical process. The figures are on the drawn capacitors, and\
+        the extracted ones add about [fmt %.1f [expr {($design::extracted_unit - 1) * 100}]] %."
+
     # ---- Trim codes ------------------------------------------------------------
     set rows {}
     dict for {name library} $rc_corners {
@@ -1315,7 +1397,8 @@ proc sizing::section_wakeup {} {
             set replica   [expr {3 * sqrt(2) * $sigma_reset}]
             set offset    [expr {$replica + $pedestal}]
             set excursion [expr {$offset + $replica + $pedestal}]
-            set copy      [expr {3 * $sigma_reset * sqrt(1 + 1.0 / $copies) / ($n * $ut)}]
+            set copy      [expr {3 * $sigma_reset * sqrt(1 + 1.0 / $copies) / ($n * $ut) \
+                + $design::zero_systematic}]
             set residual  [wakeup_residual_pct $copy $excursion $v6 $tau1 $tau \
                 [expr {$wakeup_time - $opening}] $peak]
             set last      [latest_opening $copy $excursion $v6 $tau1 $tau $wakeup_time $residual_limit $peak]
@@ -1333,15 +1416,19 @@ proc sizing::section_wakeup {} {
     dict set chosen latest_opening $latest
     dict set chosen verdicts residual [list $worst_residual $residual_limit]
     dict set chosen verdicts opening [list $opening $latest]
-    lappend lines "" "The residual follows from the copy's 3 sigma mismatch, the worst excursion\
-        and the CSA decay, counted from the opening of the output hold and shaped by the\
-        3.6 us code's tau1 and peak at the corner's temperature (section 4). The design opens\
+    lappend lines "" "The residual follows from the zero's error, the worst excursion and the CSA\
+        decay, counted from the opening of the output hold and shaped by the 3.6 us code's\
+        tau1 and peak at the corner's temperature (section 4). The zero's error is the\
+        copy's 3 sigma mismatch and, added to it, the\
+        [fmt %.1f [expr {$design::zero_systematic * 100}]] points that the primitives'\
+        sign-off allows the copy's and cap_csa's wiring (rows reset_copy_ratio and\
+        cap_ratio_csa). The design opens\
         that hold [fmt %.0f [expr {$opening * 1e6}]] us after PD falls, and the table gives the\
         residual at [fmt %.0f [expr {$wakeup_time * 1e6}]] us after PD falls, with the latest\
         opening that still keeps the [fmt %.1f $residual_limit] % split of the channel rule\
         (Rules added to the channel's plan, section 2)."
     lappend lines ""
-    lappend lines {*}[table_lines {corner leakage "hold offset (mV)" "worst excursion (mV)" "copy mismatch, 3 sigma (%)" "residual (% of 6 keV)" "latest opening (us)"} $rows]
+    lappend lines {*}[table_lines {corner leakage "hold offset (mV)" "worst excursion (mV)" "zero's error (%)" "residual (% of 6 keV)" "latest opening (us)"} $rows]
     lappend lines "" "The worst residual is [fmt %.3f $worst_residual] %, which\
         [verdict $worst_residual $residual_limit] the [fmt %.1f $residual_limit] % split. The\
         latest opening is [fmt %.0f [expr {$latest * 1e6}]] us after PD falls, at $latest_case,\
@@ -1483,6 +1570,10 @@ proc sizing::section_verdicts {} {
         spread        "true peaking-time spread, worst code and corner (%)"
         residual      "wake-up residual at 100 us (% of 6 keV)"
         opening       "output hold opening against the latest (s)"
+        corner_spread "true peaking-time spread of the 3.6 us code across the corners (%)"
+        corner_longest "longest true peaking time of the 3.6 us code at the corners (us)"
+        amp_offset    "shaper amplifiers' baseline offset at 3 sigma (% of the 60 keV peak)"
+        amp_drive     "first amplifier's current into R_in at code 0 and 60 keV (uA)"
         power         "power at 85 C and 3.465 V (uW)"
     }
     set rows {}

@@ -34,6 +34,7 @@ set suites {
     res_array   magic
     res_bench   tclsh
     reset_bench tclsh
+    csa_bench   tclsh
     guard_rings tclsh
 }
 

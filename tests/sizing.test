@@ -261,6 +261,7 @@ test sizing-part-limit {a resistor part of 10 e- meets the plan's 10 e-, 10.01 e
 test sizing-verdicts-missed {a judged figure just past its limit is written as missed} -body {
     set saved $sizing::chosen
     set sizing::chosen [dict create verdicts [dict create resistor_part {10.01 10} swing {0.6 0.65} out_room {1.9 2.3} string_share {7.8 10} \
+        corner_spread {7 8} corner_longest {3.9 4.14} amp_offset {3.9 4} amp_drive {4.7 6} \
         enc {35 40} spread {7.5 8} residual {0.45 0.5} opening {20e-6 40e-6} power {236 350}]]
     set lines [sizing::section_verdicts]
     set sizing::chosen $saved
@@ -518,8 +519,8 @@ test sizing-drift-true {the 3.6 us code truly moves to about 1.034 and 0.969 of 
     list [near [drift -40 0] 1.034 0.01] [near [drift 85 0] 0.969 0.01]
 } -result {1 1}
 
-test sizing-power-hand {the worst power is 62 uA times the reference's 1.100 at 85 C times 3.465 V, 236 uW within 1 %} -body {
-    set hand [expr {62e-6 * 358.15 / 300.15 / 1.0848 * 3.465 * 1e6}]
+test sizing-power-hand {the worst power is 74 uA times the reference's 1.100 at 85 C times 3.465 V, 282 uW within 1 %} -body {
+    set hand [expr {74e-6 * 358.15 / 300.15 / 1.0848 * 3.465 * 1e6}]
     near [sizing::pick worst_power] $hand [expr {0.01 * $hand}]
 } -result 1
 

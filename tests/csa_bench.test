@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------------
+# csa_bench.test   CSA benches against the sizing, and their failures
+# ----------------------------------------------------------------------------
+# Needs make all: the runs read build/spice through schematics/csa.spice.
+
+source [file join [file dirname [info script]] support common.tcl]
+source [file join [file dirname [info script]] support figures.tcl]
+source [file join $tests::root benches noise_parts.tcl]
+source [file join $tests::root benches linearity.tcl]
+source [file join $tests::root sizing sizing.tcl]
+
+set q 1.602176634e-19
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ============================================================================
+# Noise parts script
+# ============================================================================
+
+proc case_text {name} {
+    tests::read_text [file join $tests::cases $name]
+}
+
+test noise-parts-hand {the good case splits into parts whose squares are the sources' sums} -body {
+    lmap line [noise_parts::figures [case_text noise_totals_good.txt] [case_text noise_log_good.txt]] {
+        lindex $line end
+    }
+} -result {1.8708 0.8660 1.1832 1.1402 0.2236 0.7071 1.0000}
+
+test noise-parts-kinds {each source name goes to its part, and a device's own total to none} -body {
+    lmap name {
+        onoise_total_ddetector_id
+        onoise_total.m.xcsa.xreset.x1.x3.msky130_fd_pr__pfet_g5v0d10v5.id
+        onoise_total.m.xcsa.xpair.x1.x2.msky130_fd_pr__pfet_g5v0d10v5.1overf
+        onoise_total.m.xcsa.xpair.x1.x2.msky130_fd_pr__pfet_g5v0d10v5.id
+        onoise_total_r.xcsa.xgate_1.x0.rend1_thermal
+        onoise_total.m.xsink_ref.msky130_fd_pr__nfet_g5v0d10v5.1overf
+        onoise_total.m.xcsa.xpair.x1.x2.msky130_fd_pr__pfet_g5v0d10v5
+        onoise_total_r.xcsa.xgate_1.x0.rend1
+    } {
+        set part [noise_parts::part_of $name]
+        expr {$part eq "" ? "none" : $part}
+    }
+} -result {parallel parallel flicker series series bias none none}
+
+test noise-parts-garbled {a value that is not a number fails} -body {
+    noise_parts::figures [case_text noise_totals_garbled.txt] [case_text noise_log_good.txt]
+} -returnCodes error -match glob -result {*'onoise_total_ddetector_id' is '1.0e-1O', not a squared noise*}
+
+test noise-parts-unread {a line of another form fails, so that an aborted run cannot pass} -body {
+    noise_parts::figures [case_text noise_totals_unread.txt] [case_text noise_log_good.txt]
+} -returnCodes error -match glob -result {*unread line 'Error: noise simulation(s) aborted'*}
+
+test noise-parts-no-total {totals without onoise_total fail} -body {
+    noise_parts::figures [case_text noise_totals_no_total.txt] [case_text noise_log_good.txt]
+} -returnCodes error -match glob -result {*no onoise_total*}
+
+test noise-parts-short {parts 3 % short of ngspice's total fail, as a source left out of every part} -body {
+    noise_parts::figures [case_text noise_totals_short.txt] [case_text noise_log_good.txt]
+} -returnCodes error -match glob -result {*the parts add up to*where ngspice's total is*}
+
+test noise-parts-no-gain {a log without the peak per electron fails} -body {
+    noise_parts::figures [case_text noise_totals_good.txt] [case_text noise_log_missing.txt]
+} -returnCodes error -match glob -result {*per_electron_v is printed 0 times, not once*}
+
+test noise-parts-no-peak {a peak per electron of zero, a transient that never turned, fails} -body {
+    noise_parts::figures [case_text noise_totals_good.txt] [case_text noise_log_no_peak.txt]
+} -returnCodes error -match glob -result {*per_electron_v is '0', not a peak above zero*}
+
+test noise-parts-twice {a peak printed twice fails} -body {
+    noise_parts::figures [case_text noise_totals_good.txt] [case_text noise_log_twice.txt]
+} -returnCodes error -match glob -result {*printed 2 times, not once*}
+
+test noise-parts-missing {a missing run folder fails} -body {
+    noise_parts::main [file join $tests::run no_such_run]
+} -returnCodes error -match glob -result {*noise_totals.txt is missing*}
+
+test noise-parts-just-short {parts 0.05 % short of the total pass, 0.15 % short fail} -body {
+    set text [case_text noise_totals_good.txt]
+    set passed [catch {noise_parts::figures [string map {"onoise_total = 3.5e-10" "onoise_total = 3.50175e-10"} $text] \
+        [case_text noise_log_good.txt]}]
+    set failed [catch {noise_parts::figures [string map {"onoise_total = 3.5e-10" "onoise_total = 3.50525e-10"} $text] \
+        [case_text noise_log_good.txt]}]
+    list $passed $failed
+} -result {0 1}
+
+# ============================================================================
+# Linearity script
+# ============================================================================
+# The INL cases' figures come from an independent least-squares fit of the
+# same points, done once by hand in numpy and written here.
+
+proc linearity_case {name} {
+    linearity::figures [linearity::charges [case_text $name]]
+}
+
+test linearity-line {points on a line of gain 46 read 46 and no nonlinearity} -body {
+    linearity_case linearity_line.txt
+} -result {{charge_gain = 46.00000} {inl_pct = 0.00000}}
+
+test linearity-orders {the larger of two deviations sets the figure, at the low or the high end} -body {
+    list [linearity_case linearity_low_more.txt] [linearity_case linearity_high_more.txt]
+} -result {{{charge_gain = 46.00000} {inl_pct = 0.73235}} {{charge_gain = 46.00000} {inl_pct = 0.81707}}}
+
+test linearity-garbled {a charge that is not a number fails} -body {
+    linearity_case linearity_garbled.txt
+} -returnCodes error -match glob -result {*charge_20 is '4.071830E_14', not a charge above zero*}
+
+test linearity-missing {a charge the deck did not print fails} -body {
+    linearity_case linearity_missing.txt
+} -returnCodes error -match glob -result {*charge_40 is printed 0 times, not once*}
+
+test linearity-run-missing {a missing run folder fails} -body {
+    linearity::main [file join $tests::run no_such_run]
+} -returnCodes error -match glob -result {*run.log is missing*}
+
+# ============================================================================
+# Runs
+# ============================================================================
+# Each bench runs once at tt on the schematic, on the first case that needs
+# it. signoff sim exits with status 1 when a row is missed; the figures are
+# still read then, so that the comparison names them.
+
+proc sim {bench ileak} {
+    global sim_runs
+    set key $bench/$ileak
+    if {![info exists sim_runs($key)]} {
+        set out [file join $tests::run sim_${bench}_$ileak]
+        if {[catch {exec signoff sim signoff/sdd_channel.toml $bench --corner tt --schematic \
+                --samples 0 --at ileak=$ileak --out $out -j 1 2>@1} output options]
+                && ![regexp {(?n)^row \S+, missed on the schematic} $output]} {
+            return -options $options $output
+        }
+        set sim_runs($key) [file join $out spec $bench tt_ileak_$ileak]
+    }
+    return $sim_runs($key)
+}
+
+proc noise_figure {ileak name} {
+    tests::figure [tests::read_text [file join [sim noise_csa $ileak] post.log]] $name
+}
+
+proc step_figure {name} {
+    set folder [sim csa_step 10p]
+    set text [tests::read_text [file join $folder run.log]]
+    if {[file exists [file join $folder post.log]]} {
+        append text "\n" [tests::read_text [file join $folder post.log]]
+    }
+    tests::figure $text $name
+}
+
+# The sizing's runs and report, for its figures at tt.
+set sizing_out [file join $tests::run sizing]
+set sizing_ran [catch {
+    sizing::run_all $sizing_out
+    sizing::report $sizing_out [file join $tests::run report.md]
+} sizing_error]
+
+test csa-sizing-runs {the sizing runs for the comparisons below} -body {
+    list $sizing_ran $sizing_error
+} -result {0 {}}
+
+# ============================================================================
+# Noise against the sizing
+# ============================================================================
+# The bench weights with an ideal CR-RC of 3.6 us, so the sizing's parts are
+# taken at equal time constants of 3.6 us. The bench's CSA rises in about
+# 0.2 us, which lowers its peak and its noise alike by a few %.
+
+set tau 3.6e-6
+
+test csa-parallel-hand {the parallel part at 10 pA is the detector's and reset element's 2qI and the copies' 2qI / N within 10 %} -body {
+    set n [sizing::pick copies]
+    set hand [sizing::quadrature [sizing::crrc_parallel [expr {4 * $q * 10e-12}] $tau $tau] \
+        [sizing::crrc_parallel [expr {2 * $q * 10e-12 / $n}] $tau $tau]]
+    set bench [noise_figure 10p enc_parallel_e]
+    list [near $bench $hand [expr {0.1 * $hand}]] [format %.1f $hand]
+} -result {1 29.0}
+
+test csa-parallel-20pa {the parallel part at 20 pA is sqrt(2) times that at 10 pA within 10 %} -body {
+    set ratio [expr {[noise_figure 20p enc_parallel_e] / [noise_figure 10p enc_parallel_e]}]
+    near $ratio [expr {sqrt(2)}] [expr {0.1 * sqrt(2)}]
+} -result 1
+
+test csa-parallel-0pa {the parallel part at 0 pA falls below a tenth of that at 10 pA} -body {
+    expr {[noise_figure 0p enc_parallel_e] < 0.1 * [noise_figure 10p enc_parallel_e]}
+} -result 1
+
+test csa-pair-series-hand {the pair's white series part is the sizing's within 15 %} -body {
+    set pair [dict get [sizing::pick pair] tt]
+    set hand [sizing::crrc_series [dict get $pair white] [dict get $pair total] $tau $tau]
+    near [noise_figure 10p enc_pair_series_e] $hand [expr {0.15 * $hand}]
+} -result 1
+
+test csa-pair-flicker-hand {the pair's 1/f part is the sizing's within 15 %} -body {
+    set pair [dict get [sizing::pick pair] tt]
+    set hand [sizing::crrc_flicker [dict get $pair coefficient] [dict get $pair slope] \
+        [dict get $pair total] $tau $tau]
+    near [noise_figure 10p enc_pair_flicker_e] $hand [expr {0.15 * $hand}]
+} -result 1
+
+test csa-gain-hand {the peak per electron is N q / C_s times 1/e within 5 %} -body {
+    set hand [expr {[sizing::pick copies] * $q / 249e-15 * exp(-1)}]
+    set gain [tests::figure [tests::read_text [file join [sim noise_csa 10p] run.log]] per_electron_v]
+    near $gain $hand [expr {0.05 * $hand}]
+} -result 1
+
+test csa-reset-share {the bench's reset share is the sizing's at tt within 0.005} -body {
+    set deck [tests::read_text [file join $tests::root benches noise_csa.sp]]
+    if {![regexp {\.param reset_share = ([0-9.]+)} $deck -> share]} {
+        error "noise_csa.sp: no reset_share"
+    }
+    near $share [dict get [sizing::pick reset_share] tt] 0.005
+} -result 1
+
+# ============================================================================
+# Step against the sizing
+# ============================================================================
+
+test csa-charge-hand {the pole-zero port delivers N times the input charge within 5 %} -body {
+    set n [sizing::pick copies]
+    near [step_figure charge_gain] $n [expr {0.05 * $n}]
+} -result 1
+
+# The sizing's rise leaves out part of the input's capacitance: added
+# capacitors of 0.564 pF at IN and 2.35 pF at OUT of a bench run gave an
+# input of 0.75 pF against the 0.56 pF that it counts. The case allows
+# 60 %, which still catches a factor of 2 either way.
+test csa-rise-hand {the 10 % to 90 % rise is the sizing's within 60 %} -body {
+    set hand [expr {2.197 * [dict get [sizing::pick csa_rise] tt] * 1e9}]
+    near [step_figure rise_ns] $hand [expr {0.6 * $hand}]
+} -result 1
+
+test csa-supply-hand {the supply current is the sizing's CSA line, 40 uA and 6 uA, within 1 %} -body {
+    near [step_figure supply_ua] 46.0 0.46
+} -result 1
+
+tests::finish

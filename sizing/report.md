@@ -117,13 +117,17 @@ The design takes the fewest units that meet both: C_i is 140 units (6.97 pF), an
 
 OUT rests at 1.624 V, the virtual ground plus G times the first stage's rest shift, and a 60 keV charge lifts it to 2.001 V at the hot corner. The output's cascoded pfet_m source at the branch current keeps saturated up to 2.274 V, two saturation voltages of 0.380 V and two margins below 3.135 V (run mos_hot), so the top meets that ceiling.
 
-Each amplifier of the shaper has an input pair of 8 pfet_in fingers a side at 2.5 uA a device (runs mos_*). The first stage's noise acts across the capacitance of its virtual ground, N units of Cf, C_s, its gate and the wiring, and reaches the input divided by N. The second amplifier's noise gain is 1 + G below 1 / (2 pi tau2) and 1 above it, up to its closed-loop bandwidth of 1.0 MHz, and nothing after it shapes its 1/f noise, which counts from 1 Hz. The shaper's parts are below, each at the time constants and peak of the 3.6 us code at the corner's temperature, typical R and C, on the extracted capacitors.
+Each amplifier's input pair holds the shaper's baseline. The first amplifier's offset reaches OUT G times and the second's 1 + G times, so with 72 fingers a side, a pair sigma of 1.38 mV from the kit's mismatch (section 7), OUT moves by 4.96 mV, 1 sigma. That is 3.9 % of the 60 keV peak at OUT, 0.378 V at tt, at 3 sigma, against the 80 % share of the baseline_offset row's 5 % that the design gives the amplifiers.
+
+Both amplifiers need an output stage of their own. The first drives R_in, 110 kOhm at code 0, with up to 4.66 uA at 60 keV, against an output stage of 6 uA. To hold the charge gain within 1 % the first amplifier needs an open-loop gain of 1180 into that load, since its virtual ground carries 2.73 pF against C_s, and the second one of 300. A single stage of 5 uA gives about ten into R_in, so each amplifier is two stages, and the power table of section 8 carries the output stages.
+
+Each amplifier of the shaper has an input pair of 72 pfet_in fingers a side at 2.5 uA a device (runs mos_*). The first stage's noise acts across the capacitance of its virtual ground, N units of Cf, C_s, its gate and the wiring, and reaches the input divided by N. The second amplifier's noise gain is 1 + G below 1 / (2 pi tau2) and 1 above it, up to its closed-loop bandwidth of 1.0 MHz, and nothing after it shapes its 1/f noise, which counts from 1 Hz. The shaper's parts are below, each at the time constants and peak of the 3.6 us code at the corner's temperature, typical R and C, on the extracted capacitors.
 
 | corner | tau1 (us) | tau2 (us) | peak P | R_s (e-) | R_in and R_i (e-) | first amplifier, white (e-) | first amplifier, 1/f (e-) | second amplifier (e-) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.725 | 3.699 | 0.369 | 8.42 | 1.91 | 2.89 | 2.98 | 1.82 |
-| cold | 4.387 | 3.358 | 0.418 | 6.97 | 1.48 | 2.38 | 2.80 | 1.47 |
-| hot | 3.225 | 4.012 | 0.329 | 9.74 | 2.34 | 3.36 | 3.17 | 2.21 |
+| tt | 3.725 | 3.699 | 0.369 | 8.42 | 1.91 | 2.77 | 1.01 | 1.08 |
+| cold | 4.387 | 3.358 | 0.418 | 6.97 | 1.48 | 2.27 | 0.91 | 0.82 |
+| hot | 3.225 | 4.012 | 0.329 | 9.74 | 2.34 | 3.23 | 1.09 | 1.36 |
 
 The R_s part at the hot corner is 9.74 e-, which meets the 10 e- of the plan.
 
@@ -133,11 +137,11 @@ The channel's ENC at 10 pA and the 3.6 us code is below by part, in quadrature, 
 
 | corner | pair series (e-) | pair 1/f (e-) | detector and reset (e-) | copies (e-) | R_s (e-) | R_in and R_i (e-) | first amplifier (e-) | second amplifier (e-) | allowance (e-) | input pair, detector and reset (e-) | total (e-) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.1 | 10.4 | 29.3 | 3.1 | 8.4 | 1.9 | 4.2 | 1.8 | 3.0 | 32.6 | 34.3 |
-| cold | 8.2 | 9.6 | 29.8 | 3.1 | 7.0 | 1.5 | 3.7 | 1.5 | 3.0 | 32.4 | 33.7 |
-| hot | 11.8 | 11.2 | 28.8 | 3.0 | 9.7 | 2.3 | 4.6 | 2.2 | 3.0 | 33.1 | 35.2 |
+| tt | 10.1 | 10.4 | 29.3 | 3.1 | 8.4 | 1.9 | 3.0 | 1.1 | 3.0 | 32.6 | 34.2 |
+| cold | 8.2 | 9.6 | 29.8 | 3.1 | 7.0 | 1.5 | 2.4 | 0.8 | 3.0 | 32.4 | 33.5 |
+| hot | 11.8 | 11.2 | 28.8 | 3.0 | 9.7 | 2.3 | 3.4 | 1.4 | 3.0 | 33.1 | 35.0 |
 
-The worst total is 35.2 e- at the hot corner, which meets the 40.0 e- row and misses the 27.0 e- stretch row. The input pair with the detector and reset element gives 33.1 e- at the hot corner.
+The worst total is 35.0 e- at the hot corner, which meets the 40.0 e- row and misses the 27.0 e- stretch row. The input pair with the detector and reset element gives 33.1 e- at the hot corner.
 
 The budget takes the reset element's shot noise as 2qI, the figure of a MOS in weak inversion. The kit's model gives it only the share below of 2qI at 10 pA, between 10 Hz and 100 Hz, with its source held (runs mos_*). The noise bench adds the rest of the tt share with a pair of reverse-biased diodes that carry no net DC current (sibling-tiles architecture, section 8.1), so its parallel part stays within a few % of the budget's at every corner.
 
@@ -219,6 +223,16 @@ The 3.6 us code at typical R and C is below, true and as signoff sees it.
 | 27 C | 3.588 | 1.000 | 3.588 | 1.000 |
 | 85 C | 3.475 | 0.968 | 3.734 | 1.041 |
 
+The kit draws the n-diffusion's width from the FET corner's active critical dimension, 22.5 nm narrower or wider at ss or ff, so the MOS corners move the n-diffusion string and leave the xhigh_po and the MIM alone. At each signed-off corner's own process and temperature (runs rc_typical, rc_process_ff and rc_process_ss) the 3.6 us code peaks as below. The segment column is the n-diffusion segment against its tt value at 27 C.
+
+| corner | run | process, temperature | n-diffusion segment | true (us) | signoff sees (us) |
+|---|---|---|---|---|---|
+| tt | rc_typical | tt, 27 C | 1.000 | 3.588 | 3.588 |
+| cold | rc_process_ff | ff, -40 C | 1.000 | 3.908 | 3.612 |
+| hot | rc_process_ss | ss, 85 C | 0.983 | 3.314 | 3.556 |
+
+Across the three corners the true peaking time spreads by 17.9 %, which misses the 8 % that the drift check allows, from 3.314 us to 3.908 us against the peaking_time row's 3.06 us to 4.14 us. The ss corner's wider n-diffusion cancels its rise with temperature at 85 C, and the ff corner's narrower one its fall at -40 C, so the compensation holds only at typical process. The figures are on the drawn capacitors, and the extracted ones add about 5.8 %.
+
 At each R and C corner the code below restores 3.6 us at 27 C, searched at 27 C and held at -40 C and 85 C.
 
 | R and C corner | run | code 9 at 27 C (us) | trim code | PT[3:0] | trimmed at 27 C (us) | at -40 C (us) | at 85 C (us) | spread (%) |
@@ -254,18 +268,18 @@ The channel charge that a hold switch releases when it opens at 1.6 V is below, 
 | cold | mos_cold | 0.31 | 0.15 | 0.3 | 0.015 |
 | hot | mos_hot | 0.48 | 0.21 | 0.4 | 0.021 |
 
-The residual follows from the copy's 3 sigma mismatch, the worst excursion and the CSA decay, counted from the opening of the output hold and shaped by the 3.6 us code's tau1 and peak at the corner's temperature (section 4). The design opens that hold 20 us after PD falls, and the table gives the residual at 100 us after PD falls, with the latest opening that still keeps the 0.5 % split of the channel rule (Rules added to the channel's plan, section 2).
+The residual follows from the zero's error, the worst excursion and the CSA decay, counted from the opening of the output hold and shaped by the 3.6 us code's tau1 and peak at the corner's temperature (section 4). The zero's error is the copy's 3 sigma mismatch and, added to it, the 0.8 points that the primitives' sign-off allows the copy's and cap_csa's wiring (rows reset_copy_ratio and cap_ratio_csa). The design opens that hold 10 us after PD falls, and the table gives the residual at 100 us after PD falls, with the latest opening that still keeps the 0.5 % split of the channel rule (Rules added to the channel's plan, section 2).
 
-| corner | leakage | hold offset (mV) | worst excursion (mV) | copy mismatch, 3 sigma (%) | residual (% of 6 keV) | latest opening (us) |
+| corner | leakage | hold offset (mV) | worst excursion (mV) | zero's error (%) | residual (% of 6 keV) | latest opening (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.7 pA | 4.37 | 8.74 | 6.23 | 0.030 | 100 |
-| tt | 10 pA | 4.37 | 8.74 | 6.18 | 0.313 | 100 |
-| cold | 0.7 pA | 4.30 | 8.59 | 8.01 | 0.051 | 100 |
-| cold | 10 pA | 4.30 | 8.59 | 7.93 | 0.479 | 28 |
-| hot | 0.7 pA | 4.43 | 8.86 | 5.22 | 0.021 | 100 |
-| hot | 10 pA | 4.43 | 8.86 | 5.18 | 0.230 | 100 |
+| tt | 0.7 pA | 4.37 | 8.74 | 7.03 | 0.034 | 100 |
+| tt | 10 pA | 4.37 | 8.74 | 6.98 | 0.339 | 100 |
+| cold | 0.7 pA | 4.30 | 8.59 | 8.81 | 0.056 | 100 |
+| cold | 10 pA | 4.30 | 8.59 | 8.73 | 0.499 | 10 |
+| hot | 0.7 pA | 4.43 | 8.86 | 6.02 | 0.024 | 100 |
+| hot | 10 pA | 4.43 | 8.86 | 5.98 | 0.256 | 100 |
 
-The worst residual is 0.479 %, which meets the 0.5 % split. The latest opening is 28 us after PD falls, at cold and 10 pA, and the design's 20 us meets it.
+The worst residual is 0.499 %, which meets the 0.5 % split. The latest opening is 10 us after PD falls, at cold and 10 pA, and the design's 10 us meets it.
 
 ## 8. Power
 
@@ -275,13 +289,13 @@ Every branch is mirrored from one reference, self-biased over res_generic_nd, wh
 |---|---|---|---|
 | csa_input | 40.0 | 132.0 | 152.5 |
 | csa_output | 6.0 | 19.8 | 22.9 |
-| shaper_first | 5.0 | 16.5 | 19.1 |
-| shaper_second | 5.0 | 16.5 | 19.1 |
+| shaper_first | 11.0 | 36.3 | 41.9 |
+| shaper_second | 11.0 | 36.3 | 41.9 |
 | bias | 6.0 | 19.8 | 22.9 |
 | reset and 46 copies | 0.00047 | 0.00155 | 0.00163 |
-| total | 62.0 | 204.6 | 236.3 |
+| total | 74.0 | 244.2 | 282.1 |
 
-The worst point draws 236 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 263 uW, a crossing outside signoff's corners.
+The worst point draws 282 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 313 uW, a crossing outside signoff's corners.
 
 ## 9. Runs
 
@@ -294,6 +308,8 @@ Each run is one ngspice deck from sizing/decks, filled by sizing/sizing.tcl and 
 | rc_low | rc.sp |
 | rc_r_high | rc.sp |
 | rc_r_low | rc.sp |
+| rc_process_ff | rc.sp |
+| rc_process_ss | rc.sp |
 | iso_fed | iso_fed.sp |
 | iso_held | iso_held.sp |
 | mos_tt | mos.sp |
@@ -314,10 +330,14 @@ Every limit that this report judges is below, with its figure.
 | 60 keV swing against the first stage's room at 3.135 V (V) | 0.5122 | 1.05 | meets |
 | top of OUT at 60 keV against its ceiling at 3.135 V (V) | 2.001 | 2.274 | meets |
 | xhigh_po string's C_p / 6 at code 15 (% of C_s) | 7.821 | 10 | meets |
-| channel ENC, worst corner (e-) | 35.21 | 40 | meets |
+| channel ENC, worst corner (e-) | 35.03 | 40 | meets |
 | true peaking-time spread, worst code and corner (%) | 7.345 | 8 | meets |
-| wake-up residual at 100 us (% of 6 keV) | 0.479 | 0.5 | meets |
-| output hold opening against the latest (s) | 2e-05 | 2.774e-05 | meets |
-| power at 85 C and 3.465 V (uW) | 236.3 | 350 | meets |
+| wake-up residual at 100 us (% of 6 keV) | 0.4989 | 0.5 | meets |
+| output hold opening against the latest (s) | 1e-05 | 1.039e-05 | meets |
+| true peaking-time spread of the 3.6 us code across the corners (%) | 17.93 | 8 | misses |
+| longest true peaking time of the 3.6 us code at the corners (us) | 3.908 | 4.14 | meets |
+| shaper amplifiers' baseline offset at 3 sigma (% of the 60 keV peak) | 3.935 | 4 | meets |
+| first amplifier's current into R_in at code 0 and 60 keV (uA) | 4.664 | 6 | meets |
+| power at 85 C and 3.465 V (uW) | 282.1 | 350 | meets |
 
-Every limit is met.
+Missed: corner_spread.
