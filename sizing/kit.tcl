@@ -89,11 +89,8 @@ proc sizing::kit::xhigh_sheet {rc} {
     return [expr {$base + $step}]
 }
 
-# Temperature cards of xhigh_po's body and contact ends, as the kit's model
-# writes them, with the body's tc1 taken at a sheet resistance. ngspice
-# applies no model card's coefficients to a resistor whose value depends on
-# its voltage, as the body's does, so the sizing applies them itself.
-proc sizing::kit::xhigh_cards {sheet} {
+# Path and text of the kit's resistor models.
+proc sizing::kit::resistor_models {} {
     set file [file join [models] continuous models_resistors.spice]
     if {![file readable $file]} {
         sizing::fail "kit model file $file is missing"
@@ -101,6 +98,15 @@ proc sizing::kit::xhigh_cards {sheet} {
     set handle [open $file r]
     set text [read $handle]
     close $handle
+    return [list $file $text]
+}
+
+# Temperature cards of xhigh_po's body and contact ends, as the kit's model
+# writes them, with the body's tc1 taken at a sheet resistance. ngspice
+# applies no model card's coefficients to a resistor whose value depends on
+# its voltage, as the body's does, so the sizing applies them itself.
+proc sizing::kit::xhigh_cards {sheet} {
+    lassign [resistor_models] file text
     set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     if {![regexp "\\.subckt\\s+sky130_fd_pr__res_xhigh_po\\s.*?\\.ends" $text section]
         || ![regexp "\\.model resbody r tc1 = \\{($number)-($number)\\*sw_sky130_fd_pr__res_xhigh_po_rs\\} tc2 = ($number) tnom = ($number)" \
@@ -118,13 +124,7 @@ proc sizing::kit::xhigh_cards {sheet} {
 # kit's parameters and its rndiff model. ngspice applies this card, and the
 # sizing checks its runs against it.
 proc sizing::kit::nd_cards {} {
-    set file [file join [models] continuous models_resistors.spice]
-    if {![file readable $file]} {
-        sizing::fail "kit model file $file is missing"
-    }
-    set handle [open $file r]
-    set text [read $handle]
-    close $handle
+    lassign [resistor_models] file text
     set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     if {![regexp "\\.param\\s+tc1rsn\\s*=\\s*($number)" $text -> tc1]
         || ![regexp "\\.param\\s+tc2rsn\\s*=\\s*($number)" $text -> tc2]

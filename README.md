@@ -18,7 +18,10 @@ interdigitated current mirror in one or more rows (`tiles::mirror`), the
 common-centroid pair (`tiles::pair`), the MIM capacitor array
 (`tiles::cap_array`) and the xhigh_po resistor string with taps
 (`tiles::res_array`). The CSA's reset element and its pole-zero copy
-(reset_csa) are built, and the rest of the channel follows. signoff/pending lists every part that is not built or not met.
+(reset_csa) are built. The channel's charge-sensitive preamplifier stands
+on its schematic, schematics/csa.spice, with its noise and step benches, and
+the rest of the channel follows. signoff/pending lists every part that is
+not built or not met.
 
 ## 2. Set-up and use
 
@@ -65,8 +68,9 @@ The folders follow the flow of data, from leaf cells to signed-off layout.
 | leaf/ | leaf cells (.mag), their paint commands (draw.tcl) and facts (leaf.tcl) |
 | tiles/ | the library, loaded with `package require sibling_tiles` |
 | blocks/ | the recipe of every built instance and the script that builds one |
+| schematics/ | hand-written SPICE of the channel's blocks, which instantiate the built primitives |
 | sizing/ | the sizing script, its ngspice decks and its generated report |
-| benches/ | ngspice decks that print `name = number` |
+| benches/ | ngspice decks that print `name = number`, and the Tcl scripts that signoff runs after some of them |
 | checks/ | the guard-ring check, in KLayout's Python |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, inputs in tests/cases, fault patches in tests/faults |
