@@ -19,7 +19,8 @@ review, section 3). Section 6 has the findings of the design review of the
 channel's circuit plan (sibling-tiles design review, section 4), and
 section 7 the findings on the sizing report for the shaper's noise, and
 section 8 those of the fresh review of the shaper's rules (Rules added to
-the channel's plan, section 5).
+the channel's plan, section 5), and section 9 those of the fresh review of
+the reset gate's string and the shaper amplifiers' budget.
 
 Each row gives the failing case, the fix or the reason for none, and the test
 or run that covers it. Where nothing covers a finding yet, the row names the
@@ -689,3 +690,69 @@ where it stands.
      - low
      - Not mended yet. The shaper of step 7 sizes the switches at the
        crossing's own string and well, held by ``unbuilt:shaper``.
+
+9. Findings on the reset gate's string
+--------------------------------------
+
+The second part of the shaper's rules, the reset gate held through a string
+of res_seg leaves, the two-stage shaper amplifiers, the output hold opening
+10 us after PD falls and the zero's wiring in the wake-up residual, was
+given with the specification, the sizing report and the CSA's schematic and
+benches to one fresh reviewer. It ran the CSA's step bench at the three
+corners and small decks of its own, among them transients of the drawn CSA
+at the cold corner, and stopped at five findings. None is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 48
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Where it stands
+   * - K1
+     - The plan holds the CSA's input and output in power-down but gives
+       the reset gate no hold, and the string settles it with 17 us to
+       20 us. A gate left at VDD at the cold corner keeps the reset element
+       and its copies cut off for about 50 us after the reference returns,
+       an error of about 40 pA into the shaper, 3.5 % of the 6 keV peak
+       at 3 sigma by hand.
+     - high
+     - Not mended. Power-down in step 8 must hold the gate at its bias and
+       count its settling in the release order. The rows
+       ``unbuilt:bench_wakeup`` and ``unbuilt:csa`` hold it.
+   * - K2
+     - The string makes the CSA's decay second order, with modes of about
+       162 us and 19 us at the cold corner and 10 pA. The residual then
+       reads 0.532 % by hand and 0.535 % to 0.552 % in the reviewer's
+       transients of the drawn CSA, against the report's first-order
+       0.499 % and the 0.5 % split.
+     - medium
+     - Not mended. The report (section 7) says that its residual leaves the
+       second mode out. Mending it needs a shorter string, a larger reset
+       element or a later release judged by the wake-up bench. The rows
+       ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold it.
+   * - K3
+     - The string's time constant is a tenth of the fastest decay with the
+       xhigh_po at its 27 C value, as signoff sees it, but 11 % with the
+       body's true value at -40 C and 13 % at the high resistor corner.
+     - medium
+     - Not mended. The report (section 3) gives the true share. The
+       crossings of step 11 scale the xhigh_po bodies, held by
+       ``unbuilt:corner_crossings``.
+   * - K4
+     - The shaper amplifiers' offset budget counts the input pairs alone.
+       One nfet_m leaf a side as a load mirror adds 2.5 mV at the input
+       and takes the baseline to 8.1 % of the 60 keV peak at 3 sigma.
+     - medium
+     - Not mended. The shaper of step 7 sizes the load mirrors against the
+       same budget, about a hundred leaves a side by the reviewer's scaling,
+       or adds a baseline restorer. The rows ``unbuilt:shaper`` and
+       ``unbuilt:bench_baseline`` hold it.
+   * - K5
+     - The CSA's step bench rises in 243 ns, 202 ns and 278 ns, against the
+       report's 167 ns, 159 ns and 179 ns.
+     - low
+     - Known and bounded. The row csa_rise allows 400 ns, and the test
+       csa-rise-hand compares the two within 60 %. The extra delay moves
+       the 3.6 us code's peak by about 1 %.

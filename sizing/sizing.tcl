@@ -695,7 +695,9 @@ proc sizing::section_first_stage {} {
         delivers N times the input charge. The gate's time constant R_b C_gate is held at\
         [fmt %.0f [expr {$design::gate_share * 100}]] % of the fastest CSA decay,\
         [fmt %.0f [expr {$fastest * 1e6}]] us at the cold corner and 10 pA, so that the decay\
-        stays first order, and the string's leaf count is the greatest that meets it."]
+        stays nearly first order, and the string's leaf count is the greatest that meets\
+        it with the xhigh_po at its 27 C value, as signoff sees it. At -40 C the\
+        string's body is about 1.18 times that value, and the share about 11 %."]
     set rows {}
     dict for {corner setting} $corners {
         set run mos_$corner
@@ -1429,6 +1431,9 @@ proc sizing::section_wakeup {} {
         (Rules added to the channel's plan, section 2)."
     lappend lines ""
     lappend lines {*}[table_lines {corner leakage "hold offset (mV)" "worst excursion (mV)" "zero's error (%)" "residual (% of 6 keV)" "latest opening (us)"} $rows]
+    lappend lines "" "The residual takes the CSA's decay as first order. The reset gate's string\
+        of section 3 adds a second, faster mode, which these figures leave out and\
+        which the wake-up bench of the power-down step must judge."
     lappend lines "" "The worst residual is [fmt %.3f $worst_residual] %, which\
         [verdict $worst_residual $residual_limit] the [fmt %.1f $residual_limit] % split. The\
         latest opening is [fmt %.0f [expr {$latest * 1e6}]] us after PD falls, at $latest_case,\
