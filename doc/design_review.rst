@@ -588,7 +588,7 @@ is listed below with where it stands.
      - Mended in the sizing. The virtual grounds sit at 1.6 V, and the
        second stage is an inverting low-pass of gain 2 whose tap switches
        stay on its virtual ground. The report (section 6) sizes them,
-       W = 1.5 um on R_s and 32.5 um on R_in and R_i. The shaper of step 7
+       W = 1.0 um on R_s and 24.5 um on R_in and R_i. The shaper of step 7
        builds them, held by ``unbuilt:shaper``.
    * - H7
      - The reset element and its copies hold their gates at a fixed bias
@@ -683,10 +683,10 @@ where it stands.
        crossings of step 11 run the CSA there, held by
        ``unbuilt:corner_crossings``.
    * - J5
-     - The R_in and R_i tap switches of W = 32.5 um take 1.2 % of code 0's
-       R_i at the slow and cold crossing, where the string is 0.82 of
-       typical, and 1.6 % with the n-well at 3.465 V. G falls to 1.97 at
-       code 0 there.
+     - The R_in and R_i tap switches, sized to 1 % of code 0's typical R_i,
+       take 1.2 % of code 0's R_i at the slow and cold crossing, where the
+       string is 0.82 of typical, and 1.6 % with the n-well at 3.465 V.
+       G falls to 1.97 at code 0 there.
      - low
      - Not mended yet. The shaper of step 7 sizes the switches at the
        crossing's own string and well, held by ``unbuilt:shaper``.
