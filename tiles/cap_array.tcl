@@ -120,20 +120,9 @@ proc tiles::cap_placement {units rows columns} {
         }
 
         # Pairs by largest shortfall
-        set pairs {}
-        set used {}
-        foreach count $units {
-            lappend pairs [expr {$count / 2}]
-            lappend used 0
-        }
-        set shares [tcl::mathop::+ 0 {*}$pairs]
-        set step 0
-        foreach index $walk {
-            incr step
-            set best [tiles::most_short $pairs $used $step $shares]
-            lset used $best [expr {[lindex $used $best] + 1}]
-            lset places $index [expr {$best + 1}]
-            lset places [expr {$total - 1 - $index}] [expr {$best + 1}]
+        foreach index $walk device [tiles::pair_order $units] {
+            lset places $index $device
+            lset places [expr {$total - 1 - $index}] $device
         }
     }
 

@@ -12,21 +12,7 @@
 
 proc tiles::interdigitate {ratio} {
     set devices [llength $ratio]
-    set pairs {}
-    set used {}
-    foreach count $ratio {
-        lappend pairs [expr {$count / 2}]
-        lappend used 0
-    }
-    set half [tcl::mathop::+ 0 {*}$pairs]
-
-    # Left half
-    set left {}
-    for {set step 1} {$step <= $half} {incr step} {
-        set best [tiles::most_short $pairs $used $step $half]
-        lset used $best [expr {[lindex $used $best] + 1}]
-        lappend left [expr {$best + 1}]
-    }
+    set left    [tiles::pair_order $ratio]
 
     # Centre
     set centre {}
@@ -36,6 +22,25 @@ proc tiles::interdigitate {ratio} {
         }
     }
     return [concat $left $centre [lreverse $left]]
+}
+
+# Device numbers, from 1, for each pair of places in turn, each pair going
+# to the device furthest behind an even share of the pairs.
+proc tiles::pair_order {ratio} {
+    set pairs {}
+    set used  {}
+    foreach count $ratio {
+        lappend pairs [expr {$count / 2}]
+        lappend used 0
+    }
+    set half [tcl::mathop::+ 0 {*}$pairs]
+    set order {}
+    for {set step 1} {$step <= $half} {incr step} {
+        set best [tiles::most_short $pairs $used $step $half]
+        lset used $best [expr {[lindex $used $best] + 1}]
+        lappend order [expr {$best + 1}]
+    }
+    return $order
 }
 
 # The device furthest behind an even share of places at a step, of those
@@ -126,23 +131,16 @@ proc tiles::mirror_places {command ratio rows} {
     }
 
     # Pairs by largest shortfall
-    set pairs {}
-    set used {}
-    foreach count $ratio {
-        lappend pairs [expr {$count / 2}]
-        lappend used 0
-    }
-    set half [tcl::mathop::+ 0 {*}$pairs]
-    set step 0
+    set order [tiles::pair_order $ratio]
+    set step  0
     for {set index 0} {2 * $index + 1 < $total} {incr index} {
         if {[lindex $places $index] ne ""} {
             continue
         }
+        set device [lindex $order $step]
+        lset places $index $device
+        lset places [expr {$total - 1 - $index}] $device
         incr step
-        set best [tiles::most_short $pairs $used $step $half]
-        lset used $best [expr {[lindex $used $best] + 1}]
-        lset places $index [expr {$best + 1}]
-        lset places [expr {$total - 1 - $index}] [expr {$best + 1}]
     }
 
     # Centre place
