@@ -282,6 +282,53 @@ proc draw_res {name dummy} {
 }
 
 # ============================================================================
+# Resistor segments, n-diffusion of W = 0.42 um
+# ============================================================================
+# The body is ndiffres of 25.00 um between two ndiff contact ends of 1.50 um,
+# all 0.42 um wide. Magic extracts l as the drawn body, the length that the
+# kit's model takes. Each end carries a column of diffusion contacts under
+# its pin. The dummy's tap is low-voltage psubdiff, like the body, and lies
+# 0.48 um from it.
+
+proc draw_res_nd {name dummy} {
+    start_leaf $name
+    set centre [expr {$dummy ? 1.38 : 0.46}]
+    set left   [expr {$centre - 0.21}]
+    set right  [expr {$centre + 0.21}]
+
+    # Body and contact ends
+    paint_box ndiff    $left 0.26  $right 1.76
+    paint_box ndiffres $left 1.76  $right 26.76
+    paint_box ndiff    $left 26.76 $right 28.26
+
+    # End pads
+    foreach {y0 y1} {0.32 1.70 26.82 28.20} {
+        set x0 [expr {$centre - 0.085}]
+        set x1 [expr {$centre + 0.085}]
+        paint_box ndiffc $x0 [expr {$y0 + 0.06}] $x1 [expr {$y1 - 0.06}]
+        paint_box locali $x0 [expr {$y0 - 0.02}] $x1 [expr {$y1 + 0.02}]
+        paint_box viali  $x0 [expr {$y0 + 0.06}] $x1 [expr {$y1 - 0.06}]
+        paint_box metal1 [expr {$centre - 0.115}] $y0 [expr {$centre + 0.115}] $y1
+    }
+
+    if {$dummy} {
+        # Tap column, tied to both ends
+        paint_box psubdiff     0.23  0.26 0.69  28.26
+        paint_box psubdiffcont 0.375 0.38 0.545 28.14
+        paint_box locali       0.23  0.30 0.69  28.22
+        paint_box viali        0.375 0.38 0.545 28.14
+        paint_box metal1       0.23  0.32 0.69  28.20
+        paint_box metal1       0.23  0.32 1.495 1.70
+        paint_box metal1       0.23  26.82 1.495 28.20
+        label_box B metal1 0.23 0.32 0.69 28.20
+    } else {
+        label_box R0 metal1 0.345 0.32  0.575 1.70
+        label_box R1 metal1 0.345 26.82 0.575 28.20
+    }
+    save_leaf $name
+}
+
+# ============================================================================
 # Leaves
 # ============================================================================
 
@@ -299,4 +346,6 @@ draw_cap cap_unit       0
 draw_cap cap_unit_dummy 1
 draw_res res_seg       0
 draw_res res_seg_dummy 1
+draw_res_nd res_nd       0
+draw_res_nd res_nd_dummy 1
 quit -noprompt

@@ -182,6 +182,7 @@ dict set leaf::table res_seg {
     device   sky130_fd_pr__res_xhigh_po_0p35
     w        0.35
     l        5
+    ring     psub
     size     {0.92 9.43}
     pins     {R0 {metal1 {0.345 0.46 0.575 1.84}}
               R1 {metal1 {0.345 7.59 0.575 8.97}}}
@@ -195,4 +196,39 @@ dict set leaf::table res_seg_dummy {
     l        5
     size     {1.84 9.43}
     pins     {B {metal1 {0.23 0.46 0.69 8.97}}}
+}
+
+# One n-diffusion body of W = 0.42 um and L = 25 um between two contact
+# ends of 1.50 um, all as wide as the body. Magic extracts l as the drawn
+# body, which is the length that the kit's model takes. The body sits in
+# the p substrate, so its ring is psub. The pins R0 (bottom end) and R1 (top
+# end) sit on x 0.46, the body's centre line.
+# Every contact end is n-diffusion, which must lie within 15 um of a p-tap
+# (LU.2). In a string of more than one row the ends of the inner rows lie
+# far from the ring, so the dummies' tap columns must reach them, 15
+# segments from either side. A row therefore holds at most 29 segments, the
+# largest odd count of the 30 they reach.
+# The dummy ties both ends to a p-tap column on x 0.46, at its left, as
+# res_seg_dummy does, with its body on x 1.38.
+
+dict set leaf::table res_nd {
+    kind        res
+    device      sky130_fd_pr__res_generic_nd
+    w           0.42
+    l           25
+    ring        psub
+    longest_row 29
+    size        {0.92 28.52}
+    pins        {R0 {metal1 {0.345 0.32 0.575 1.70}}
+                 R1 {metal1 {0.345 26.82 0.575 28.20}}}
+    dummy       res_nd_dummy
+}
+
+dict set leaf::table res_nd_dummy {
+    kind     dummy
+    device   sky130_fd_pr__res_generic_nd
+    w        0.42
+    l        25
+    size     {1.84 28.52}
+    pins     {B {metal1 {0.23 0.32 0.69 28.20}}}
 }

@@ -132,6 +132,33 @@ dict for {leaf facts} $leaf::table {
     }
 }
 
+# An n-diffusion leaf or its dummy has one body of the table's W by L, up
+# the leaf, between two contact ends. Magic extracts l as that body.
+
+dict for {leaf facts} $leaf::table {
+    if {![dict exists $facts device] || [dict get $facts device] ne "sky130_fd_pr__res_generic_nd"} {
+        continue
+    }
+    test leaves-$leaf-body "leaf/$leaf.mag has one n-diffusion body of W by L as the table gives" -body {
+        set mag [tests::read_mag [file join $committed $leaf.mag]]
+        set bodies [tests::rects_of $mag {^ndiffres$}]
+        set ends [tests::rects_of $mag {^ndiff$}]
+        if {[llength $bodies] != 1} {
+            return "[llength $bodies] body shapes"
+        }
+        lassign [lindex $bodies 0] x0 y0 x1 y1
+        set touching 0
+        foreach end $ends {
+            lassign $end ex0 ey0 ex1 ey1
+            if {$ex0 == $x0 && $ex1 == $x1 && ($ey1 == $y0 || $ey0 == $y1)} {
+                incr touching
+            }
+        }
+        list [expr {($x1 - $x0) == [tests::steps [dict get $facts w]]}] \
+             [expr {($y1 - $y0) == [tests::steps [dict get $facts l]]}] $touching
+    } -result {1 1 2}
+}
+
 test leaves-committed-untouched {a repaint into LEAF_OUT leaves the committed files as they were} -body {
     repaint
     set changed {}
