@@ -23,8 +23,8 @@ proc core_ports {name} {
 
 # Device lines of the kit resistor, split into segments (ends on two nets)
 # and dummies (ends and body all on B).
-proc resistor_lines {name} {
-    set device [dict get $leaf::table res_seg device]
+proc resistor_lines {name {leaf res_seg}} {
+    set device [dict get $leaf::table $leaf device]
     set segments {}
     set dummies {}
     set other {}
@@ -43,8 +43,8 @@ proc resistor_lines {name} {
 # Walks the string from A, one segment at a time, and returns each net with
 # the number of segments between A and it. A net reached twice or a segment
 # left over is reported.
-proc walk_string {name} {
-    set segments [dict get [resistor_lines $name] segments]
+proc walk_string {name {leaf res_seg}} {
+    set segments [dict get [resistor_lines $name $leaf] segments]
     set counts [dict create A 0]
     set net A
     set step 0
@@ -115,9 +115,10 @@ proc uses_of {name} {
 # right: a segment as its column, counted from 1 past the left dummy's place
 # in the first row, and a dummy as L or R with the column it abuts. A dummy
 # on the right must be mirrored and one on the left must not.
-proc layout_rows {name} {
-    set width [lindex [dict get $leaf::table res_seg size] 0]
-    set dummy_width [lindex [dict get $leaf::table res_seg_dummy size] 0]
+proc layout_rows {name {segment_leaf res_seg}} {
+    set dummy [dict get $leaf::table $segment_leaf dummy]
+    set width [lindex [dict get $leaf::table $segment_leaf size] 0]
+    set dummy_width [lindex [dict get $leaf::table $dummy size] 0]
     set rows [dict create]
     foreach use [uses_of $name] {
         lassign $use cell a x y
@@ -128,11 +129,11 @@ proc layout_rows {name} {
         set row {}
         foreach leaf [lsort -real -index 2 [dict get $rows $y]] {
             lassign $leaf cell a x
-            if {$cell eq "res_seg" && $a == 1} {
+            if {$cell eq $segment_leaf && $a == 1} {
                 lappend row [expr {round(($x - $dummy_width) / $width) + 1}]
-            } elseif {$cell eq "res_seg_dummy" && $a == 1} {
+            } elseif {$cell eq $dummy && $a == 1} {
                 lappend row L[expr {round($x / $width) + 1}]
-            } elseif {$cell eq "res_seg_dummy" && $a == -1} {
+            } elseif {$cell eq $dummy && $a == -1} {
                 lappend row R[expr {round(($x - 2 * $dummy_width) / $width)}]
             } else {
                 lappend row "$cell $a"
@@ -374,6 +375,136 @@ test res_array-one-past-library-limit {one segment past the library's limit fail
 } -result [list {TILES -segments} "tiles::res_array: bad -segments: at most [expr {$tiles::res_rows * 43}] segments ($tiles::res_rows rows of 43), not [expr {$tiles::res_rows * 43 + 1}]" {nothing written}]
 
 # ============================================================================
+# n-diffusion leaf
+# ============================================================================
+# The shaper's R_in is a string of res_nd leaves. The leaf holds a row to 29
+# segments, so that the dummies' taps reach every contact end (LU.2).
+
+set nd_device [dict get $leaf::table res_nd device]
+set built(res_test_nd) [tiles::res_array res_test_nd -leaf res_nd -segments 4 -taps {1 2 3}]
+
+test res_array-nd-netlist {the res_nd string of 4 is four n-diffusion segments from A through T1 to T3 to Z, and two dummies} -body {
+    set lines [resistor_lines res_test_nd res_nd]
+    list [lmap line [dict get $lines segments] {lrange $line 1 end}] \
+        [lmap line [dict get $lines dummies] {lrange $line 1 end}] \
+        [dict get $lines other] [core_ports res_test_nd]
+} -result [list \
+    [list "A T1 B $nd_device L=25 W=0.42" "T1 T2 B $nd_device L=25 W=0.42" \
+          "T2 T3 B $nd_device L=25 W=0.42" "T3 Z B $nd_device L=25 W=0.42"] \
+    [list "B B B $nd_device L=25 W=0.42" "B B B $nd_device L=25 W=0.42"] \
+    {} {A T1 T2 T3 Z B}]
+
+test res_array-nd-device {res_nd is the kit's n-diffusion resistor of W = 0.42 um and L = 25 um} -body {
+    dict with leaf::table res_nd {
+        list $device $w $l
+    }
+} -result {sky130_fd_pr__res_generic_nd 0.42 25}
+
+test res_array-nd-no-multiplier {no line of the res_nd string carries m=} -body {
+    set text [tests::read_text [file join $tiles::build spice res_test_nd.spice]]
+    lsearch -all -inline -regexp [split $text "\n"] {(?i)(^|\s)m\s*=}
+} -result {}
+
+test res_array-nd-layout {the res_nd string's layout is one row of four res_nd leaves between res_nd_dummy leaves} -body {
+    layout_rows res_test_nd res_nd
+} -result [rows_from_first_column {4}]
+
+test res_array-nd-manifest {the res_nd string's manifest names its psub ring} -body {
+    list [dict get $built(res_test_nd) ring] \
+        [tests::read_text [file join $tiles::build manifest res_test_nd.tcl]]
+} -result [list psub "name res_test_nd\nring psub\n"]
+
+test res_array-nd-default-leaf {without -leaf the array is res_seg, as before the option} -body {
+    set lines [resistor_lines res_test_short res_seg]
+    list [llength [dict get $lines segments]] [llength [dict get $lines other]]
+} -result {4 0}
+
+test res_array-nd-row-limit {res_nd rows hold 29 segments and res_seg rows still 43} -body {
+    list [tiles::res_row_limit res_nd] [tiles::res_row_limit res_seg] [tiles::res_row_limit]
+} -result {29 43 43}
+
+foreach {segments counts} {
+    29  {29}
+    30  {15 15}
+    58  {29 29}
+    59  {21 21 17}
+} {
+    test res_array-nd-rows-$segments "$segments res_nd segments make rows of $counts" -body {
+        tiles::res_row_counts $segments res_nd
+    } -result $counts
+}
+
+test res_array-nd-one-past-row {30 res_nd segments, one past the row, build in two rows of 15 from column 1} -body {
+    set folder [tests::folder nd_rows]
+    set saved $tiles::build
+    set tiles::build $folder
+    set code [catch {tiles::res_array res_test_nd_rows -leaf res_nd -segments 30 -taps {15}} result]
+    set tiles::build $saved
+    if {$code} {
+        return "refused: $result"
+    }
+    set tiles::build $folder
+    set rows [layout_rows res_test_nd_rows res_nd]
+    set tiles::build $saved
+    set rows
+} -result [rows_from_first_column {15 15}]
+
+test res_array-nd-largest-builds {with one row allowed, a res_nd string of 29 segments builds} -setup {
+    set saved_rows $tiles::res_rows
+    set tiles::res_rows 1
+} -body {
+    set folder [tests::folder nd_largest]
+    set saved $tiles::build
+    set tiles::build $folder
+    set code [catch {tiles::res_array res_test_nd_largest -leaf res_nd -segments 29 -taps {1 28 29}} result]
+    set tiles::build $saved
+    expr {$code ? "refused: $result" : [list [llength [lindex [dict get $result order] 0]] [tests::files_under $folder]]}
+} -cleanup {
+    set tiles::res_rows $saved_rows
+} -result [list 31 {mag mag/res_test_nd_largest.mag manifest manifest/res_test_nd_largest.tcl spice spice/res_test_nd_largest.spice}]
+
+test res_array-nd-one-past-fails {with one row allowed, a res_nd string of 30 segments fails} -setup {
+    set saved_rows $tiles::res_rows
+    set tiles::res_rows 1
+} -body {
+    tests::rejected {tiles::res_array res_test_past -leaf res_nd -segments 30 -taps {1}}
+} -cleanup {
+    set tiles::res_rows $saved_rows
+} -result {{TILES -segments} {tiles::res_array: bad -segments: at most 29 segments (1 rows of 29), not 30} {nothing written}}
+
+test res_array-nd-one-past-library-limit {one res_nd segment past the library's limit fails} -body {
+    set most [expr {$tiles::res_rows * 29}]
+    tests::rejected [list tiles::res_array res_test_past -leaf res_nd -segments [expr {$most + 1}] -taps {1}]
+} -result [list {TILES -segments} "tiles::res_array: bad -segments: at most [expr {$tiles::res_rows * 29}] segments ($tiles::res_rows rows of 29), not [expr {$tiles::res_rows * 29 + 1}]" {nothing written}]
+
+# ---- Wrong leaves -------------------------------------------------------------
+
+foreach {label leaf} {
+    mos     nfet_m
+    dummy   res_nd_dummy
+    tap     ptap_seg
+    unknown nokit
+    empty   {}
+} {
+    test res_array-bad-leaf-$label "-leaf '$leaf' fails on -leaf and writes nothing" -body {
+        tests::rejected [list tiles::res_array res_test_bad -leaf $leaf -segments 4 -taps {1}]
+    } -result {{TILES -leaf} {tiles::res_array: bad -leaf: a resistor leaf (res_seg, res_nd)} {nothing written}}
+}
+
+test res_array-bad-leaf-before-segments {a wrong leaf is named before a wrong segment count} -body {
+    tests::rejected {tiles::res_array res_test_bad -leaf nokit -segments 0 -taps {1}}
+} -result {{TILES -leaf} {tiles::res_array: bad -leaf: a resistor leaf (res_seg, res_nd)} {nothing written}}
+
+test res_array-bad-leaf-off-grid {a resistor leaf whose size is off the grid fails on -leaf} -setup {
+    set saved_size [dict get $leaf::table res_nd size]
+    dict set leaf::table res_nd size {0.92 28.50}
+} -body {
+    tests::rejected {tiles::res_array res_test_bad -leaf res_nd -segments 4 -taps {1}}
+} -cleanup {
+    dict set leaf::table res_nd size $saved_size
+} -result {{TILES -leaf} {tiles::res_array: bad -leaf: a leaf whose size is whole grid steps of 0.23 um, not 0.92 x 28.50} {nothing written}}
+
+# ============================================================================
 # Bad parameters
 # ============================================================================
 
@@ -406,7 +537,7 @@ test res_array-missing-segments {an array without -segments is refused} -body {
 
 test res_array-unknown-option {an unknown array option is refused} -body {
     tests::rejected {tiles::res_array res_test_bad -segments 4 -taps {1} -rows 2}
-} -result {{TILES -rows} {tiles::res_array: bad -rows: one of -segments, -taps} {nothing written}}
+} -result {{TILES -rows} {tiles::res_array: bad -rows: one of -segments, -taps, -leaf} {nothing written}}
 
 test res_array-bad-name {an array name that is no identifier is refused} -body {
     tests::rejected {tiles::res_array res-array -segments 4 -taps {1}}
@@ -418,7 +549,7 @@ test res_array-bad-name {an array name that is no identifier is refused} -body {
 # A cell named as a leaf would replace that leaf in Magic's memory, so these
 # cases run last.
 
-foreach leaf {res_seg res_seg_dummy ptap_seg} {
+foreach leaf {res_seg res_seg_dummy res_nd res_nd_dummy ptap_seg} {
     test res_array-name-of-leaf-$leaf "an array named $leaf is refused" -body {
         tests::rejected [list tiles::res_array $leaf -segments 4 -taps {1}]
     } -result [list {TILES NAME} "tiles::res_array: bad NAME: a name that no leaf cell has ('$leaf' is a leaf)" {nothing written}]

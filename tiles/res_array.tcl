@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# res_array.tcl   tapped string of xhigh_po segments with dummy ends
+# res_array.tcl   tapped string of resistor segments with dummy ends
 # ----------------------------------------------------------------------------
 
 namespace eval tiles {
@@ -10,21 +10,26 @@ namespace eval tiles {
 # Rows
 # ============================================================================
 # The longest row is the largest odd count that fits tiles::columns beside
-# the two dummies, which take two columns each. Every row but the last holds
-# the same odd count, so that each of those rows ends at its top edge, right
-# under the start of the next row.
+# the two dummies, which take two columns each, and the leaf's own longest
+# row where the table gives one. Every row but the last holds the same odd
+# count, so that each of those rows ends at its top edge, right under the
+# start of the next row.
 
-proc tiles::res_row_limit {} {
+proc tiles::res_row_limit {{leaf res_seg}} {
     variable columns
     set limit [expr {$columns - 4}]
+    set facts [tiles::leaf $leaf]
+    if {[dict exists $facts longest_row]} {
+        set limit [expr {min($limit, [dict get $facts longest_row])}]
+    }
     if {$limit % 2 == 0} {
         incr limit -1
     }
     return $limit
 }
 
-proc tiles::res_row_counts {segments} {
-    set limit [tiles::res_row_limit]
+proc tiles::res_row_counts {segments {leaf res_seg}} {
+    set limit [tiles::res_row_limit $leaf]
     set rows [expr {($segments + $limit - 1) / $limit}]
     if {$rows == 1} {
         return [list $segments]
@@ -68,7 +73,23 @@ proc tiles::res_places {counts} {
 }
 
 # ============================================================================
-# tiles::res_array NAME -segments N -taps {t1 t2 ...}
+# Leaf
+# ============================================================================
+
+proc tiles::check_res_leaf {command leaf} {
+    set res_leaves {}
+    dict for {key facts} $leaf::table {
+        if {[dict get $facts kind] eq "res"} {
+            lappend res_leaves $key
+        }
+    }
+    if {$leaf ni $res_leaves} {
+        tiles::fail $command -leaf "a resistor leaf ([join $res_leaves {, }])"
+    }
+}
+
+# ============================================================================
+# tiles::res_array NAME -segments N -taps {t1 t2 ...} -leaf res_seg|res_nd
 # ============================================================================
 # Ports A, T1 to Tk, Z and the body B. Each of A, the taps and Z has a
 # metal2 track across the whole array, in the channel under or over the row
@@ -81,18 +102,25 @@ proc tiles::res_array {name args} {
     variable res_rows
     set command "tiles::res_array"
     tiles::check_name $command $name
-    set options [tiles::options $command $args {-segments "" -taps ""} {-segments -taps}]
+    set options [tiles::options $command $args \
+        {-segments "" -taps "" -leaf res_seg} {-segments -taps}]
     set segments [dict get $options -segments]
     set taps [dict get $options -taps]
+    set segment_leaf [dict get $options -leaf]
+
+    # Leaf, which sets the longest row
+    tiles::check_res_leaf $command $segment_leaf
+    tiles::check_leaf_grid $command $segment_leaf
+    set row_limit [tiles::res_row_limit $segment_leaf]
 
     # Segment count, in decimal: Tcl reads 010 as octal and 0x10 as hexadecimal.
-    set most [expr {$res_rows * [tiles::res_row_limit]}]
+    set most [expr {$res_rows * $row_limit}]
     if {![regexp {^[1-9][0-9]*$} $segments]} {
         tiles::fail $command -segments "a whole number from 1 to $most in decimal, not '$segments'"
     }
     if {$segments > $most} {
         tiles::fail $command -segments \
-            "at most $most segments ($res_rows rows of [tiles::res_row_limit]), not $segments"
+            "at most $most segments ($res_rows rows of $row_limit), not $segments"
     }
 
     # Taps
@@ -116,14 +144,13 @@ proc tiles::res_array {name args} {
     }
 
     # Leaves and rows
-    set segment_leaf res_seg
     set dummy_leaf [dict get [tiles::leaf $segment_leaf] dummy]
     lassign [dict get [tiles::leaf $segment_leaf] size] width height
     set dummy_width [lindex [dict get [tiles::leaf $dummy_leaf] size] 0]
     lassign [tiles::leaf_pin $segment_leaf R0] pin_x0 bottom_y0 pin_x1 bottom_y1
     lassign [tiles::leaf_pin $segment_leaf R1] - top_y0 - top_y1
     set pin_x [expr {($pin_x0 + $pin_x1) / 2.0}]
-    set counts [tiles::res_row_counts $segments]
+    set counts [tiles::res_row_counts $segments $segment_leaf]
     set rows [llength $counts]
     set row_length [lindex $counts 0]
     set places [tiles::res_places $counts]
@@ -333,9 +360,10 @@ proc tiles::res_array {name args} {
     }
     set spice [tiles::netlist::subckt $name $port_names $lines $comments]
 
+    set ring [dict get [tiles::leaf $segment_leaf] ring]
     set bbox [list 0 0 $total $top]
-    set result [tiles::finish $name $bbox $ports $spice psub]
+    set result [tiles::finish $name $bbox $ports $spice $ring]
     dict set result order $order
-    dict set result ring psub
+    dict set result ring $ring
     return $result
 }

@@ -16,12 +16,12 @@ whole.
 The primitives built today are the guard ring (`tiles::ring`), the
 interdigitated current mirror in one or more rows (`tiles::mirror`), the
 common-centroid pair (`tiles::pair`), the MIM capacitor array
-(`tiles::cap_array`) and the xhigh_po resistor string with taps
-(`tiles::res_array`). The CSA's reset element and its pole-zero copy
-(reset_csa) are built. The channel's charge-sensitive preamplifier stands
-on its schematic, schematics/csa.spice, with its noise and step benches, and
-the rest of the channel follows. signoff/pending lists every part that is
-not built or not met.
+(`tiles::cap_array`) and the resistor string with taps
+(`tiles::res_array`) of xhigh_po or n-diffusion leaves. The CSA's reset
+element and its pole-zero copy (reset_csa) are built. The channel's
+charge-sensitive preamplifier stands on its schematic, schematics/csa.spice,
+with its noise and step benches, and the rest of the channel follows.
+signoff/pending lists every part that is not built or not met.
 
 ## 2. Set-up and use
 
