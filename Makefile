@@ -13,7 +13,8 @@ PYTHON_EXE ?= python3
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large \
               pair_input pair_small pair_large reset_csa \
               cap_csa cap_shaper cap_small cap_large \
-              res_shaper res_small res_large
+              res_shaper res_small res_large \
+              res_nd_small res_nd_large
 
 LIBRARY    := $(wildcard tiles/*.tcl) $(wildcard leaf/*.tcl) $(wildcard leaf/*.mag) \
               blocks/primitives.tcl blocks/build_primitive.tcl

@@ -91,3 +91,17 @@ dict set primitives res_large {
     tiles::res_array res_large_core -segments 32 -taps {8 16 24}
     tiles::ring      res_large -around res_large_core -kind psub
 }
+
+# ---- n-diffusion arrays ----------------------------------------------------
+# Strings of res_nd, the leaf of the shaper's R_in and, in pairs, of its
+# R_i (sizing report, section 4), and of the bias resistor. res_nd_small
+# and res_nd_large are a small and a large size.
+
+dict set primitives res_nd_small {
+    tiles::res_array res_nd_small_core -leaf res_nd -segments 4 -taps {1 2 3}
+    tiles::ring      res_nd_small -around res_nd_small_core -kind psub
+}
+dict set primitives res_nd_large {
+    tiles::res_array res_nd_large_core -leaf res_nd -segments 32 -taps {8 16 24}
+    tiles::ring      res_nd_large -around res_nd_large_core -kind psub
+}

@@ -434,9 +434,12 @@ tests/sizing.test.
        leaves the kit's card by more than 0.5 %. The runs iso_fed and
        iso_held keep the failing cases (report, section 9). The tests
        sizing-nd-hand, sizing-nd-flat, sizing-nd-cards-garbled and
-       sizing-integrator-ladder cover it. The res_nd leaf and its rows
-       come with the bias in step 6, held by ``unbuilt:leaf_cells`` and
-       ``unbuilt:csa``.
+       sizing-integrator-ladder cover it. The res_nd leaf and the strings
+       res_nd_small and res_nd_large are built, with their tap and series
+       ratio rows in the primitives' sign-off and the test
+       res_nd_bench-hand-segment. Their mismatch rows cannot be measured,
+       because the kit gives res_generic_nd no mismatch. The bias resistor
+       comes with the bias, held by ``unbuilt:csa``.
    * - G3
      - At the high R and C corner the chip's RC factor is 1.411 at -40 C,
        but ngspice, which leaves xhigh_po flat, sees 1.272. A trim search

@@ -134,6 +134,41 @@ proc sizing::kit::nd_cards {} {
     return [list $tc1 $tc2 $tref]
 }
 
+# Sheet resistance of the n-diffusion resistor at the nominal R corner, in
+# ohm a square, and its electrical widening over the drawn width at a MOS
+# process, in um, both with corner_factor = 1. The kit's rndiff model takes
+# the width less twice dw, and dw is -(sw_activecd + nfom_dw / 2), so the
+# widening is 2 sw_activecd + nfom_dw, which moves with the FET corner.
+proc sizing::kit::nd_sheet {process} {
+    if {$process ni {tt ff ss sf fs}} {
+        sizing::fail "process: expected tt, ff, ss, sf or fs, got '$process'"
+    }
+    set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    lassign [resistor_models] file text
+    if {![regexp {\.model rndiff r [^\n]*rsh = \{sw_rdn\} dw = \{"-sw_activecd-nfom_dw/2"\}} $text]
+        || ![regexp "\\+\\s*nfom_dw\\s*=\\s*($number)u\\s" $text -> nfom_dw]} {
+        sizing::fail "$file: no n-diffusion sheet and width in a form the sizing reads"
+    }
+    set continuous [file join [models] continuous]
+    set values [dict create]
+    foreach {name part} [list sw_rdn parameters_res_nom.spice sw_activecd parameters_fet_$process.spice] {
+        set path [file join $continuous $part]
+        if {![file readable $path]} {
+            sizing::fail "kit model file $path is missing"
+        }
+        set handle [open $path r]
+        set parameters [read $handle]
+        close $handle
+        if {![regexp "\\.param\\s+$name\\s*=\\s*\\{($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\}" \
+                $parameters -> base step]} {
+            sizing::fail "$path: no $name in a form the sizing reads"
+        }
+        dict set values $name [expr {$base + $step}]
+    }
+    set widening [expr {2 * [dict get $values sw_activecd] * 1e6 + $nfom_dw}]
+    return [list [dict get $values sw_rdn] $widening]
+}
+
 # ============================================================================
 # Decks
 # ============================================================================

@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* res_nd_errors_rising.sp   ideal n-diffusion strings, least error first
+* ----------------------------------------------------------------------------
+* Stand-ins for the n-diffusion arrays in the res_nd bench, in kOhm. The
+* resistance from A to tap k is tk (1 + e) of the string. The errors e, in
+* %, are -2, +1, +3 (res_nd_small, 4 kOhm in all) and -1, +0.5, +2
+* (res_nd_large). res_nd_large is 31.68 kOhm, 1 % under 8 times
+* res_nd_small.
+
+.subckt res_nd_small A T1 T2 T3 Z B
+R1 A  T1 0.98k
+R2 T1 T2 1.04k
+R3 T2 T3 1.07k
+R4 T3 Z  0.91k
+.ends res_nd_small
+
+.subckt res_nd_large A T1 T2 T3 Z B
+R1 A  T1 7.8408k
+R2 T1 T2 8.0784k
+R3 T2 T3 8.3160k
+R4 T3 Z  7.4448k
+.ends res_nd_large

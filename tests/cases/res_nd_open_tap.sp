@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* res_nd_open_tap.sp   ideal n-diffusion strings, res_nd_small's T2 open
+* ----------------------------------------------------------------------------
+* Stand-ins for the n-diffusion arrays in the res_nd bench, in kOhm, with
+* every tap exact and res_nd_large 8 times res_nd_small. res_nd_small's T2
+* reaches nothing inside the string, so ngspice drops that node and the
+* bench cannot read its ratio.
+
+.subckt res_nd_small A T1 T2 T3 Z B
+R1 A  T1 1k
+R2 T1 T3 2k
+R3 T3 Z  1k
+.ends res_nd_small
+
+.subckt res_nd_large A T1 T2 T3 Z B
+R1 A  T1 8k
+R2 T1 T2 8k
+R3 T2 T3 8k
+R4 T3 Z  8k
+.ends res_nd_large
