@@ -200,9 +200,11 @@ dict set leaf::table res_seg_dummy {
 
 # One n-diffusion body of W = 0.42 um and L = 25 um between two contact
 # ends of 1.50 um, all as wide as the body. Magic extracts l as the drawn
-# body, which is the length that the kit's model takes. The body sits in
-# the p substrate, so its ring is psub. The pins R0 (bottom end) and R1 (top
-# end) sit on x 0.46, the body's centre line.
+# body, which is the length that the kit's model takes. The extracted
+# segment also carries its two contact ends, 4.9 % of the body at tt, which
+# a sizing from the body alone leaves out. The body sits in the p
+# substrate, so its ring is psub. The pins R0 (bottom end) and R1 (top end)
+# sit on x 0.46, the body's centre line.
 # Every contact end is n-diffusion, which must lie within 15 um of a p-tap
 # (LU.2). In a string of more than one row the ends of the inner rows lie
 # far from the ring, so the dummies' tap columns must reach them, 15
