@@ -5,29 +5,20 @@ csa_step: charge gain, step and linearity of the CSA
 * The CSA drives an ideal virtual ground at PZ with the sizing report's C_s
 * and a noiseless R_s, as in the noise bench. Charges of 0.5, 1, 2, 6, 10,
 * 20, 40 and 60 keV follow each other 10 us apart, each as a 1.1 ns current
-* out of IN. Every element below but the CSA is a bench element.
+* out of IN. Every element below but the bias block and the CSA is a bench
+* element.
 
 * ---- Supplies and references ---------------------------------------------------
+* The bias block draws from its own supply, so VDD carries the CSA alone,
+* and the tail's current is sensed on its way from the bias to the CSA.
+* Vground is the shaper's virtual ground, a bench element.
 Vvdd           vdd           0             {vdd}
 Vbias          vdd_bias      0             {vdd}
-Vref           vref          0             1.6
-Vreset         vreset        0             1.8
+Vground        ground        0             1.6
 
-* ---- Bias references, as in the noise bench -----------------------------------
-Xtail_ref      bias_tail     bias_tail     vdd_bias  vdd_bias  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Itail_ref      bias_tail     0             2u
-Xsink_1        bias_sink     bias_sink     sink_1    0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_2        sink_1        bias_sink     sink_2    0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_3        sink_2        bias_sink     sink_3    0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_4        sink_3        bias_sink     sink_4    0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_5        sink_4        bias_sink     sink_5    0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_6        sink_5        bias_sink     sink_6    0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_7        sink_6        bias_sink     sink_7    0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_8        sink_7        bias_sink     0         0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Isink_ref      vdd_bias      bias_sink     2.875u
-Xcascode_top   bias_cascode  bias_cascode  cascode_mid 0       sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xcascode_bot   cascode_mid   cascode_mid   0         0         sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Icascode_ref   vdd_bias      bias_cascode  1u
+* ---- Bias block ----------------------------------------------------------------------
+Xbias          vdd_bias 0 bias_tail vref vreset bias_sink bias_cascode bias
+Vsense_tail    bias_tail     tail          0
 
 * ---- Detector ----------------------------------------------------------------------
 * Vileak carries ileak as a voltage, since the control section cannot read a
@@ -42,7 +33,7 @@ Vsense_in      in            csa_in        0
 Vsense_pz      csa_pz        pz            0
 
 * ---- Shaper's first stage, ideal ----------------------------------------------
-Efirst         first         vref          vref      pz        1e6
+Efirst         first         ground        ground    pz        1e6
 Cfirst         pz            first         249f
 Rfirst         pz            first         14.46meg  noisy=0
 
@@ -57,16 +48,23 @@ Iinject        in            0             pwl(0 0 1e-05 0 1.00001e-05 2.01177e-
 + 7e-05 0 7.00001e-05 1.60942e-06 7.00011e-05 1.60942e-06 7.00012e-05 0
 + 8e-05 0 8.00001e-05 2.41413e-06 8.00011e-05 2.41413e-06 8.00012e-05 0)
 
-Xcsa vdd 0 csa_in out csa_pz vref vreset bias_tail bias_sink bias_cascode csa
+Xcsa vdd 0 csa_in out csa_pz vref vreset tail bias_sink bias_cascode csa
 
-.nodeset v(in)=1.6 v(out)=2.4 v(pz)=1.6 v(first)=1.59
+.nodeset v(in)=1.6 v(out)=2.4 v(pz)=1.6 v(first)=1.59 v(vref)=1.6 v(vreset)=1.8
++ v(xbias.vbp)=2.2 v(xbias.vbn)=0.8 v(xbias.start)=0 v(xbias.vref_raw)=1.6
 
 .control
 set num_threads=1
 op
-let supply_ua = -i(Vvdd) * 1e6
+let supply_ua = (-i(Vvdd) + i(Vsense_tail)) * 1e6
+let tail_ua = i(Vsense_tail) * 1e6
+let output_ua = -i(Vvdd) * 1e6
+let bias_ua = (-i(Vbias) - i(Vsense_tail)) * 1e6
 let reset_error_pct = (-i(Vsense_in) / v(ileak_value) - 1) * 100
 echo "supply_ua = $&supply_ua"
+echo "tail_ua = $&tail_ua"
+echo "output_ua = $&output_ua"
+echo "bias_ua = $&bias_ua"
 echo "reset_error_pct = $&reset_error_pct"
 * The copies carry N times ileak into PZ at rest, which each window drops.
 set pz_rest = $&i(Vsense_pz)

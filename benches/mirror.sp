@@ -31,6 +31,30 @@ Iin_nlarge vdd in_nlarge 20u
 Vsense_nlarge hold_nlarge out_nlarge 0
 Ehold_nlarge hold_nlarge 0 in_nlarge 0 1
 
+* ---- Bias core pfet mirror: D1 the diode at 1 uA, D2 its copy --------------
+xcore_p vcore_p out_core_p vcore_p vdd vdd mirror_core_p
+Iin_core_p vcore_p 0 1u
+Vsense_core_p out_core_p hold_core_p 0
+Ehold_core_p hold_core_p 0 vcore_p 0 1
+
+* ---- Bias feed mirror: D2 taken as the diode at 1 uA, D1 the tail of 41 ----
+* The array has no diode of its own, since its gate is the filtered line, so
+* the bench ties its first single leaf as the input. Every other drain is
+* held at that leaf's voltage.
+xbias_p tail_p_d1 vbias_p tail_p_d3 tail_p_d4 tail_p_d5 vbias_p vdd vdd mirror_bias_p
+Iin_bias_p vbias_p 0 1u
+Vsense_bias_p1 tail_p_d1 hold_bias_p 0
+Vsense_bias_p3 tail_p_d3 hold_bias_p 0
+Vsense_bias_p4 tail_p_d4 hold_bias_p 0
+Vsense_bias_p5 tail_p_d5 hold_bias_p 0
+Ehold_bias_p hold_bias_p 0 vbias_p 0 1
+
+* ---- Bias nfet mirror: four leaves a side at 1 uA ---------------------------
+xbias_n vbias_n out_bias_n vbias_n 0 0 mirror_bias_n
+Iin_bias_n vdd vbias_n 1u
+Vsense_bias_n hold_bias_n out_bias_n 0
+Ehold_bias_n hold_bias_n 0 vbias_n 0 1
+
 .control
 set num_threads=1
 op
@@ -40,10 +64,24 @@ let error_nsmall = (i(Vsense_nsmall) / 5u - 1) * 100
 let error_nlarge = (i(Vsense_nlarge) / 20u - 1) * 100
 let gate_small = v(vdd) - v(in_small)
 let gate_large = v(vdd) - v(in_large)
+let error_core = (i(Vsense_core_p) / 1u - 1) * 100
+let error_tail = (i(Vsense_bias_p1) / (41 * 1u) - 1) * 100
+let error_feeds = vector(3)
+let error_feeds[0] = (i(Vsense_bias_p3) / 1u - 1) * 100
+let error_feeds[1] = (i(Vsense_bias_p4) / 1u - 1) * 100
+let error_feeds[2] = (i(Vsense_bias_p5) / 1u - 1) * 100
+let error_feeds_max = vecmax(error_feeds)
+let error_feeds_min = vecmin(error_feeds)
+let error_bias_n = (i(Vsense_bias_n) / 1u - 1) * 100
 echo "ratio_error_small_pct = $&error_small"
 echo "ratio_error_large_pct = $&error_large"
 echo "ratio_error_n11_small_pct = $&error_nsmall"
 echo "ratio_error_n11_large_pct = $&error_nlarge"
+echo "ratio_error_bias_core_pct = $&error_core"
+echo "ratio_error_bias_tail_pct = $&error_tail"
+echo "ratio_error_bias_feeds_max_pct = $&error_feeds_max"
+echo "ratio_error_bias_feeds_min_pct = $&error_feeds_min"
+echo "ratio_error_bias_n_pct = $&error_bias_n"
 echo "vsg_small_v = $&gate_small"
 echo "vsg_large_v = $&gate_large"
 .endc

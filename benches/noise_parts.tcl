@@ -43,7 +43,8 @@ proc noise_parts::totals {text} {
 
 # Part of one noise source at the output. MOS sources are named
 # onoise_total.m.PATH.SOURCE, resistors onoise_total_r.PATH_SOURCE and
-# diodes onoise_total_NAME_SOURCE.
+# diodes onoise_total_NAME_SOURCE. A bench that holds the channel as xdut
+# has its paths under xdut., which is dropped.
 # A device's own total, without a source, is skipped, since its sources
 # carry the same noise.
 proc noise_parts::part_of {name} {
@@ -51,6 +52,7 @@ proc noise_parts::part_of {name} {
         return parallel
     }
     if {[regexp {^onoise_total_r\.(\S+)_(thermal|1overf)$} $name -> path source]} {
+        regsub {^xdut\.} $path {} path
         if {![string match xcsa.* $path]} {
             return bias
         }
@@ -59,6 +61,7 @@ proc noise_parts::part_of {name} {
     if {![regexp {^onoise_total\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+\.(\w+)$} $name -> path source]} {
         return ""
     }
+    regsub {^xdut\.} $path {} path
     if {![string match xcsa.* $path]} {
         return bias
     }
@@ -84,7 +87,7 @@ proc noise_parts::split_parts {totals} {
         }
         dict set parts $part [expr {[dict get $parts $part] + $value}]
         incr counted
-        if {[string match onoise_total.m.xcsa.xpair.* $name]} {
+        if {[regexp {^onoise_total\.m\.(xdut\.)?xcsa\.xpair\.} $name]} {
             set pair [expr {$part eq "flicker" ? "pair_flicker" : "pair_series"}]
             dict set parts $pair [expr {[dict get $parts $pair] + $value}]
         }

@@ -26,11 +26,23 @@ xsmall a_small t1_small t2_small t3_small 0 0 res_nd_small
 VLARGE a_large 0 {vdd}
 xlarge a_large t1_large t2_large t3_large 0 0 res_nd_large
 
+* ---- Bias strings: res_bias 13, res_reference 62 with tap 4, res_reset 91 --
+VBIAS a_bias 0 {vdd}
+xbias a_bias 0 0 res_bias
+VREFERENCE a_reference 0 {vdd}
+xreference a_reference t1_reference 0 0 res_reference
+VRESET a_reset 0 {vdd}
+xreset a_reset 0 0 res_reset
+
 .control
 set num_threads=1
 let high_small = vector(3) * 0 + 1000
 let high_large = vector(3) * 0 + 1000
 let series_large = 1000
+let series_bias = 1000
+let series_reference = 1000
+let series_reset = 1000
+let tap_reference = 1000
 op
 
 * ---- Small ------------------------------------------------------------------
@@ -59,12 +71,26 @@ let low_large = high_large - 2000 * (high_large >= 1000)
 let max_large = vecmax(high_large)
 let min_large = vecmin(low_large)
 
+* ---- Bias strings -------------------------------------------------------------
+let r_bias = v(a_bias) / -i(vbias)
+let series_bias = (r_bias / (13 / 4 * r_small) - 1) * 100
+let r_reference = v(a_reference) / -i(vreference)
+let series_reference = (r_reference / (62 / 4 * r_small) - 1) * 100
+let r_reset = v(a_reset) / -i(vreset)
+let series_reset = (r_reset / (91 / 4 * r_small) - 1) * 100
+let ratio_reference_t1 = (v(a_reference) - v(t1_reference)) / v(a_reference)
+let tap_reference = (ratio_reference_t1 * 62 / 4 - 1) * 100
+
 * ---- Figures ----------------------------------------------------------------
 echo "tap_error_max_small_pct = $&max_small"
 echo "tap_error_min_small_pct = $&min_small"
 echo "tap_error_max_large_pct = $&max_large"
 echo "tap_error_min_large_pct = $&min_large"
 echo "series_error_large_pct = $&series_large"
+echo "series_error_bias_pct = $&series_bias"
+echo "series_error_reference_pct = $&series_reference"
+echo "series_error_reset_pct = $&series_reset"
+echo "tap_error_reference_pct = $&tap_reference"
 echo "segment_small_ohm = $&segment_small"
 echo "ratio_small_t1 = $&ratio_small_t1"
 echo "ratio_small_t2 = $&ratio_small_t2"

@@ -47,6 +47,27 @@ dict set primitives reset_csa {
     tiles::ring   reset_csa -around reset_csa_core -kind nwell
 }
 
+# ---- Bias mirrors ------------------------------------------------------------
+# mirror_core_p holds the bias reference's two pfets on the reference's own
+# gate. mirror_bias_p holds the CSA's tail of 41 leaves and the four 1 uA
+# feeds of the sink, cascode, VREF and VRESET lines on the filtered gate,
+# so every count but the tail's is 1 and the five devices share one row.
+# mirror_bias_n holds the core's nfet diode and the start-up sensor's
+# sink, four leaves each.
+
+dict set primitives mirror_core_p {
+    tiles::mirror mirror_core_p_core -leaf pfet_m -ratio {1 1}
+    tiles::ring   mirror_core_p -around mirror_core_p_core -kind nwell
+}
+dict set primitives mirror_bias_p {
+    tiles::mirror mirror_bias_p_core -leaf pfet_m -ratio {41 1 1 1 1}
+    tiles::ring   mirror_bias_p -around mirror_bias_p_core -kind nwell
+}
+dict set primitives mirror_bias_n {
+    tiles::mirror mirror_bias_n_core -leaf nfet_m -ratio {4 4}
+    tiles::ring   mirror_bias_n -around mirror_bias_n_core -kind psub
+}
+
 # ---- MIM capacitor arrays --------------------------------------------------
 # cap_csa holds Cf and the pole-zero network's 45 units (sizing report,
 # sections 3 and 7). cap_shaper holds two 2.00 pF capacitors, as the first
@@ -104,4 +125,24 @@ dict set primitives res_nd_small {
 dict set primitives res_nd_large {
     tiles::res_array res_nd_large_core -leaf res_nd -segments 32 -taps {8 16 24}
     tiles::ring      res_nd_large -around res_nd_large_core -kind psub
+}
+
+# ---- Bias resistors -----------------------------------------------------------
+# res_bias degenerates the bias reference's wide nfet, 13 res_nd leaves.
+# res_reference carries VREF's 1 uA from its pfet diode to VSS, with a tap
+# 58 segments up, the PTAT level that biases the filters' picoampere sinks.
+# res_reset carries VRESET's 1 uA below its own pfet diode. res_array needs
+# one tap, so res_bias and res_reset take their last segment's.
+
+dict set primitives res_bias {
+    tiles::res_array res_bias_core -leaf res_nd -segments 13 -taps {13}
+    tiles::ring      res_bias -around res_bias_core -kind psub
+}
+dict set primitives res_reference {
+    tiles::res_array res_reference_core -leaf res_nd -segments 62 -taps {4}
+    tiles::ring      res_reference -around res_reference_core -kind psub
+}
+dict set primitives res_reset {
+    tiles::res_array res_reset_core -leaf res_nd -segments 91 -taps {91}
+    tiles::ring      res_reset -around res_reset_core -kind psub
 }

@@ -3,24 +3,24 @@
 * ----------------------------------------------------------------------------
 * A folded cascode on pair_input. The input pair's drains fold into nfet
 * sinks of 23 uA a side, and 3 uA a side runs up through nfet cascodes into
-* a pfet mirror, so the cascode branches are the 6 uA output stage and the
-* CSA draws 46 uA in all. A telescopic cascode would leave its output near
-* 1.7 V at the hot corner, below the 2.2 V to 2.6 V at which the reset
-* element holds the CSA output, so the stage is folded. Its output, loaded
-* by the pole-zero network, is the dominant pole.
+* a pfet mirror, so the cascode branches are the output stage of about 6 uA
+* and the CSA draws about 46 uA in all. A telescopic cascode would leave its
+* output near 1.7 V at the hot corner, below the 2.2 V to 2.6 V at which
+* the reset element holds the CSA output, so the stage is folded. Its
+* output, loaded by the pole-zero network, is the dominant pole.
 *
-* The bias block is not built yet, so the gates of the tail, the sinks and
-* the cascodes, the pair's second input VREF and the reset gate VRESET are
-* ports that the bench feeds.
+* The bias block feeds the tail's current into TAIL from its pfet mirror,
+* and gives the gates of the sinks and cascodes, the pair's second input
+* VREF and the reset gate VRESET (schematics/bias.spice).
 
 .include "../build/spice/pair_input.spice"
 .include "../build/spice/reset_csa.spice"
 .include "../build/spice/cap_csa.spice"
 
-.subckt csa VDD VSS IN OUT PZ VREF VRESET BIAS_TAIL BIAS_SINK BIAS_CASCODE
+.subckt csa VDD VSS IN OUT PZ VREF VRESET TAIL BIAS_SINK BIAS_CASCODE
 
 * ---- Input pair, its n-well on the tail --------------------------------------
-Xpair      fold_a fold_b IN VREF tail tail pair_input
+Xpair      fold_a fold_b IN VREF TAIL TAIL pair_input
 
 * ---- Feedback and pole-zero network --------------------------------------------
 * The reset element and its 46 copies share gate and source, and their
@@ -91,28 +91,6 @@ Xgate_53 gate_52    gate_53    VSS sky130_fd_pr__res_xhigh_po_0p35 L=5 W=0.35
 Xgate_54 gate_53    gate_54    VSS sky130_fd_pr__res_xhigh_po_0p35 L=5 W=0.35
 Xgate_55 gate_54    gate_55    VSS sky130_fd_pr__res_xhigh_po_0p35 L=5 W=0.35
 Xgate_56 gate_55    reset_gate VSS sky130_fd_pr__res_xhigh_po_0p35 L=5 W=0.35
-
-* ---- Tail, 20 pfet_m leaves of 2 uA ---------------------------------------------
-Xtail_1  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_2  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_3  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_4  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_5  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_6  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_7  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_8  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_9  tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_10 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_11 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_12 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_13 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_14 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_15 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_16 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_17 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_18 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_19 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xtail_20 tail   BIAS_TAIL    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 
 * ---- Folding sinks, eight stacks of eight nfet_m leaves a side ----------------
 * Each side carries 23 uA at W/L = 1 and L = 16 um, so the sinks run in

@@ -17,26 +17,27 @@ if {![info exists env(PDK_ROOT)]} {
 # run folder of its own.
 
 set suites {
-    figures      tclsh
-    parameters   magic
-    order        magic
-    rows         magic
-    netlist      magic
-    ring         magic
-    grid         magic
-    leaves       tclsh
-    bench        tclsh
-    cap_array    magic
-    cap_bench    tclsh
-    sizing       tclsh
-    pair         magic
-    pair_bench   tclsh
-    res_array    magic
-    res_bench    tclsh
-    res_nd_bench tclsh
-    reset_bench  tclsh
-    csa_bench    tclsh
-    guard_rings  tclsh
+    figures       tclsh
+    parameters    magic
+    order         magic
+    rows          magic
+    netlist       magic
+    ring          magic
+    grid          magic
+    leaves        tclsh
+    bench         tclsh
+    cap_array     magic
+    cap_bench     tclsh
+    sizing        tclsh
+    pair          magic
+    pair_bench    tclsh
+    res_array     magic
+    res_bench     tclsh
+    res_nd_bench  tclsh
+    reset_bench   tclsh
+    csa_bench     tclsh
+    startup_bench tclsh
+    guard_rings   tclsh
 }
 
 # Resistor array

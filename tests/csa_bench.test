@@ -139,7 +139,7 @@ proc sim {bench ileak} {
 }
 
 proc noise_figure {ileak name} {
-    tests::figure [tests::read_text [file join [sim noise_csa $ileak] post.log]] $name
+    tests::figure [tests::read_text [file join [sim noise $ileak] post.log]] $name
 }
 
 proc step_figure {name} {
@@ -203,14 +203,14 @@ test csa-pair-flicker-hand {the pair's 1/f part is the sizing's within 15 %} -bo
 
 test csa-gain-hand {the peak per electron is N q / C_s times 1/e within 5 %} -body {
     set hand [expr {[sizing::pick copies] * $q / 249e-15 * exp(-1)}]
-    set gain [tests::figure [tests::read_text [file join [sim noise_csa 10p] run.log]] per_electron_v]
+    set gain [tests::figure [tests::read_text [file join [sim noise 10p] run.log]] per_electron_v]
     near $gain $hand [expr {0.05 * $hand}]
 } -result 1
 
 test csa-reset-share {the bench's reset share is the sizing's at tt within 0.005} -body {
-    set deck [tests::read_text [file join $tests::root benches noise_csa.sp]]
+    set deck [tests::read_text [file join $tests::root benches noise.sp]]
     if {![regexp {\.param reset_share = ([0-9.]+)} $deck -> share]} {
-        error "noise_csa.sp: no reset_share"
+        error "noise.sp: no reset_share"
     }
     near $share [dict get [sizing::pick reset_share] tt] 0.005
 } -result 1
@@ -236,5 +236,56 @@ test csa-rise-hand {the 10 % to 90 % rise is the sizing's within 60 %} -body {
 test csa-supply-hand {the supply current is the sizing's CSA line, 40 uA and 6 uA, within 1 %} -body {
     near [step_figure supply_ua] 46.0 0.46
 } -result 1
+
+# ============================================================================
+# Branch currents against the sizing's power table
+# ============================================================================
+# The step bench feeds the bias block and the CSA from supplies of their own
+# and senses the tail's current between them, so it prints the three
+# branches that the channel holds today. At tt each must lie within 5 % of
+# its line: the mirrors' ratios move by a few % with their drain voltages.
+# At 85 C and 3.465 V the table gives each line times the reference's rise
+# of 1.100, from absolute temperature over the n-diffusion, while the
+# simulated core, in moderate inversion, rises by about 1.14, so each must
+# lie within 10 % of the table's worst-point power over 3.465 V.
+
+proc power_row {branch} {
+    set report [tests::read_text [file join $tests::root sizing report.md]]
+    set rows [regexp -all -inline -line "^\\| $branch \\| (\[^|\]*) \\| (\[^|\]*) \\| (\[^|\]*) \\|" $report]
+    if {[llength $rows] != 4} {
+        error "the power table has no single row $branch"
+    }
+    return [lmap value [lrange $rows 1 end] {string trim $value}]
+}
+
+proc hot_step_figure {name} {
+    global hot_folder
+    if {![info exists hot_folder]} {
+        set out [file join $tests::run sim_hot]
+        if {[catch {exec signoff sim signoff/sdd_channel.toml csa_step --corner tt --schematic \
+                --samples 0 --at ileak=10p --at temp=85 --at vdd=3.465 --out $out -j 1 2>@1} output options]
+                && ![regexp {(?n)^row \S+, missed on the schematic} $output]} {
+            return -options $options $output
+        }
+        set folders [glob -nocomplain -type d [file join $out spec csa_step tt_*]]
+        if {[llength $folders] != 1} {
+            error "csa_step at 85 C and 3.465 V left [llength $folders] run folders"
+        }
+        set hot_folder [lindex $folders 0]
+    }
+    tests::figure [tests::read_text [file join $hot_folder run.log]] $name
+}
+
+foreach {branch figure} {csa_input tail_ua csa_output output_ua bias bias_ua} {
+    test csa-branch-$branch-tt "the $branch branch at tt is its line of the power table within 5 %" -body {
+        set line [lindex [power_row $branch] 0]
+        list [near [step_figure $figure] $line [expr {0.05 * $line}]] $line
+    } -result [list 1 [lindex [power_row $branch] 0]]
+
+    test csa-branch-$branch-hot "the $branch branch at 85 C and 3.465 V is the table's worst point within 10 %" -body {
+        set line [expr {[lindex [power_row $branch] 2] / 3.465}]
+        near [hot_step_figure $figure] $line [expr {0.1 * $line}]
+    } -result 1
+}
 
 tests::finish

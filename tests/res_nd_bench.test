@@ -53,7 +53,9 @@ proc bench_output {} {
 set figures {
     tap_error_max_small_pct    tap_error_min_small_pct
     tap_error_max_large_pct    tap_error_min_large_pct
-    series_error_large_pct
+    series_error_large_pct     series_error_bias_pct
+    series_error_reference_pct series_error_reset_pct
+    tap_error_reference_pct
 }
 
 # Each figure rounded to 1e-6 points, so that a zero carries no sign.
@@ -74,16 +76,17 @@ proc formatted {values} {
 # ============================================================================
 # Greatest and least tap error, series error
 # ============================================================================
-# The stand-ins put the same errors on the taps in both orders, and the
-# large string 1 % over and under 8 times the small one.
+# The stand-ins put the same errors on the taps in both orders, the large
+# string 1 % over and under 8 times the small one, and the bias strings
+# over and under their share of it.
 
 test res_nd_bench-falling {greatest error on the first tap and least on the last are found, and a string 1 % long} -body {
     figures_of [stub_output res_nd_errors_falling.sp]
-} -result [formatted {3 -2 2 -1 1}]
+} -result [formatted {3 -2 2 -1 1 1 0 0.5 2}]
 
 test res_nd_bench-rising {least error on the first tap and greatest on the last are found, and a string 1 % short} -body {
     figures_of [stub_output res_nd_errors_rising.sp]
-} -result [formatted {3 -2 2 -1 -1}]
+} -result [formatted {3 -2 2 -1 -1 -1 0 -0.5 -2}]
 
 test res_nd_bench-ratio-from-stub {a stand-in's ratio prints as its resistance from A over the string's} -body {
     format %.6f [tests::figure [stub_output res_nd_errors_falling.sp] ratio_small_t2]
@@ -99,7 +102,7 @@ test res_nd_bench-segment-from-stub {the small stand-in of 4 kOhm prints 1 kOhm 
 
 test res_nd_bench-open-tap {a tap with no node fails its string's two tap figures and leaves the rest} -body {
     figures_of [stub_output res_nd_open_tap.sp]
-} -result [formatted {1000 -1000 0 0 0}]
+} -result [formatted {1000 -1000 0 0 0 0 0 0 0}]
 
 test res_nd_bench-open-tap-ratio {the open tap's ratio prints no number} -body {
     catch {tests::figure [stub_output res_nd_open_tap.sp] ratio_small_t2} message options
@@ -108,7 +111,7 @@ test res_nd_bench-open-tap-ratio {the open tap's ratio prints no number} -body {
 
 test res_nd_bench-no-operating-point {with no operating point every figure prints as failing} -body {
     figures_of [stub_output res_nd_no_operating_point.sp]
-} -result [formatted {1000 -1000 1000 -1000 1000}]
+} -result [formatted {1000 -1000 1000 -1000 1000 1000 1000 1000 1000}]
 
 test res_nd_bench-no-operating-point-segment {with no operating point the segment prints no number} -body {
     catch {tests::figure [stub_output res_nd_no_operating_point.sp] segment_small_ohm} message options

@@ -5,6 +5,8 @@
 * resistance from A to tap k is tk (1 + e) of the string. The errors e, in
 * %, are +3, +1, -2 (res_nd_small, 4 kOhm in all) and +2, -1, +0.5
 * (res_nd_large). res_nd_large is 32.32 kOhm, 1 % over 8 times res_nd_small.
+* res_bias is 1 % over 13 / 4 times res_nd_small, res_reference's tap
+* 2 % long with its string exact, and res_reset 0.5 % over.
 
 .subckt res_nd_small A T1 T2 T3 Z B
 R1 A  T1 1.03k
@@ -19,3 +21,16 @@ R2 T1 T2 7.7568k
 R3 T2 T3 8.3628k
 R4 T3 Z  7.9588k
 .ends res_nd_large
+
+.subckt res_bias A Z B
+R1 A Z 13.13k
+.ends res_bias
+
+.subckt res_reference A T1 Z B
+R1 A  T1 4.08k
+R2 T1 Z  57.92k
+.ends res_reference
+
+.subckt res_reset A Z B
+R1 A Z 91.455k
+.ends res_reset

@@ -4,6 +4,7 @@
 * Stand-ins for the n-diffusion arrays in the res_nd bench, in kOhm, with
 * every tap exact. A 0 V source across res_nd_large meets the string's own
 * supply in a loop of voltage sources, so ngspice finds no operating point.
+* The bias strings are exact.
 
 .subckt res_nd_small A T1 T2 T3 Z B
 R1 A  T1 1k
@@ -19,3 +20,16 @@ R3 T2 T3 8k
 R4 T3 Z  8k
 Vloop A Z 0
 .ends res_nd_large
+
+.subckt res_bias A Z B
+R1 A Z 13k
+.ends res_bias
+
+.subckt res_reference A T1 Z B
+R1 A  T1 4k
+R2 T1 Z  58k
+.ends res_reference
+
+.subckt res_reset A Z B
+R1 A Z 91k
+.ends res_reset

@@ -5,6 +5,7 @@
 * every tap exact and res_nd_large 8 times res_nd_small. res_nd_small's T2
 * reaches nothing inside the string, so ngspice drops that node and the
 * bench cannot read its ratio.
+* The bias strings are exact.
 
 .subckt res_nd_small A T1 T2 T3 Z B
 R1 A  T1 1k
@@ -18,3 +19,16 @@ R2 T1 T2 8k
 R3 T2 T3 8k
 R4 T3 Z  8k
 .ends res_nd_large
+
+.subckt res_bias A Z B
+R1 A Z 13k
+.ends res_bias
+
+.subckt res_reference A T1 Z B
+R1 A  T1 4k
+R2 T1 Z  58k
+.ends res_reference
+
+.subckt res_reset A Z B
+R1 A Z 91k
+.ends res_reset
