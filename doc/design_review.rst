@@ -20,7 +20,8 @@ channel's circuit plan (sibling-tiles design review, section 4), and
 section 7 the findings on the sizing report for the shaper's noise, and
 section 8 those of the fresh review of the shaper's rules (Rules added to
 the channel's plan, section 5), and section 9 those of the fresh review of
-the reset gate's string and the shaper amplifiers' budget.
+the reset gate's string and the shaper amplifiers' budget. Section 10 has
+the findings on the bias block.
 
 Each row gives the failing case, the fix or the reason for none, and the test
 or run that covers it. Where nothing covers a finding yet, the row names the
@@ -759,3 +760,219 @@ at the cold corner, and stopped at five findings. None is mended yet.
      - Known and bounded. The row csa_rise allows 400 ns, and the test
        csa-rise-hand compares the two within 60 %. The extra delay moves
        the 3.6 us code's peak by about 1 %.
+
+10. Findings on the bias block
+------------------------------
+
+The bias block (schematics/bias.spice) was put in place of the benches'
+ideal bias references, with the channel's first schematic
+(schematics/sdd_channel.spice) and its supply, noise and start-up benches.
+The findings below come from ``signoff run signoff/primitives.toml`` and
+``signoff run signoff/sdd_channel.toml`` on the block as committed, and,
+where a finding says so, from ngspice runs of earlier forms of the block
+at tt outside the project's benches, whose decks are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 45
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Where it stands
+   * - L1
+     - With the block's first form, whose lines reached the CSA straight
+       from their diodes, the CSA's ENC through the ideal CR-RC was 54 e-
+       to 71 e- over the three corners, against 34 e- to 36 e- with ideal
+       references and the 38.2 e- of csa_enc (outside runs). A mirror of
+       ratio 41 copies its diode's noise 41 times into the tail, the sink
+       and cascode lines do the same into the folding sinks, and VREF's
+       noise counts as the CSA's own series noise. A linear filter of
+       100 MOhm into 10 pF still left 37.5 e- at tt, and one of 10 MOhm
+       57 e-.
+     - high
+     - Mended. Each of the pfet gate line, the sink line, the cascode line
+       and VREF reaches the CSA through a pfet pseudo resistor biased at
+       about 10 pA by a replica leaf, into 40 MIM units, with a bypass while
+       the reference starts. The diodes stay on their raw lines, since a
+       filter inside a diode's loop leaves the raw node at high impedance
+       and its noise couples through the filter's own capacitance. VRESET
+       has a string of its own, since the reset gate couples the CSA output
+       into it and, through a shared string, into VREF, which made the CSA
+       and the references oscillate at start-up in an outside run. The
+       signoff run reads 35.5 e-, 36.6 e- and 34.4 e- at tt, hot and cold.
+   * - L2
+     - The bias mirrors run their pfet leaves at 1 uA and their nfet leaves
+       at 0.25 uA, where one leaf mismatches by about 5 % at 1 sigma. Over
+       30 samples the core's two leaves read 22.5 % at 3 sigma against
+       12 %, the tail against one leaf 13.7 % against 10 %, a feed against
+       a feed 27.2 % against 12 %, and mirror_bias_n 14.3 % against 6 %.
+       The CSA's cascode branches carry the sinks' current less the tail's,
+       about 3 uA a side against 23 uA, so a sink feed 5 % off moves them
+       by a third.
+     - high
+     - Not mended. The references need more or longer leaves, which cost
+       current within the bias line of the power table. The rows
+       ``primitives:spec:mirror_mismatch_bias_*`` hold it, and the baseline
+       bench will judge its effect on the CSA.
+   * - L3
+     - The kit's res_generic_nd carries no mismatch term, so the res_nd
+       mismatch rows read the same on all 30 samples and signoff measures
+       no spread.
+     - medium
+     - Not mended. The rows ``primitives:spec:res_nd_mismatch_*`` hold it.
+   * - L4
+     - The row csa_supply was written with fixed bias currents, which every
+       corner saw at their tt values. With the reference rising with
+       temperature as planned, the CSA draws 52.2 uA at the hot corner
+       against 46 uA, and 38.7 uA at the cold one.
+     - medium
+     - Changed. The row now binds at tt, where the power table gives the
+       CSA's line, with that reason in signoff/sdd_channel.toml. The tests
+       csa-branch-* compare each branch with the table at tt within 5 % and
+       at 85 C and 3.465 V within 10 %, and the locked power rows judge
+       the channel at every corner, 186.7 uW at most and 218.1 uW at 85 C
+       and 3.465 V before the shaper. The CSA reads 45.2 uA at tt, 1.7 %
+       under its line, and the test csa-supply-hand, which asks for 1 %,
+       is a listed miss. At 85 C and 3.465 V the cascode branches carry
+       5.85 uA, 11.5 % under the table's worst point, since they are the
+       sinks' current less the tail's, and csa-branch-csa_output-hot is a
+       listed miss too.
+   * - L5
+     - An extracted res_nd leaf reads 7202 Ohm at tt, 4.9 % above the
+       body's 6865 Ohm by the kit's sheet, because its contact ends count.
+       The sizing report takes the body alone, so its segment counts for
+       tau2 read about 5 % low.
+     - medium
+     - Not mended. The test res_nd_bench-hand-segment holds the figure, and
+       the shaper's step takes the leaf's extracted value into the report,
+       held by ``unbuilt:shaper``.
+   * - L6
+     - From full supply and a dead reference, the CSA output comes up about
+       0.1 V on the fast side of its level, and at 0.7 pA the reset element
+       brings it back only over milliseconds. 200 us after the start the
+       baseline reads -18.1 % of the 6 keV peak against the 1 % of the
+       start-up rule. After the 1 ms ramp it reads -0.08 %.
+     - high
+     - Not mended. The power-down step's hold of the CSA output at the
+       reset replica's level, released once the bias has settled, is the
+       means the channel rules give for wake-up, and the start from full
+       supply needs it too. The row
+       ``sdd_channel:spec:startup_baseline_forced`` holds it.
+   * - L7
+     - The reference starts without its start-up kick: from the forced
+       zero-current state at full supply the schematic reaches its current
+       in 2.6 us at tt and 9.4 us at cold, since at low current its wide
+       nfet carries eight times the diode's and the core's own leakage
+       grows. The fault startup_removed therefore cannot fail a start-up
+       row, and signoff cannot judge it yet in any case, since the row has
+       no layout item.
+     - medium
+     - Not mended. The kick stays, since leakage is a weak guarantee in
+       silicon. The row ``sdd_channel:faults:startup_removed`` holds it.
+
+11. Findings of the fresh review of the bias block
+--------------------------------------------------
+
+The bias block's plan was given, with the specification and the channel's
+added rules and nothing else, to one fresh reviewer. It rebuilt the bias
+block and the CSA from the schematics' text with the kit's devices, not
+from the project's built netlists, and ran its own ngspice decks. Its eight
+findings are listed below. "Shown" marks a finding that rests on its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 45
+
+   * - Finding
+     - Failing case
+     - Basis
+     - Where it stands
+   * - M1
+     - The cascode branch is the sink's 22.6 uA less the pair's 19.7 uA a
+       side, 2.84 uA, and the whole sink line hangs on one feed leaf. A
+       feed leaf 12 mV weak, 2 sigma of the kit's threshold term, leaves
+       0.80 uA at tt and 0.65 uA at ff, 85 C and 3.135 V. At 18 mV the
+       branch carries nothing and OUT falls to 1.51 V. The 22 / 8 stack
+       ratio itself holds within 5 %.
+     - shown (high)
+     - Not mended. It is the CSA's side of L2. A sink line fed from many
+       leaves matched to the tail, or a wider cascode margin within the
+       power table, would answer it. The rows
+       ``primitives:spec:mirror_mismatch_bias_*`` and
+       ``unbuilt:bench_baseline`` hold it.
+   * - M2
+     - With a 1 ms ramp at ff, 85 C and 3.465 V, hold rises at 0.756 ms,
+       with VDD at 2.62 V, and the filters close on lines that still move.
+       200 us after the ramp BIAS_SINK sits 41 mV below its raw line and
+       the cascode branches carry 0.60 uA and 0.43 uA against 2.87 uA,
+       taking about 100 ms to recover.
+     - shown (high)
+     - Not mended. The CI start-up bench runs at tt, where hold rises at
+       6.8 ms. The crossings of ``unbuilt:corner_crossings`` run the
+       start-up bench at the other corners.
+   * - M3
+     - The leaf that drains start_slow carries 157 pA at tt, 12 nA at ff,
+       85 C and 3.465 V, and 0.19 pA at ss and -40 C, so hold rises from
+       under a millisecond to 5.1 s after power-up, and the bias runs
+       unfiltered until then. An emulated power-down that re-arms hold
+       closed it 91 us after PD fell at ff and 85 C, on a reference still
+       overshooting, which left VREF 13 mV off and still 5 mV off at 6 ms.
+     - shown (medium)
+     - Not mended. Power-down must drive hold from its own release order.
+       The row ``unbuilt:bench_wakeup`` holds it.
+   * - M4
+     - Driving hold is not enough for power-down. With hold high and the
+       core cut, vbp_q holds on its 2 pF and the tail and feeds keep
+       drawing 50 uA, and with vbn at VSS the start-up stack alone draws
+       1.08 uA at tt and 1.60 uA at ff, -40 C and 3.465 V, above the
+       1 uA of the pd_current row.
+     - shown (medium)
+     - Not mended. The power-down step must pull the filtered lines to
+       their off levels and cut the start-up stack. The rows
+       ``sdd_channel:spec:pd_current`` and ``unbuilt:bench_supply`` hold
+       it.
+   * - M5
+     - The filters' current runs from 4.1 pA to 15.5 pA over the corners,
+       and at ff and 85 C a change of VDD alone moves it 2.2 times. delta
+       comes from VREF's string, fed by one leaf, and an 18 mV error in
+       that leaf widens the range to 0.54 pA to 73 pA, a filter time
+       constant of about 5 ms to 75 ms. At 85 C a drain's junction adds
+       about 0.48 pA to a replica. The schematics carry no drain areas, so
+       no run before extraction sees that leakage.
+     - shown (medium)
+     - Not mended. The layout's extraction will carry the junctions. The
+       row ``unbuilt:sdd_channel_layout`` holds it.
+   * - M6
+     - VREF rests on one feed leaf too. An 18 mV error in it moves VREF by
+       -76 mV and +80 mV, and at ss and -40 C puts it at 1.57 V, below the
+       1.6 V that the shaper's tap switches need (Rules added to the
+       channel's plan, section 5). VRESET less VREF, 0.19 V, rests on two
+       unrelated single leaves.
+     - shown (medium)
+     - Not mended. The shaper's step sizes its tap switches against the
+       reference's spread, held by ``unbuilt:shaper``, and the baseline
+       bench judges the offset, held by ``unbuilt:bench_baseline``.
+   * - M7
+     - Without the shaper the channel takes 218 uW at ss, 85 C and
+       3.465 V. The tail rises 1.24 times there, not 1.10, and the
+       reference's current rises 7.4 % for 10 % more VDD. With the
+       shaper's share scaled the same way the worst point is about 261 uW
+       by the reviewer's arithmetic.
+     - shown (low)
+     - Not mended. It meets the 350 uW row, and the sizing report's power
+       table still takes the factor of 1.100. The tests csa-branch-*-hot
+       allow 10 % at 85 C and 3.465 V.
+   * - M8
+     - In the reviewer's rebuild, whose pole-zero port is an ideal source,
+       the CSA output sits at 1.36 V with the reset element cut off 200 us
+       after a 1 ms ramp at tt and 0.7 pA, creeping at about 20 mV per
+       millisecond.
+     - shown (low)
+     - Confirmed on the project's bench, which prints csa_out_ramp_v of
+       1.67 V against about 2.45 V in operation. startup_baseline_ramp
+       reads -0.08 % only because the output slews at ileak over Cf and
+       the pole-zero network's 46 units of Cf then carry 46 times ileak,
+       as the copies would. The start-up rule's checks do not see a CSA off
+       its level. The same hold as for L6 answers it, held by
+       ``sdd_channel:spec:startup_baseline_forced`` and ``unbuilt:csa``.

@@ -19,8 +19,10 @@ common-centroid pair (`tiles::pair`), the MIM capacitor array
 (`tiles::cap_array`) and the resistor string with taps
 (`tiles::res_array`) of xhigh_po or n-diffusion leaves. The CSA's reset
 element and its pole-zero copy (reset_csa) are built. The channel's
-charge-sensitive preamplifier stands on its schematic, schematics/csa.spice,
-with its noise and step benches, and the rest of the channel follows.
+first schematic, schematics/sdd_channel.spice, holds the bias block
+(schematics/bias.spice) and the charge-sensitive preamplifier
+(schematics/csa.spice), with the noise, step, supply and start-up benches,
+and the shaper follows.
 signoff/pending lists every part that is not built or not met.
 
 ## 2. Set-up and use
