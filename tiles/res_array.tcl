@@ -77,15 +77,7 @@ proc tiles::res_places {counts} {
 # ============================================================================
 
 proc tiles::check_res_leaf {command leaf} {
-    set res_leaves {}
-    dict for {key facts} $leaf::table {
-        if {[dict get $facts kind] eq "res"} {
-            lappend res_leaves $key
-        }
-    }
-    if {$leaf ni $res_leaves} {
-        tiles::fail $command -leaf "a resistor leaf ([join $res_leaves {, }])"
-    }
+    tiles::check_leaf_kind $command $leaf res "a resistor leaf"
 }
 
 # ============================================================================

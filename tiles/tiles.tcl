@@ -64,16 +64,21 @@ proc tiles::check_name {command name} {
     }
 }
 
-proc tiles::check_mos_leaf {command leaf} {
-    set mos_leaves {}
+# A -leaf that must name a leaf of one kind, such as mos or res.
+proc tiles::check_leaf_kind {command leaf kind words} {
+    set leaves {}
     dict for {key facts} $leaf::table {
-        if {[dict get $facts kind] eq "mos"} {
-            lappend mos_leaves $key
+        if {[dict get $facts kind] eq $kind} {
+            lappend leaves $key
         }
     }
-    if {$leaf ni $mos_leaves} {
-        tiles::fail $command -leaf "a MOS leaf ([join $mos_leaves {, }])"
+    if {$leaf ni $leaves} {
+        tiles::fail $command -leaf "$words ([join $leaves {, }])"
     }
+}
+
+proc tiles::check_mos_leaf {command leaf} {
+    tiles::check_leaf_kind $command $leaf mos "a MOS leaf"
 }
 
 # ============================================================================
