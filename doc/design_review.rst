@@ -825,19 +825,21 @@ at tt outside the project's benches, whose decks are not kept.
      - The row csa_supply was written with fixed bias currents, which every
        corner saw at their tt values. With the reference rising with
        temperature as planned, the CSA draws 52.2 uA at the hot corner
-       against 46 uA, and 38.7 uA at the cold one.
+       against 46 uA, and 38.7 uA at the cold one. The bias block itself
+       draws 6.59 uA at tt against the power table's 6.0 uA, 2 uA in its
+       core, 4 uA in its four feeds and about 0.6 uA in its start-up stack.
      - medium
-     - Changed. The row now binds at tt, where the power table gives the
-       CSA's line, with that reason in signoff/sdd_channel.toml. The tests
-       csa-branch-* compare each branch with the table at tt within 5 % and
-       at 85 C and 3.465 V within 10 %, and the locked power rows judge
-       the channel at every corner, 186.7 uW at most and 218.1 uW at 85 C
-       and 3.465 V before the shaper. The CSA reads 45.2 uA at tt, 1.7 %
-       under its line, and the test csa-supply-hand, which asks for 1 %,
-       is a listed miss. At 85 C and 3.465 V the cascode branches carry
-       5.85 uA, 11.5 % under the table's worst point, since they are the
-       sinks' current less the tail's, and csa-branch-csa_output-hot is a
-       listed miss too.
+     - Not mended. The row's schematic item at the hot corner is held by
+       ``sdd_channel:spec:csa_supply/schematic``. The tests csa-branch-*
+       compare each branch with the power table at tt within 5 % and at
+       85 C and 3.465 V within 10 %. Four are listed misses: the bias
+       branch at tt (+9.8 %) and at 85 C and 3.465 V (+15 %), the cascode
+       branches at 85 C and 3.465 V, 5.85 uA or 11.5 % under the table,
+       since they are the sinks' current less the tail's, and
+       csa-supply-hand, since the CSA draws 45.2 uA at tt, 1.7 % under its
+       46 uA where that test asks for 1 %. The locked power rows read
+       186.7 uW at most, and 218.1 uW at 85 C and 3.465 V, before the
+       shaper.
    * - L5
      - An extracted res_nd leaf reads 7202 Ohm at tt, 4.9 % above the
        body's 6865 Ohm by the kit's sheet, because its contact ends count.

@@ -87,14 +87,12 @@ namespace eval sizing::design {
     variable switch_share     1.0
 
     # ---- Branch currents at tt, in A -----------------------------------------
-    # The bias block as drawn (schematics/bias.spice) draws 2 uA in its core,
-    # 4 uA in its four feeds and about 0.6 uA in its start-up stack.
     variable branches {
         csa_input      40e-6
         csa_output     6e-6
         shaper_first   11e-6
         shaper_second  11e-6
-        bias           6.6e-6
+        bias           6e-6
     }
 
     # ---- Shaper strings and PT code -------------------------------------------

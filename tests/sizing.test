@@ -519,8 +519,8 @@ test sizing-drift-true {the 3.6 us code truly moves to about 1.034 and 0.969 of 
     list [near [drift -40 0] 1.034 0.01] [near [drift 85 0] 0.969 0.01]
 } -result {1 1}
 
-test sizing-power-hand {the worst power is 74.6 uA times the reference's 1.100 at 85 C times 3.465 V, 284 uW within 1 %} -body {
-    set hand [expr {74.6e-6 * 358.15 / 300.15 / 1.0848 * 3.465 * 1e6}]
+test sizing-power-hand {the worst power is 74 uA times the reference's 1.100 at 85 C times 3.465 V, 282 uW within 1 %} -body {
+    set hand [expr {74e-6 * 358.15 / 300.15 / 1.0848 * 3.465 * 1e6}]
     near [sizing::pick worst_power] $hand [expr {0.01 * $hand}]
 } -result 1
 

@@ -293,11 +293,11 @@ Every branch is mirrored from one reference, self-biased over res_generic_nd, wh
 | csa_output | 6.0 | 19.8 | 22.9 |
 | shaper_first | 11.0 | 36.3 | 41.9 |
 | shaper_second | 11.0 | 36.3 | 41.9 |
-| bias | 6.6 | 21.8 | 25.2 |
+| bias | 6.0 | 19.8 | 22.9 |
 | reset and 46 copies | 0.00047 | 0.00155 | 0.00163 |
-| total | 74.6 | 246.2 | 284.4 |
+| total | 74.0 | 244.2 | 282.1 |
 
-The worst point draws 284 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 316 uW, a crossing outside signoff's corners.
+The worst point draws 282 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 313 uW, a crossing outside signoff's corners.
 
 ## 9. Runs
 
@@ -340,6 +340,6 @@ Every limit that this report judges is below, with its figure.
 | longest true peaking time of the 3.6 us code at the corners (us) | 3.908 | 4.14 | meets |
 | shaper amplifiers' baseline offset at 3 sigma (% of the 60 keV peak) | 3.935 | 4 | meets |
 | first amplifier's current into R_in at code 0 and 60 keV (uA) | 4.664 | 6 | meets |
-| power at 85 C and 3.465 V (uW) | 284.4 | 350 | meets |
+| power at 85 C and 3.465 V (uW) | 282.1 | 350 | meets |
 
 Missed: corner_spread.
