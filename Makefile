@@ -8,6 +8,7 @@ MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 NGSPICE    := ngspice
 PYTHON_EXE ?= python3
+JOBS       ?= $(shell nproc)
 
 # Every primitive instance that make builds; recipes in blocks/primitives.tcl
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large \
@@ -51,7 +52,19 @@ sizing:
 # Tests and sign-off
 # ============================================================================
 
-test: all sizing unit check-rings signoff
+# The suites come after the sign-off runs, since their hand comparisons read
+# the figures of those runs and simulate nothing. Every step runs even when
+# one before it fails, so that CI shows all of them, and each prints its time.
+TEST_STEPS := gds sizing signoff-primitives signoff-channel unit check-rings
+
+test:
+	@status=0; \
+	for step in $(TEST_STEPS); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory -j $(JOBS) $$step || status=1; \
+	    echo "make test: $$step took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	done; \
+	exit $$status
 
 unit: all
 	tclsh tests/all.tcl
@@ -62,17 +75,13 @@ check-rings: all
 
 signoff: signoff-primitives signoff-channel
 
-# Each run is whole and timed. SIGNOFF FAIL and ERROR exit non-zero and stop
-# make; SIGNOFF OPEN exits 0 with its rows on signoff/pending.
+# Each run is whole. SIGNOFF FAIL and ERROR exit non-zero; SIGNOFF OPEN exits
+# 0 with its rows on signoff/pending.
 signoff-primitives: all
-	@start=$$(date +%s); status=0; signoff run signoff/primitives.toml || status=$$?; \
-	    echo "signoff run signoff/primitives.toml took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
-	    exit $$status
+	signoff run signoff/primitives.toml
 
-signoff-channel:
-	@start=$$(date +%s); status=0; signoff run signoff/sdd_channel.toml || status=$$?; \
-	    echo "signoff run signoff/sdd_channel.toml took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
-	    exit $$status
+signoff-channel: all
+	signoff run signoff/sdd_channel.toml
 
 # Copies the locked files. CI never calls this: signoff compares them itself.
 lock:

@@ -72,6 +72,10 @@ let c1_csa_ff = c1_csa * 1e15
 let c2_csa_ff = c2_csa * 1e15
 let c1_shaper_ff = c1_shaper * 1e15
 let c2_shaper_ff = c2_shaper * 1e15
+let c1_small_ff = c1_small * 1e15
+let c2_small_ff = c2_small * 1e15
+let c1_large_ff = c1_large * 1e15
+let c2_large_ff = c2_large * 1e15
 echo "ratio_error_csa_pct = $&error_csa"
 echo "ratio_error_shaper_pct = $&error_shaper"
 echo "ratio_error_small_pct = $&error_small"
@@ -80,5 +84,9 @@ echo "c1_csa_ff = $&c1_csa_ff"
 echo "c2_csa_ff = $&c2_csa_ff"
 echo "c1_shaper_ff = $&c1_shaper_ff"
 echo "c2_shaper_ff = $&c2_shaper_ff"
+echo "c1_small_ff = $&c1_small_ff"
+echo "c2_small_ff = $&c2_small_ff"
+echo "c1_large_ff = $&c1_large_ff"
+echo "c2_large_ff = $&c2_large_ff"
 .endc
 .end

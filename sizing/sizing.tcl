@@ -132,6 +132,35 @@ proc sizing::run_all {out} {
     write_mos_decks $out
     kit::run_decks [lmap run [lrange $runs [llength $passive] end] {file join $out $run}]
     read_runs $out
+    set handle [open [file join $out runs.txt] w]
+    puts $handle [join $runs "\n"]
+    close $handle
+}
+
+# Reads the runs that make sizing left in out, in the order runs.txt gives,
+# so that the suites use its figures without running a deck again.
+proc sizing::read_all {out} {
+    variable runs
+    variable figures
+    set list [file join $out runs.txt]
+    if {![file readable $list]} {
+        fail "the sizing runs are missing: no $list; make sizing writes it"
+    }
+    set handle [open $list r]
+    set text   [read $handle]
+    close $handle
+    set runs    {}
+    set figures [dict create]
+    foreach line [split [string trim $text] "\n"] {
+        if {![regexp {^[a-z][a-z0-9_]*$} $line]} {
+            fail "$list: '$line' is not the name of a run"
+        }
+        lappend runs $line
+    }
+    if {![llength $runs]} {
+        fail "$list names no run"
+    }
+    read_runs $out
 }
 
 proc sizing::read_runs {out} {
@@ -1608,6 +1637,49 @@ proc sizing::section_verdicts {} {
 }
 
 # ============================================================================
+# Second opinions
+# ============================================================================
+# Runs that check the report's arithmetic and read back nothing into it. They
+# need the sized code table, so they run after the report, and tests/sizing.test
+# compares their figures with the report's.
+
+proc sizing::write_ladder_deck {out} {
+    set p    [dict get [pick passives_typ] 27]
+    set code $design::setting_code
+    set x    [lindex [pick xhigh_counts] $code]
+    set nd   [lindex [pick nd_counts] $code]
+    set tau1 [lindex [code_taus $p $x $nd [pick first_units] [pick integrator_units]] 0]
+    set gain $design::second_gain
+    set ladder {}
+    foreach {name from length} [list in first [expr {$design::nd_segment / double($gain)}] \
+            feedback out $design::nd_segment] {
+        set previous $from
+        for {set k 1} {$k <= $nd} {incr k} {
+            set next [expr {$k == $nd ? "vg" : "${name}_$k"}]
+            lappend ladder "X${name}_$k $previous $next 0 sky130_fd_pr__res_generic_nd\
+                w=$design::nd_w l=$length"
+            set previous $next
+        }
+    }
+    set values [dict create LIBRARY [kit::library tt res_typical__cap_typical] \
+        VIRTUAL_GROUND $design::virtual_ground TAU1 $tau1 \
+        C_I [expr {[pick integrator_units] * [pick unit_c]}] LADDER [join $ladder "\n"]]
+    kit::write_deck ladder [file join $out ladder] $values
+}
+
+proc sizing::run_checks {out} {
+    write_ladder_deck $out
+    kit::run_decks [list [file join $out ladder]]
+    read_checks $out
+}
+
+# The ladder's figures that make sizing left in out.
+proc sizing::read_checks {out} {
+    variable figures
+    dict set figures ladder [kit::figures [file join $out ladder output.txt]]
+}
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -1625,6 +1697,7 @@ proc sizing::main {arguments} {
     file mkdir $out
     run_all $out
     report $out $report
+    run_checks $out
     puts "sizing: wrote $report"
 }
 

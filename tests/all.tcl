@@ -25,6 +25,7 @@ set suites {
     ring          magic
     grid          magic
     leaves        tclsh
+    signoff_run   tclsh
     bench         tclsh
     cap_array     magic
     cap_bench     tclsh
@@ -39,8 +40,6 @@ set suites {
     startup_bench tclsh
     guard_rings   tclsh
 }
-
-# Resistor array
 
 proc suite_command {name host} {
     global env tests_folder

@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
 # csa_bench.test   CSA benches against the sizing, and their failures
 # ----------------------------------------------------------------------------
-# Needs make all: the runs read build/spice through schematics/csa.spice.
 
 source [file join [file dirname [info script]] support common.tcl]
 source [file join [file dirname [info script]] support figures.tcl]
 source [file join $tests::root benches noise_parts.tcl]
 source [file join $tests::root benches linearity.tcl]
 source [file join $tests::root sizing sizing.tcl]
+source [file join [file dirname [info script]] support signoff_run.tcl]
 
 set q 1.602176634e-19
 
@@ -119,46 +119,32 @@ test linearity-run-missing {a missing run folder fails} -body {
 # ============================================================================
 # Runs
 # ============================================================================
-# Each bench runs once at tt on the schematic, on the first case that needs
-# it. signoff sim exits with status 1 when a row is missed; the figures are
-# still read then, so that the comparison names them.
+# Each figure comes from the channel's sign-off run that make test makes
+# before the suites, on the schematic at tt. The rows enc_leakage and
+# csa_supply_hot_high of signoff/sdd_channel.toml add the leakages and the
+# hot supply point that only these comparisons need. Each procedure takes
+# the sign-off folder, so that a planted case can stand in for the run.
 
-proc sim {bench ileak} {
-    global sim_runs
-    set key $bench/$ileak
-    if {![info exists sim_runs($key)]} {
-        set out [file join $tests::run sim_${bench}_$ileak]
-        if {[catch {exec signoff sim signoff/sdd_channel.toml $bench --corner tt --schematic \
-                --samples 0 --at ileak=$ileak --out $out -j 1 2>@1} output options]
-                && ![regexp {(?n)^row \S+, missed on the schematic} $output]} {
-            return -options $options $output
-        }
-        set sim_runs($key) [file join $out spec $bench tt_ileak_$ileak]
-    }
-    return $sim_runs($key)
+proc noise_figure {ileak name {root ""}} {
+    tests::signoff::figure sdd_channel noise tt_ileak_$ileak $name $root
 }
 
-proc noise_figure {ileak name} {
-    tests::figure [tests::read_text [file join [sim noise $ileak] post.log]] $name
+proc step_figure {name {root ""}} {
+    tests::signoff::figure sdd_channel csa_step tt_ileak_10p $name $root
 }
 
-proc step_figure {name} {
-    set folder [sim csa_step 10p]
-    set text [tests::read_text [file join $folder run.log]]
-    if {[file exists [file join $folder post.log]]} {
-        append text "\n" [tests::read_text [file join $folder post.log]]
-    }
-    tests::figure $text $name
+proc hot_step_figure {name {root ""}} {
+    tests::signoff::figure sdd_channel csa_step tt_ileak_10p_temp_85_vdd_3.465 $name $root
 }
 
-# The sizing's runs and report, for its figures at tt.
-set sizing_out [file join $tests::run sizing]
+# The figures of make sizing, read from build/sizing, and its report's
+# choices at tt, written into the run folder.
 set sizing_ran [catch {
-    sizing::run_all $sizing_out
-    sizing::report $sizing_out [file join $tests::run report.md]
+    sizing::read_all [file join $tests::root build sizing]
+    sizing::report [file join $tests::root build sizing] [file join $tests::run report.md]
 } sizing_error]
 
-test csa-sizing-runs {the sizing runs for the comparisons below} -body {
+test csa-sizing-runs {the sizing's runs for the comparisons below read back} -body {
     list $sizing_ran $sizing_error
 } -result {0 {}}
 
@@ -171,13 +157,27 @@ test csa-sizing-runs {the sizing runs for the comparisons below} -body {
 
 set tau 3.6e-6
 
-test csa-parallel-hand {the parallel part at 10 pA is the detector's and reset element's 2qI and the copies' 2qI / N within 10 %} -body {
+# A bench that counted each source twice, or left out the detector, would
+# read about twice or half the hand figure.
+proc parallel_verdict {{root ""}} {
+    global q tau
     set n [sizing::pick copies]
     set hand [sizing::quadrature [sizing::crrc_parallel [expr {4 * $q * 10e-12}] $tau $tau] \
         [sizing::crrc_parallel [expr {2 * $q * 10e-12 / $n}] $tau $tau]]
-    set bench [noise_figure 10p enc_parallel_e]
-    list [near $bench $hand [expr {0.1 * $hand}]] [format %.1f $hand]
-} -result {1 29.0}
+    set bench [noise_figure 10p enc_parallel_e $root]
+    if {[near $bench $hand [expr {0.1 * $hand}]]} {
+        return [format "agrees with %.1f e-" $hand]
+    }
+    format "bench %.2f e-, hand %.2f e-" $bench $hand
+}
+
+test csa-parallel-hand {the parallel part at 10 pA is the detector's and reset element's 2qI and the copies' 2qI / N within 10 %} -body {
+    parallel_verdict
+} -result {agrees with 29.0 e-}
+
+test csa-parallel-planted {a parallel part of twice the hand figure fails the comparison} -body {
+    parallel_verdict [tests::signoff::made_up csa_parallel_planted.txt]
+} -match glob -result {bench 57.71 e-, hand * e-}
 
 test csa-parallel-20pa {the parallel part at 20 pA is sqrt(2) times that at 10 pA within 10 %} -body {
     set ratio [expr {[noise_figure 20p enc_parallel_e] / [noise_figure 10p enc_parallel_e]}]
@@ -203,7 +203,7 @@ test csa-pair-flicker-hand {the pair's 1/f part is the sizing's within 15 %} -bo
 
 test csa-gain-hand {the peak per electron is N q / C_s times 1/e within 5 %} -body {
     set hand [expr {[sizing::pick copies] * $q / 249e-15 * exp(-1)}]
-    set gain [tests::figure [tests::read_text [file join [sim noise 10p] run.log]] per_electron_v]
+    set gain [noise_figure 10p per_electron_v]
     near $gain $hand [expr {0.05 * $hand}]
 } -result 1
 
@@ -256,24 +256,6 @@ proc power_row {branch} {
         error "the power table has no single row $branch"
     }
     return [lmap value [lrange $rows 1 end] {string trim $value}]
-}
-
-proc hot_step_figure {name} {
-    global hot_folder
-    if {![info exists hot_folder]} {
-        set out [file join $tests::run sim_hot]
-        if {[catch {exec signoff sim signoff/sdd_channel.toml csa_step --corner tt --schematic \
-                --samples 0 --at ileak=10p --at temp=85 --at vdd=3.465 --out $out -j 1 2>@1} output options]
-                && ![regexp {(?n)^row \S+, missed on the schematic} $output]} {
-            return -options $options $output
-        }
-        set folders [glob -nocomplain -type d [file join $out spec csa_step tt_*]]
-        if {[llength $folders] != 1} {
-            error "csa_step at 85 C and 3.465 V left [llength $folders] run folders"
-        }
-        set hot_folder [lindex $folders 0]
-    }
-    tests::figure [tests::read_text [file join $hot_folder run.log]] $name
 }
 
 foreach {branch figure} {csa_input tail_ua csa_output output_ua bias bias_ua} {

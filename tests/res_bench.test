@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # res_bench.test   resistor array bench: tap ratios and extreme errors
 # ----------------------------------------------------------------------------
-# The hand comparison needs make all: its run reads build/spice.
 
 source [file join [file dirname [info script]] support common.tcl]
 source [file join [file dirname [info script]] support figures.tcl]
+source [file join [file dirname [info script]] support signoff_run.tcl]
 
 set bench [file join $tests::root benches res_array.sp]
 
@@ -30,19 +30,9 @@ proc stub_output {case} {
     return $output
 }
 
-# The bench's printed lines at tt on the schematic, as in bench.test.
-proc bench_output {} {
-    global bench_text
-    if {![info exists bench_text]} {
-        set out [file join $tests::run signoff]
-        if {[catch {exec signoff sim signoff/primitives.toml res_array --corner tt --schematic \
-                --samples 0 --out $out -j 1 2>@1} output options]
-                && ![regexp {(?n)^row \S+, missed on the schematic} $output]} {
-            return -options $options $output
-        }
-        set bench_text [tests::read_text [file join $out spec res_array tt run.log]]
-    }
-    return $bench_text
+# The bench's printed lines at tt, from the primitives' sign-off run.
+proc bench_output {{root ""}} {
+    tests::signoff::log primitives res_array tt $root
 }
 
 # Segment count and taps of a built array, from its recipe.
@@ -129,33 +119,41 @@ test res_bench-no-operating-point {with no operating point every extreme prints 
 # ============================================================================
 # Hand comparison
 # ============================================================================
-# Each tap's ratio at tt on the schematic against tk / N from the array's
-# recipe. Every segment is the same device, so only the model's substrate
-# voltage coefficient moves the ratios: it reads up to 0.08 % low with the
-# whole 3.3 V across the string (signoff sim at tt on the schematic). A
-# tolerance of 0.2 % is 2.5 times that. The nearest fault it must catch is
-# a swap of res_shaper's T15 and Z, taps 61 and 70, which differ by 13 %; a
-# factor of 2 is 100 %.
+# Each tap's ratio at tt against tk / N from the array's recipe, on the
+# extracted layout of the primitives' sign-off run. Every segment is the
+# same device, so only the model's substrate voltage coefficient and the
+# wiring move the ratios: they read up to 0.08 % low in that run, with the
+# whole 3.3 V across the string. A tolerance of 0.2 % is 2.5 times that.
+# The nearest fault it must catch is a swap of res_shaper's T15 and Z, taps
+# 61 and 70, which differ by 13 %; a factor of 2 is 100 %.
+
+proc ratio_faults {cell instance {root ""}} {
+    lassign [recipe $cell] segments taps
+    set output [bench_output $root]
+    set wrong {}
+    set index 0
+    foreach tap $taps {
+        incr index
+        if {$tap == $segments} {
+            continue
+        }
+        set ratio [tests::figure $output ratio_${instance}_t$index]
+        set ideal [expr {double($tap) / $segments}]
+        if {abs($ratio / $ideal - 1) > 0.002} {
+            lappend wrong [format "T%d %.5f against %.5f" $index $ratio $ideal]
+        }
+    }
+    list [expr {$index - ([lindex $taps end] == $segments)}] $wrong
+}
 
 foreach {cell instance} {res_small small res_large large res_shaper shaper} {
     test res_bench-ratios-$instance "every tap ratio of $cell at tt is tk / N within 0.2 %" -body {
-        lassign [recipe $cell] segments taps
-        set output [bench_output]
-        set wrong {}
-        set index 0
-        foreach tap $taps {
-            incr index
-            if {$tap == $segments} {
-                continue
-            }
-            set ratio [tests::figure $output ratio_${instance}_t$index]
-            set ideal [expr {double($tap) / $segments}]
-            if {abs($ratio / $ideal - 1) > 0.002} {
-                lappend wrong [format "T%d %.5f against %.5f" $index $ratio $ideal]
-            }
-        }
-        list [expr {$index - ([lindex $taps end] == $segments)}] $wrong
+        ratio_faults $cell $instance
     } -result [list [expr {$cell eq "res_shaper" ? 15 : 3}] {}]
 }
+
+test res_bench-ratios-planted {a T2 of res_small that reads T1's ratio, half its own, fails the comparison} -body {
+    ratio_faults res_small small [tests::signoff::made_up res_bench_planted.txt]
+} -result {3 {{T2 0.25000 against 0.50000}}}
 
 tests::finish

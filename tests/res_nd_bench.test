@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # res_nd_bench.test   n-diffusion bench: tap and series errors, hand figure
 # ----------------------------------------------------------------------------
-# The hand comparison needs make all: its run extracts build/gds.
 
 source [file join [file dirname [info script]] support common.tcl]
 source [file join [file dirname [info script]] support figures.tcl]
+source [file join [file dirname [info script]] support signoff_run.tcl]
 source [file join $tests::root leaf leaf.tcl]
 source [file join $tests::root sizing physics.tcl]
 source [file join $tests::root sizing kit.tcl]
@@ -33,21 +33,10 @@ proc stub_output {case} {
     return $output
 }
 
-# The bench's printed lines at tt on the extracted layouts. signoff sim
-# exits with status 1 when a row is missed; the figures are read all the
-# same. --samples 0 leaves out the mismatch rows.
-proc bench_output {} {
-    global bench_text
-    if {![info exists bench_text]} {
-        set out [file join $tests::run signoff]
-        if {[catch {exec signoff sim signoff/primitives.toml res_nd --corner tt \
-                --samples 0 --out $out -j 1 2>@1} output options]
-                && ![regexp {(?n)^row \S+, missed} $output]} {
-            return -options $options $output
-        }
-        set bench_text [tests::read_text [file join $out spec res_nd tt run.log]]
-    }
-    return $bench_text
+# The bench's printed lines at tt on the extracted layouts, from the
+# primitives' sign-off run.
+proc bench_output {{root ""}} {
+    tests::signoff::log primitives res_nd tt $root
 }
 
 set figures {
@@ -210,12 +199,20 @@ test res_nd_bench-hand-temperature {the hand comparison's run is at 27 C} -body 
     regexp {Doing analysis at TEMP = 27\.0+ } [bench_output]
 } -result 1
 
-test res_nd_bench-hand-segment {one extracted res_nd segment at tt is the kit's sheet times L over the widened W, within -1 % and +8 %} -body {
+proc segment_verdict {{root ""}} {
     lassign [sizing::kit::nd_sheet tt] sheet widening
     set w [dict get $leaf::table res_nd w]
     set l [dict get $leaf::table res_nd l]
     set hand [expr {$sheet * $l / ($w + $widening)}]
-    hand_verdict [tests::figure [bench_output] segment_small_ohm] $hand
+    hand_verdict [tests::figure [bench_output $root] segment_small_ohm] $hand
+}
+
+test res_nd_bench-hand-segment {one extracted res_nd segment at tt is the kit's sheet times L over the widened W, within -1 % and +8 %} -body {
+    segment_verdict
 } -result within
+
+test res_nd_bench-hand-planted {a segment of twice the sign-off run's, as a body of twice its length, fails the comparison} -body {
+    segment_verdict [tests::signoff::made_up res_nd_bench_planted.txt]
+} -match glob -result {2.09* of the hand figure, outside 0.99 to 1.08}
 
 tests::finish

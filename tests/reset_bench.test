@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # reset_bench.test   reset copy bench: stand-ins, failures and hand figure
 # ----------------------------------------------------------------------------
-# The hand comparison needs make all: its run reads build/spice.
 
 source [file join [file dirname [info script]] support common.tcl]
 source [file join [file dirname [info script]] support figures.tcl]
+source [file join [file dirname [info script]] support signoff_run.tcl]
 source [file join $tests::root leaf leaf.tcl]
 
 set bench [file join $tests::root benches reset_copy.sp]
@@ -37,30 +37,11 @@ proc stub_output {case {ileak 10p} {scale 1}} {
     return $output
 }
 
-# The mismatch line of the bench at tt and 10 pA on the schematic, 30
-# samples. signoff sim exits with status 1 when a row is missed; the line
-# is still read then, so that the comparison names the figure.
-proc mismatch_line {} {
-    global mismatch_text
-    if {![info exists mismatch_text]} {
-        set out [file join $tests::run signoff]
-        if {[catch {exec signoff sim signoff/primitives.toml reset_copy --corner tt --schematic \
-                --samples 30 --at ileak=1e-11 --out $out -j 2 2>@1} output options]
-                && ![regexp {(?n)^row \S+, missed on the schematic} $output]} {
-            return -options $options $output
-        }
-        if {![regexp {(?n)^reset_copy tt \S+ mismatch: (.*)$} $output -> mismatch_text]} {
-            error "no mismatch line in: $output"
-        }
-    }
-    return $mismatch_text
-}
-
-proc sigma_of {figure} {
-    if {![regexp "$figure=\\S+\\(sigma (\[0-9.eE+-\]+)\\)" [mismatch_line] -> sigma]} {
-        error "no sigma of $figure in: [mismatch_line]"
-    }
-    return $sigma
+# The ratio error's sigma over the 30 samples at tt and 10 pA of the
+# primitives' sign-off run, on the extracted layout.
+proc sample_sigma {{root ""}} {
+    tests::signoff::sigma \
+        [tests::signoff::samples primitives reset_copy tt_ileak_1e-11 copy_error_pct 30 $root]
 }
 
 # Bounds of a row of signoff/primitives.toml, as {min max}.
@@ -184,8 +165,12 @@ test reset-bench-hand-sigma {the hand sigma of the ratio from the report's Avt a
 } -result 2.06
 
 test reset-bench-sigma {the ratio error's sigma over 30 samples at tt and 10 pA agrees with the hand figure within 35 %} -body {
-    agrees [sigma_of copy_error_pct] [hand_sigma_pct]
+    agrees [sample_sigma] [hand_sigma_pct]
 } -result agrees
+
+test reset-bench-sigma-planted {30 ratio errors of twice the hand sigma fail the comparison} -body {
+    agrees [sample_sigma [tests::signoff::made_up reset_sigma_planted.txt]] [hand_sigma_pct]
+} -match glob -result {sigma 4.1* %, hand 2.06* %}
 
 test reset-bench-sigma-just-past {a sigma 1 % past the tolerance does not agree} -body {
     set hand [hand_sigma_pct]

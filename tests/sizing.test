@@ -359,11 +359,32 @@ test sizing-deck-tolerated {a tolerated deck may exit non-zero, but its output m
         [string match "*did not reach its end*" $message]
 } -result {0 1 1}
 
-# One run of every deck, shared by the cases below.
-set sizing_out [file join $tests::run sizing]
-set sizing_ran [catch {sizing::run_all $sizing_out} sizing_error]
+# ============================================================================
+# Runs of make sizing
+# ============================================================================
 
-test sizing-runs {every deck of the sizing runs and reads back} -body {
+test sizing-read-missing {a folder without the list of runs fails and names it} -body {
+    sizing::read_all [tests::folder no_sizing]
+} -returnCodes error -match glob -result {*no */runs.txt; make sizing writes it}
+
+test sizing-read-garbled {a list of runs with a line that names no run fails} -body {
+    set folder [tests::folder garbled_sizing]
+    file copy [file join $tests::cases sizing_runs_garbled.txt] [file join $folder runs.txt]
+    sizing::read_all $folder
+} -returnCodes error -match glob -result {*'rc typical' is not the name of a run}
+
+test sizing-read-missing-output {a run named in the list without its output fails} -body {
+    set folder [tests::folder short_sizing]
+    tests::write_text [file join $folder runs.txt] "rc_typical\n"
+    sizing::read_all $folder
+} -returnCodes error -match glob -result {*output */rc_typical/output.txt is missing}
+
+# The runs that make sizing left in build/sizing, shared by the cases below.
+# The suite runs no deck of its own.
+set sizing_out [file join $tests::root build sizing]
+set sizing_ran [catch {sizing::read_all $sizing_out} sizing_error]
+
+test sizing-runs {every run of make sizing reads back} -body {
     list $sizing_ran $sizing_error
 } -result {0 {}}
 
@@ -459,48 +480,36 @@ test sizing-string-share {the string's C_p / 6 lowers tau1 and raises the step a
     near [expr {$without - $with}] [expr {40 * [dict get $p xhigh_c] / 6}] 1e-20
 } -result 1
 
-# A second simulation of the integrator: its strings drawn as the kit's own
-# res_generic_nd segments around an ideal amplifier, a bench element of this
-# test only. The first stage's output is an ideal falling step that decays
-# with tau1, and the stage inverts it, so OUT peaks at its greatest.
-proc integrator_deck {folder count c_i tau1 vg} {
-    set lines [list "integrator ladder" [sizing::kit::library tt res_typical__cap_typical] ".options gmin=1e-15"]
-    lappend lines "Vground vg_ref 0 $vg"
-    lappend lines "Vstep step 0 dc 0 pwl(0 0 1n -0.1)"
-    lappend lines "Cfirst step first [expr {$tau1}]"
-    lappend lines "Rfirst first vg_ref 1"
-    set gain $sizing::design::second_gain
-    foreach {name from length} [list in first [expr {$sizing::design::nd_segment / double($gain)}] \
-            feedback out $sizing::design::nd_segment] {
-        set previous $from
-        for {set k 1} {$k <= $count} {incr k} {
-            set next [expr {$k == $count ? "vg" : "${name}_$k"}]
-            lappend lines "X${name}_$k $previous $next 0 sky130_fd_pr__res_generic_nd w=$sizing::design::nd_w l=$length"
-            set previous $next
-        }
-    }
-    lappend lines "Cintegrator out vg $c_i" "Eamp out vg_ref vg_ref vg 1e6"
-    # The first stage's output falls with the charge, so OUT, inverted, rises.
-    lappend lines ".control" "set num_threads=1" "tran 2n 20u"
-    lappend lines "meas tran top_time max_at v(out) from=10n" \
-        "echo \"top_time = \$&top_time\"" "echo \"deck_end = 1\"" ".endc" ".end"
-    tests::write_text [file join $folder deck.sp] [join $lines "\n"]
-}
-
-test sizing-integrator-ladder {the 3.6 us code's peak in a ladder of the kit's segments is the sizing's within 1.5 %} -body {
+# The second simulation of the integrator that make sizing runs after its
+# report (sizing/decks/ladder.sp): R_in and R_i as the kit's own
+# res_generic_nd segments around an ideal amplifier. Its peak lies within
+# 1.5 % of the report's. A code table off by a factor of 2 in R_i or C_i
+# moves the peak by about 40 %.
+proc ladder_agrees {simulated} {
     set p [dict get [sizing::pick passives_typ] 27]
     set code $sizing::design::setting_code
     set x  [lindex [sizing::pick xhigh_counts] $code]
     set nd [lindex [sizing::pick nd_counts] $code]
-    set c  [sizing::pick unit_c]
-    set tau1 [lindex [sizing::code_taus $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]] 0]
     set made [sizing::code_peaking $p $x $nd [sizing::pick first_units] [sizing::pick integrator_units]]
-    set folder [tests::folder ladder]
-    integrator_deck $folder $nd [expr {[sizing::pick integrator_units] * $c}] $tau1 $sizing::design::virtual_ground
-    sizing::kit::run_decks [list $folder]
-    set simulated [sizing::kit::figure [sizing::kit::figures [file join $folder output.txt]] top_time ladder]
-    list [near $simulated $made [expr {0.015 * $made}]] [format %.3f [expr {$simulated * 1e6}]] [format %.3f [expr {$made * 1e6}]]
-} -match glob -result {1 * *}
+    if {[near $simulated $made [expr {0.015 * $made}]]} {
+        return agrees
+    }
+    format "ladder %.3f us, report %.3f us" [expr {$simulated * 1e6}] [expr {$made * 1e6}]
+}
+
+set checks_read [catch {sizing::read_checks $sizing_out} checks_error]
+
+test sizing-integrator-ladder {the 3.6 us code's peak in a ladder of the kit's segments is the sizing's within 1.5 %} -body {
+    if {$checks_read} {
+        error $checks_error
+    }
+    ladder_agrees [sizing::get ladder top_time]
+} -result agrees
+
+test sizing-ladder-planted {a ladder output whose peak is twice the report's fails the comparison} -body {
+    set planted [sizing::kit::figures [file join $tests::cases sizing_ladder_planted.txt]]
+    ladder_agrees [sizing::kit::figure $planted top_time planted]
+} -match glob -result {ladder * us, report * us}
 
 # The plan's figures are the shaper's alone, without the CSA's rise.
 proc drift {temp flat} {

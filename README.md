@@ -33,8 +33,9 @@ Two commands do all the set-up on a fresh machine, from the project's root.
     make sizing   writes sizing/report.md again from the kit's models
     make check-rings
                   checks that every built cell sits inside its guard ring
-    make test     builds, writes the sizing report, runs the unit tests, the
-                  guard-ring check and both sign-off runs
+    make test     builds, writes the sizing report, runs both sign-off runs,
+                  then the unit tests and the guard-ring check, and prints
+                  the time of each step
 
 `make` writes build/gds/CELL.gds, build/mag/CELL.mag, build/spice/CELL.spice
 and build/manifest/CELL.tcl for each instance that the Makefile's PRIMITIVES
@@ -52,14 +53,17 @@ sky130A.
 | magic 8.3 | runs the library, writes .mag and GDS |
 | netgen, klayout | used by `signoff` for LVS and DRC |
 | Python with KLayout's module | the guard-ring check; PYTHON_EXE names it, python3 by default |
-| ngspice | benches, the sizing script and unit tests |
-| tclsh 8.6 | the sizing script and unit tests |
+| ngspice | benches, the sizing script, and the unit tests of the benches on ideal stand-ins |
+| tclsh 8.6 with tcllib | the sizing script and unit tests |
 | signoff | the project's sign-off |
 
 `signoff` is the project's sign-off. `make test` runs
 `signoff run signoff/primitives.toml` and `signoff run signoff/sdd_channel.toml`
 whole. Only a run whose last line is SIGNOFF PASS is signed off. A run that
 ends SIGNOFF OPEN has failed items, each held by a row of signoff/pending.
+The unit tests simulate nothing of the design. Each hand comparison reads
+its figures from the sign-off runs that the same `make test` made, under
+build/signoff, and fails when a run is missing or older than its benches.
 
 ## 4. Folders
 
