@@ -21,7 +21,9 @@ section 7 the findings on the sizing report for the shaper's noise, and
 section 8 those of the fresh review of the shaper's rules (Rules added to
 the channel's plan, section 5), and section 9 those of the fresh review of
 the reset gate's string and the shaper amplifiers' budget. Section 10 has
-the findings on the bias block.
+the findings on the bias block, section 11 those of its fresh review, and
+section 12 the findings of the design review of the mending, layout and
+power-down plan (sibling-tiles design review, section 5).
 
 Each row gives the failing case, the fix or the reason for none, and the test
 or run that covers it. Where nothing covers a finding yet, the row names the
@@ -56,15 +58,17 @@ severity.
        and a diode pair with no net DC current brings the reset element's
        noise to 2qI. The noise bench prints its series, parallel and 1/f parts
        (sibling-tiles architecture, sections 8.1 and 8.3).
-     - Partly covered. The CSA's noise bench (benches/noise_csa.sp) has
+     - Partly covered. The channel's noise bench (benches/noise.sp) has
        the detector diode and the diode pair, whose share comes from the
-       sizing report's run of the reset element (section 5). Its parallel
-       part is 28.9 e- at tt and 10 pA, within 10 % of the hand figure,
-       and scales by 1.45 to 20 pA and to 0.45 e- at 0 pA (tests
-       csa-parallel-hand, csa-parallel-20pa and csa-parallel-0pa). The
-       trnoise comparison and the channel's own noise bench are not
-       built. The rows ``sdd_channel:spec:enc``, ``unbuilt:bench_noise``
-       and ``unbuilt:bench_trnoise`` hold them.
+       sizing report's run of the reset element (section 5). In the
+       channel's sign-off run its parallel part is 28.9 e- at tt and
+       10 pA, within 10 % of the hand figure of 29.0 e-, and the stretch
+       row enc_leakage runs it in the same run at 20 pA, 41.8 e-, and at
+       0 pA, 0.45 e- (tests csa-parallel-hand, csa-parallel-20pa and
+       csa-parallel-0pa, which read that run). The trnoise comparison and
+       the shaper in place of the bench's ideal CR-RC are not built. The
+       rows ``sdd_channel:spec:enc``, ``unbuilt:bench_noise`` and
+       ``unbuilt:bench_trnoise`` hold them.
    * - F2
      - When power-down is released at the cold corner with 0.7 pA, a hold
        error on the side where the reset element is cut off recovers only at
@@ -125,9 +129,10 @@ severity.
      - DC figures come from operating points, pulse and nonlinearity share one
        transient, and power and power-down current share one deck. Every bench
        has a run budget (sibling-tiles architecture, sections 8.2 and 12).
-     - CI prints the wall time of each ``signoff run``. The channel's benches
-       are not built, so the budget table is checked against those times when
-       they land. Until then the rows ``unbuilt:bench_noise``,
+     - ``make test`` prints the time of each step, each ``signoff run``
+       among them, in .ci/run. The channel's benches are not all built, so
+       the budget table is checked against those times when they land.
+       Until then the rows ``unbuilt:bench_noise``,
        ``unbuilt:bench_pulse``, ``unbuilt:bench_supply``,
        ``unbuilt:bench_wakeup`` and ``unbuilt:bench_baseline`` hold it.
    * - F6
@@ -978,3 +983,101 @@ findings are listed below. "Shown" marks a finding that rests on its runs.
        as the copies would. The start-up rule's checks do not see a CSA off
        its level. The same hold as for L6 answers it, held by
        ``sdd_channel:spec:startup_baseline_forced`` and ``unbuilt:csa``.
+
+12. Findings on the mending, layout and power-down plan
+-------------------------------------------------------
+
+The design review's fresh reviewer of the plan's sections on mending,
+layout and power-down found five faults (sibling-tiles design review,
+section 5). They are listed below in its order, with the test or run that
+each one names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Wake-up fails at a copy error of one sigma. While the CSA output is
+       off its level the copies pass N r (I_r - I_det) into the shaper,
+       and with holds at fixed levels the input pair's offset moves the
+       output about 10.4 times when the loop closes. The reviewer's deck
+       at the cold corner and 10 pA read 1.22 % at 100 us, where the
+       corners without mismatch read 0.00 %.
+     - high
+     - The CSA's loop stays closed in power-down at a trickle, with VREF
+       and VRESET kept on their filters, or IN and the output are held at
+       levels sampled from the active channel and released together
+       (sibling-tiles architecture, section 6.3).
+     - Not covered yet. Power-down, the wake-up bench and its 30 samples
+       are not built. The rows ``sdd_channel:spec:wakeup``,
+       ``unbuilt:bench_wakeup`` and ``unbuilt:mc_target`` hold it.
+   * - W2
+     - The first branch rule made each cascode branch of the folded CSA
+       carry at least the pair's current, 101.4 uA in all at tt and
+       426 uW at ss, 85 C and 3.465 V, against the 350 uW row.
+     - medium
+     - The rule is restated. The branches keep at least half their current
+       in every one of 30 samples at their weakest corner, sinks and tail
+       come from one mirror or from lines that the same leaves feed, and
+       the power table counts the branches (sibling-tiles architecture,
+       sections 6.4 and 12).
+     - Partly covered. The supply bench runs at every corner and at 85 C
+       and 3.465 V on the schematic, 218.1 uW at most before the shaper.
+       The tests csa-branch-* compare each branch with the power table,
+       at 85 C and 3.465 V from the stretch row csa_supply_hot_high of
+       the channel's sign-off run. The 30-sample branch row is not built,
+       and the row ``unbuilt:csa`` holds it.
+   * - W3
+     - Some devices of the plan fit no primitive: res_array took xhigh_po
+       alone, no primitive held a gate of both polarities, and no switch
+       had a driven dummy. A block script would place them flat, where the
+       ring check cannot see them.
+     - medium
+     - res_array takes -leaf res_nd, tiles::switch is added, a gate of
+       both polarities is two primitives wired in the block, and
+       tiles::stack comes with the mending step (sibling-tiles
+       architecture, sections 5, 5.1 and 14).
+     - Partly covered. res_nd_small and res_nd_large are built and signed
+       off with the primitives. tiles::stack, tiles::switch, the block
+       commands, the block case with one device outside every ring and the
+       block LVS are not built. The rows ``unbuilt:leaf_cells``,
+       ``unbuilt:csa`` and ``unbuilt:sdd_channel_layout`` hold them.
+   * - W4
+     - The budget's steps summed to 56 minutes before the 30-sample rows,
+       the start-up crossings and the drift check were added, so CI would
+       take 63 to 76 minutes on 2 cores. CI already took 1784 s with the
+       channel on its schematic, most of it in unit suites that simulated
+       again.
+     - medium
+     - The suites read the sign-off run's figures, benches carry only the
+       events their figures need, and the budget counts every run
+       (sibling-tiles architecture, sections 8.3 and 12).
+     - Partly covered. The suites simulate nothing of the design. Each
+       hand comparison reads the sign-off runs of the same ``make test``
+       (tests/support/signoff_run.tcl, suite signoff_run), and the second
+       simulation of the integrator runs once in ``make sizing``.
+       ``make test`` prints the time of each step in .ci/run. On clean
+       clones limited to 2 cores, .ci/run took 998 s at 73596c5 and 544 s
+       at 5a026b4. The unit suites took 467 s and 38 s, the sizing 22 s
+       and 23 s, the primitives' sign-off 147 s and 112 s and the
+       channel's 348 s and 361 s. The sizing, the suites and the ring
+       check take 65 s of their budget of 5 minutes. The budget table is
+       checked against those times when the channel's benches land, held
+       by ``unbuilt:bench_pulse``, ``unbuilt:bench_wakeup`` and
+       ``unbuilt:bench_baseline``.
+   * - W5
+     - A W = 0.42 um switch with half-size dummies needs W = 0.21 um, below
+       the kit's smallest bin and the 0.29 um of MV diffusion, and the
+       leaf table's dummies have their gate on the source rail.
+     - low
+     - A switch is two fingers of 0.42 um with one driven dummy finger of
+       0.42 um (tiles::switch), and its residual charge is measured at cold
+       and hot.
+     - Not covered yet. The switch leaves, tiles::switch and the
+       hold-release bench are not built. The rows ``unbuilt:leaf_cells``
+       and ``unbuilt:bench_wakeup`` hold it.
