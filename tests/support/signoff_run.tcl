@@ -27,7 +27,7 @@ proc tests::signoff::root_of {root} {
 # Report
 # ============================================================================
 # A run counts only with its report.json, a verdict of a finished run, and
-# every committed input still equal to the file that the run read, so that
+# every committed input that it lists still equal to the file, so that
 # no figure comes from a run of an older design. Built files are left out,
 # since each build writes its GDS anew.
 
