@@ -56,46 +56,93 @@ proc stand_in_run {label c1_node c1_ff {without ""}} {
 # Bench on the layout
 # ============================================================================
 # The primitives' sign-off run reads each array on its extracted layout at
-# tt. Extraction adds each top plate's wiring to BOTTOM, so each capacitance
-# must lie between its units' hand figure and 8 % above it, a window that
-# holds the 4.3 % to 5.3 % that the wiring adds in that run. A bench that
-# swapped C1 and C2 would read 46 times C1 of cap_csa, and one a factor of
-# 2 off would read 50 % or 100 % away.
+# tt. By hand, the capacitance from a top plate to BOTTOM is its units in
+# the extracted netlist, each the hand figure above, plus the wiring
+# capacitors that the extraction places between the two nets. The bench
+# holds B and the other plate at 0 V, so no other wiring carries current.
+# The units counted must be those of the recipe, and the bench must agree
+# with the hand figure within 0.1 %. A bench that swapped C1 and C2 would
+# read 46 times C1 of cap_csa, one a factor of 2 off would be off by 50 %
+# or 100 %, and one unit more or less in cap_shaper moves a side by 2.5 %.
+
+# Units and wiring between a top plate and BOTTOM, from the netlist. A node
+# NET__piece is a piece of NET.
+proc extracted_side {text side} {
+    set units  0
+    set wiring 0.0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set nets [lmap node [lrange $words 1 2] {lindex [split [string map {__ \x01} $node] \x01] 0}]
+        if {[lsort $nets] ne [lsort [list $side BOTTOM]]} {
+            continue
+        }
+        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+            incr units
+        } elseif {[string match -nocase c* [lindex $words 0]]} {
+            set value [lindex $words 3]
+            if {![string is double -strict $value]} {
+                error "extracted capacitor [lindex $words 0] is '$value', not a capacitance in farads"
+            }
+            set wiring [expr {$wiring + $value}]
+        }
+    }
+    return [list $units $wiring]
+}
 
 proc capacitance_verdict {label side {root ""}} {
     global arrays unit_ff
     set units [lindex [dict get $arrays $label] [expr {$side - 1}]]
-    set value [bench_figure c${side}_${label}_ff $root]
-    set ratio [expr {$value / ($units * $unit_ff)}]
-    if {$ratio < 1.0 || $ratio > 1.08} {
-        return [format "%.2f fF, %.4f of %d units" $value $ratio $units]
+    lassign [extracted_side [tests::signoff::netlist primitives cap_$label $root] C$side] counted wiring
+    if {$counted != $units} {
+        return "$counted units in the extracted netlist, $units in the recipe"
     }
-    return "$units units"
+    set hand  [expr {$units * $unit_ff + $wiring * 1e15}]
+    set value [bench_figure c${side}_${label}_ff $root]
+    if {abs($value / $hand - 1) > 1e-3} {
+        return [format "%.2f fF against %.2f fF by hand" $value $hand]
+    }
+    return "$units units and wiring"
 }
 
 foreach {label counts} $arrays {
     foreach side {1 2} {
         set units [lindex $counts [expr {$side - 1}]]
-        test cap-bench-c$side-$label "the bench's C$side of cap_$label is $units units and its wiring, within 0 % to +8 %" -body {
+        test cap-bench-c$side-$label "the bench's C$side of cap_$label is its $units units and their wiring to BOTTOM within 0.1 %" -body {
             capacitance_verdict $label $side
-        } -result "$units units"
+        } -result "$units units and wiring"
     }
 }
 
-test cap-bench-window {the window takes 1.001 and 1.079 of the hand figure and refuses 0.999 and 1.081} -body {
-    set root [tests::folder window]
-    file mkdir [file join $root primitives spec cap_array tt]
-    tests::write_text [file join $root primitives report.json] "{\"verdict\": \"OPEN\", \"inputs\": {}}"
-    lmap ratio {0.999 1.001 1.079 1.081} {
-        tests::write_text [file join $root primitives spec cap_array tt run.log] \
-            "c1_small_ff = [expr {$ratio * $unit_ff}]\n"
+# The made-up cap_small has one unit on C1 and 2.608 fF of wiring to
+# BOTTOM, 52.4082 fF by hand, beside wiring to B and a dummy on BOTTOM.
+test cap-bench-tolerance {a C1 0.09 % off either way agrees, and 0.11 % off either way does not} -body {
+    set root [tests::signoff::made_up cap_bench_small.txt]
+    set log [file join $root primitives spec cap_array tt run.log]
+    lmap ratio {0.9989 0.9991 1.0009 1.0011} {
+        tests::write_text $log "c1_small_ff = [expr {$ratio * (49.8002 + 2.608)}]\n"
         capacitance_verdict small 1 $root
     }
-} -result {{49.75 fF, 0.9990 of 1 units} {1 units} {1 units} {53.83 fF, 1.0810 of 1 units}}
+} -result {{52.35 fF against 52.41 fF by hand} {1 units and wiring} {1 units and wiring} {52.47 fF against 52.41 fF by hand}}
+
+test cap-bench-count {a netlist with another unit count than the recipe's fails} -body {
+    capacitance_verdict small 2 [tests::signoff::made_up cap_bench_small.txt]
+} -result {1 units in the extracted netlist, 2 in the recipe}
+
+test cap-bench-garbled-wiring {a wiring capacitor that is no number fails} -body {
+    extracted_side "Cw7 BOTTOM__a C1__b 6.5e-16f\n" C1
+} -returnCodes error -result {extracted capacitor Cw7 is '6.5e-16f', not a capacitance in farads}
+
+test cap-bench-missing-netlist {a run without the array's extracted netlist fails} -body {
+    catch {capacitance_verdict large 1 [tests::signoff::made_up cap_bench_small.txt]} message options
+    dict get $options -errorcode
+} -result {TESTS SIGNOFF missing}
 
 test cap-bench-planted {a bench that swapped C1 and C2 of cap_csa fails the comparison} -body {
     capacitance_verdict csa 1 [tests::signoff::made_up cap_bench_planted.txt]
-} -result {2391.68 fF, 48.0255 of 1 units}
+} -result {2391.68 fF against 52.34 fF by hand}
 
 # Each ratio error is the bench's own capacitances over its unit count, the
 # arithmetic that a wrong count in the deck would break. The printed

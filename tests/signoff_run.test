@@ -59,6 +59,18 @@ test signoff-log-missing {a run folder without its log fails} -body {
 } -match glob -result {{TESTS SIGNOFF missing} {sign-off run primitives: */mirror/tt/run.log is missing}}
 
 # ============================================================================
+# Extracted netlists
+# ============================================================================
+
+test signoff-netlist {a cell's extracted netlist is read from the run's netlists} -body {
+    string trim [tests::signoff::netlist primitives cap_small [tests::signoff::made_up cap_bench_small.txt]]
+} -match glob -result {\* cap_small, made up for cap_bench.test*.ends}
+
+test signoff-netlist-missing {a cell without an extracted netlist fails and names it} -body {
+    error_code {tests::signoff::netlist primitives cap_large [tests::signoff::made_up cap_bench_small.txt]}
+} -match glob -result {{TESTS SIGNOFF missing} {sign-off run primitives has no extracted netlist of cap_large (*)}}
+
+# ============================================================================
 # Reports
 # ============================================================================
 

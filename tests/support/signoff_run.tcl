@@ -88,6 +88,16 @@ proc tests::signoff::log {name bench run {root ""}} {
     return $text
 }
 
+# The extracted netlist of a cell that the run judged.
+proc tests::signoff::netlist {name cell {root ""}} {
+    report $name $root
+    set path [file join [root_of $root] $name netlists $cell.spice]
+    if {![file exists $path]} {
+        fail missing "sign-off run $name has no extracted netlist of $cell ($path)"
+    }
+    return [tests::read_text $path]
+}
+
 # One figure of one run, failing as tests::figure does, with the run named.
 proc tests::signoff::figure {name bench run figure {root ""}} {
     set text [log $name $bench $run $root]
@@ -130,22 +140,30 @@ proc tests::signoff::sigma {values} {
 # ============================================================================
 # A sign-off folder written from a case file, for the planted figures and
 # the reader's own cases. A line '== NAME BENCH/RUN' opens the log of one
-# run, and the lines up to the next such line are its text. Each NAME gets
-# a report with the verdict OPEN and no inputs.
+# run and a line '== NAME netlist CELL' the extracted netlist of one cell,
+# and the lines up to the next such line are its text. Each NAME gets a
+# report with the verdict OPEN and no inputs.
 
 proc tests::signoff::made_up {case} {
     set root [tests::folder signoff_case]
     set log ""
     foreach line [split [tests::read_text [file join $tests::cases $case]] "\n"] {
-        if {[regexp {^== (\S+) (\S+)/(\S+)$} $line -> name bench run]} {
+        if {[regexp {^== (\S+) (\S+)/(\S+)$} $line -> name bench run]
+                || [regexp {^== (\S+) netlist (\S+)$} $line -> name cell]} {
             set report [file join $root $name report.json]
             if {![file exists $report]} {
                 file mkdir [file join $root $name]
                 tests::write_text $report "{\"verdict\": \"OPEN\", \"inputs\": {}}\n"
             }
-            set folder [file join $root $name spec $bench $run]
+            if {[info exists cell]} {
+                set folder [file join $root $name netlists]
+                set log [file join $folder $cell.spice]
+                unset cell
+            } else {
+                set folder [file join $root $name spec $bench $run]
+                set log [file join $folder run.log]
+            }
             file mkdir $folder
-            set log [file join $folder run.log]
             tests::write_text $log ""
         } elseif {$log ne ""} {
             set channel [open $log a]
