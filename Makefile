@@ -14,6 +14,7 @@ JOBS       ?= $(shell nproc)
 PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_large \
               pair_input pair_small pair_large reset_csa \
               mirror_core_p mirror_bias_p mirror_bias_n res_bias res_reference res_reset \
+              res_sink res_cascode res_pair_cascode \
               cap_csa cap_shaper cap_small cap_large \
               res_shaper res_small res_large \
               res_nd_small res_nd_large

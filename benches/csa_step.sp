@@ -17,7 +17,7 @@ Vbias          vdd_bias      0             {vdd}
 Vground        ground        0             1.6
 
 * ---- Bias block ----------------------------------------------------------------------
-Xbias          vdd_bias 0 bias_tail vref vreset bias_sink bias_cascode bias
+Xbias          vdd_bias 0 bias_tail vref vreset bias_sink bias_cascode bias_pair_cascode bias
 Vsense_tail    bias_tail     tail          0
 
 * ---- Detector ----------------------------------------------------------------------
@@ -48,7 +48,7 @@ Iinject        in            0             pwl(0 0 1e-05 0 1.00001e-05 2.01177e-
 + 7e-05 0 7.00001e-05 1.60942e-06 7.00011e-05 1.60942e-06 7.00012e-05 0
 + 8e-05 0 8.00001e-05 2.41413e-06 8.00011e-05 2.41413e-06 8.00012e-05 0)
 
-Xcsa vdd 0 csa_in out csa_pz vref vreset tail bias_sink bias_cascode csa
+Xcsa vdd 0 csa_in out csa_pz vref vreset tail bias_sink bias_cascode bias_pair_cascode csa
 
 .nodeset v(in)=1.6 v(out)=2.4 v(pz)=1.6 v(first)=1.59 v(vref)=1.6 v(vreset)=1.8
 + v(xbias.vbp)=2.2 v(xbias.vbn)=0.8 v(xbias.start)=0 v(xbias.vref_raw)=1.6

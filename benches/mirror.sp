@@ -41,12 +41,13 @@ Ehold_core_p hold_core_p 0 vcore_p 0 1
 * The array has no diode of its own, since its gate is the filtered line, so
 * the bench ties its first single leaf as the input. Every other drain is
 * held at that leaf's voltage.
-xbias_p tail_p_d1 vbias_p tail_p_d3 tail_p_d4 tail_p_d5 vbias_p vdd vdd mirror_bias_p
+xbias_p tail_p_d1 vbias_p tail_p_d3 tail_p_d4 tail_p_d5 tail_p_d6 vbias_p vdd vdd mirror_bias_p
 Iin_bias_p vbias_p 0 1u
 Vsense_bias_p1 tail_p_d1 hold_bias_p 0
 Vsense_bias_p3 tail_p_d3 hold_bias_p 0
 Vsense_bias_p4 tail_p_d4 hold_bias_p 0
 Vsense_bias_p5 tail_p_d5 hold_bias_p 0
+Vsense_bias_p6 tail_p_d6 hold_bias_p 0
 Ehold_bias_p hold_bias_p 0 vbias_p 0 1
 
 * ---- Bias nfet mirror: four leaves a side at 1 uA ---------------------------
@@ -66,10 +67,11 @@ let gate_small = v(vdd) - v(in_small)
 let gate_large = v(vdd) - v(in_large)
 let error_core = (i(Vsense_core_p) / 1u - 1) * 100
 let error_tail = (i(Vsense_bias_p1) / (41 * 1u) - 1) * 100
-let error_feeds = vector(3)
+let error_feeds = vector(4)
 let error_feeds[0] = (i(Vsense_bias_p3) / 1u - 1) * 100
 let error_feeds[1] = (i(Vsense_bias_p4) / 1u - 1) * 100
 let error_feeds[2] = (i(Vsense_bias_p5) / 1u - 1) * 100
+let error_feeds[3] = (i(Vsense_bias_p6) / 1u - 1) * 100
 let error_feeds_max = vecmax(error_feeds)
 let error_feeds_min = vecmin(error_feeds)
 let error_bias_n = (i(Vsense_bias_n) / 1u - 1) * 100

@@ -34,6 +34,14 @@ xreference a_reference t1_reference 0 0 res_reference
 VRESET a_reset 0 {vdd}
 xreset a_reset 0 0 res_reset
 
+* ---- Line strings: res_sink 138, res_cascode 65, res_pair_cascode 138 ------
+VSINK a_sink 0 {vdd}
+xsink a_sink 0 0 res_sink
+VCASCODE a_cascode 0 {vdd}
+xcascode a_cascode 0 0 res_cascode
+VPAIRCASCODE a_pair_cascode 0 {vdd}
+xpair_cascode a_pair_cascode 0 0 res_pair_cascode
+
 .control
 set num_threads=1
 let high_small = vector(3) * 0 + 1000
@@ -42,6 +50,9 @@ let series_large = 1000
 let series_bias = 1000
 let series_reference = 1000
 let series_reset = 1000
+let series_sink = 1000
+let series_cascode = 1000
+let series_pair_cascode = 1000
 let tap_reference = 1000
 op
 
@@ -80,6 +91,12 @@ let r_reset = v(a_reset) / -i(vreset)
 let series_reset = (r_reset / (91 / 4 * r_small) - 1) * 100
 let ratio_reference_t1 = (v(a_reference) - v(t1_reference)) / v(a_reference)
 let tap_reference = (ratio_reference_t1 * 62 / 4 - 1) * 100
+let r_sink = v(a_sink) / -i(vsink)
+let series_sink = (r_sink / (138 / 4 * r_small) - 1) * 100
+let r_cascode = v(a_cascode) / -i(vcascode)
+let series_cascode = (r_cascode / (65 / 4 * r_small) - 1) * 100
+let r_pair_cascode = v(a_pair_cascode) / -i(vpaircascode)
+let series_pair_cascode = (r_pair_cascode / (138 / 4 * r_small) - 1) * 100
 
 * ---- Figures ----------------------------------------------------------------
 echo "tap_error_max_small_pct = $&max_small"
@@ -91,6 +108,9 @@ echo "series_error_bias_pct = $&series_bias"
 echo "series_error_reference_pct = $&series_reference"
 echo "series_error_reset_pct = $&series_reset"
 echo "tap_error_reference_pct = $&tap_reference"
+echo "series_error_sink_pct = $&series_sink"
+echo "series_error_cascode_pct = $&series_cascode"
+echo "series_error_pair_cascode_pct = $&series_pair_cascode"
 echo "segment_small_ohm = $&segment_small"
 echo "ratio_small_t1 = $&ratio_small_t1"
 echo "ratio_small_t2 = $&ratio_small_t2"

@@ -60,7 +60,7 @@ dict set primitives mirror_core_p {
     tiles::ring   mirror_core_p -around mirror_core_p_core -kind nwell
 }
 dict set primitives mirror_bias_p {
-    tiles::mirror mirror_bias_p_core -leaf pfet_m -ratio {41 1 1 1 1}
+    tiles::mirror mirror_bias_p_core -leaf pfet_m -ratio {41 1 1 1 1 1}
     tiles::ring   mirror_bias_p -around mirror_bias_p_core -kind nwell
 }
 dict set primitives mirror_bias_n {
@@ -145,4 +145,16 @@ dict set primitives res_reference {
 dict set primitives res_reset {
     tiles::res_array res_reset_core -leaf res_nd -segments 91 -taps {91}
     tiles::ring      res_reset -around res_reset_core -kind psub
+}
+dict set primitives res_sink {
+    tiles::res_array res_sink_core -leaf res_nd -segments 138 -taps {138}
+    tiles::ring      res_sink -around res_sink_core -kind psub
+}
+dict set primitives res_cascode {
+    tiles::res_array res_cascode_core -leaf res_nd -segments 65 -taps {65}
+    tiles::ring      res_cascode -around res_cascode_core -kind psub
+}
+dict set primitives res_pair_cascode {
+    tiles::res_array res_pair_cascode_core -leaf res_nd -segments 138 -taps {138}
+    tiles::ring      res_pair_cascode -around res_pair_cascode_core -kind psub
 }

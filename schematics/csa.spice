@@ -1,26 +1,163 @@
 * ----------------------------------------------------------------------------
 * csa.spice   charge-sensitive preamplifier with continuous reset
 * ----------------------------------------------------------------------------
-* A folded cascode on pair_input. The input pair's drains fold into nfet
-* sinks of 23 uA a side, and 3 uA a side runs up through nfet cascodes into
-* a pfet mirror, so the cascode branches are the output stage of about 6 uA
-* and the CSA draws about 46 uA in all. A telescopic cascode would leave its
-* output near 1.7 V at the hot corner, below the 2.2 V to 2.6 V at which
-* the reset element holds the CSA output, so the stage is folded. Its
-* output, loaded by the pole-zero network, is the dominant pole.
+* A folded cascode on pair_input. The input pair's drains run through pfet
+* cascodes into nfet sinks of 23 uA a side, and 3 uA a side runs up
+* through nfet cascodes into a pfet mirror, so the cascode branches are the
+* output stage of about 6 uA and the CSA draws about 46 uA in all. A
+* telescopic cascode would leave its output near 1.7 V at the hot corner,
+* below the 2.2 V to 2.6 V at which the reset element holds the CSA output,
+* so the stage is folded. Its output, loaded by the pole-zero network, is
+* the dominant pole.
 *
 * The bias block feeds the tail's current into TAIL from its pfet mirror,
-* and gives the gates of the sinks and cascodes, the pair's second input
-* VREF and the reset gate VRESET (schematics/bias.spice).
+* and gives the gates of the sinks and both cascodes, the pair's second
+* input VREF and the reset gate VRESET (schematics/bias.spice).
 
 .include "../build/spice/pair_input.spice"
 .include "../build/spice/reset_csa.spice"
 .include "../build/spice/cap_csa.spice"
 
-.subckt csa VDD VSS IN OUT PZ VREF VRESET TAIL BIAS_SINK BIAS_CASCODE
+.subckt csa VDD VSS IN OUT PZ VREF VRESET TAIL BIAS_SINK BIAS_CASCODE BIAS_PAIR_CASCODE
 
 * ---- Input pair, its n-well on the tail --------------------------------------
-Xpair      fold_a fold_b IN VREF TAIL TAIL pair_input
+Xpair      drain_a drain_b IN VREF TAIL TAIL pair_input
+
+* ---- Pair cascodes, 64 pfet_m leaves a side, their n-well on the tail --------
+* The input pair's gate-drain capacitance carries its drain's voltage noise
+* onto IN. Without these cascodes the pair's drain is the folding node, and
+* the nfet cascodes' noise, at 3 uA, and the tail's, through the pair's
+* drain conductance, reach the input. Here the drain sits below a cascode
+* at the pair's 20 uA, whose gate-referred noise is that of a device at
+* nearly the pair's transconductance.
+Xcascode_p_a_1 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_2 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_3 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_4 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_5 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_6 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_7 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_8 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_9 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_10 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_11 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_12 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_13 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_14 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_15 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_16 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_17 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_18 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_19 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_20 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_21 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_22 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_23 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_24 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_25 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_26 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_27 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_28 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_29 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_30 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_31 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_32 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_33 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_34 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_35 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_36 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_37 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_38 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_39 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_40 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_41 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_42 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_43 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_44 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_45 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_46 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_47 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_48 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_49 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_50 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_51 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_52 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_53 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_54 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_55 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_56 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_57 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_58 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_59 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_60 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_61 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_62 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_63 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_a_64 fold_a         BIAS_PAIR_CASCODE drain_a        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_1 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_2 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_3 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_4 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_5 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_6 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_7 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_8 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_9 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_10 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_11 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_12 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_13 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_14 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_15 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_16 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_17 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_18 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_19 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_20 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_21 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_22 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_23 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_24 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_25 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_26 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_27 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_28 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_29 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_30 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_31 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_32 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_33 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_34 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_35 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_36 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_37 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_38 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_39 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_40 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_41 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_42 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_43 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_44 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_45 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_46 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_47 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_48 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_49 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_50 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_51 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_52 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_53 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_54 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_55 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_56 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_57 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_58 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_59 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_60 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_61 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_62 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_63 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xcascode_p_b_64 fold_b         BIAS_PAIR_CASCODE drain_b        TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 
 * ---- Feedback and pole-zero network --------------------------------------------
 * The reset element and its 46 copies share gate and source, and their
@@ -92,143 +229,92 @@ Xgate_54 gate_53    gate_54    VSS sky130_fd_pr__res_xhigh_po_0p35 L=5 W=0.35
 Xgate_55 gate_54    gate_55    VSS sky130_fd_pr__res_xhigh_po_0p35 L=5 W=0.35
 Xgate_56 gate_55    reset_gate VSS sky130_fd_pr__res_xhigh_po_0p35 L=5 W=0.35
 
-* ---- Folding sinks, eight stacks of eight nfet_m leaves a side ----------------
-* Each side carries 23 uA at W/L = 1 and L = 16 um, so the sinks run in
-* strong inversion with a 1/f current noise that falls as 1 / L^2. Weakly
-* inverted or short, their noise would rival the input pair's.
-Xsink_a1_1 fold_a       BIAS_SINK    sink_a1_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a1_2 sink_a1_1    BIAS_SINK    sink_a1_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a1_3 sink_a1_2    BIAS_SINK    sink_a1_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a1_4 sink_a1_3    BIAS_SINK    sink_a1_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a1_5 sink_a1_4    BIAS_SINK    sink_a1_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a1_6 sink_a1_5    BIAS_SINK    sink_a1_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a1_7 sink_a1_6    BIAS_SINK    sink_a1_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a1_8 sink_a1_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_1 fold_a       BIAS_SINK    sink_a2_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_2 sink_a2_1    BIAS_SINK    sink_a2_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_3 sink_a2_2    BIAS_SINK    sink_a2_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_4 sink_a2_3    BIAS_SINK    sink_a2_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_5 sink_a2_4    BIAS_SINK    sink_a2_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_6 sink_a2_5    BIAS_SINK    sink_a2_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_7 sink_a2_6    BIAS_SINK    sink_a2_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a2_8 sink_a2_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_1 fold_a       BIAS_SINK    sink_a3_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_2 sink_a3_1    BIAS_SINK    sink_a3_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_3 sink_a3_2    BIAS_SINK    sink_a3_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_4 sink_a3_3    BIAS_SINK    sink_a3_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_5 sink_a3_4    BIAS_SINK    sink_a3_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_6 sink_a3_5    BIAS_SINK    sink_a3_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_7 sink_a3_6    BIAS_SINK    sink_a3_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a3_8 sink_a3_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_1 fold_a       BIAS_SINK    sink_a4_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_2 sink_a4_1    BIAS_SINK    sink_a4_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_3 sink_a4_2    BIAS_SINK    sink_a4_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_4 sink_a4_3    BIAS_SINK    sink_a4_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_5 sink_a4_4    BIAS_SINK    sink_a4_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_6 sink_a4_5    BIAS_SINK    sink_a4_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_7 sink_a4_6    BIAS_SINK    sink_a4_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a4_8 sink_a4_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_1 fold_a       BIAS_SINK    sink_a5_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_2 sink_a5_1    BIAS_SINK    sink_a5_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_3 sink_a5_2    BIAS_SINK    sink_a5_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_4 sink_a5_3    BIAS_SINK    sink_a5_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_5 sink_a5_4    BIAS_SINK    sink_a5_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_6 sink_a5_5    BIAS_SINK    sink_a5_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_7 sink_a5_6    BIAS_SINK    sink_a5_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a5_8 sink_a5_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_1 fold_a       BIAS_SINK    sink_a6_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_2 sink_a6_1    BIAS_SINK    sink_a6_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_3 sink_a6_2    BIAS_SINK    sink_a6_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_4 sink_a6_3    BIAS_SINK    sink_a6_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_5 sink_a6_4    BIAS_SINK    sink_a6_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_6 sink_a6_5    BIAS_SINK    sink_a6_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_7 sink_a6_6    BIAS_SINK    sink_a6_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a6_8 sink_a6_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_1 fold_a       BIAS_SINK    sink_a7_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_2 sink_a7_1    BIAS_SINK    sink_a7_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_3 sink_a7_2    BIAS_SINK    sink_a7_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_4 sink_a7_3    BIAS_SINK    sink_a7_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_5 sink_a7_4    BIAS_SINK    sink_a7_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_6 sink_a7_5    BIAS_SINK    sink_a7_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_7 sink_a7_6    BIAS_SINK    sink_a7_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a7_8 sink_a7_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_1 fold_a       BIAS_SINK    sink_a8_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_2 sink_a8_1    BIAS_SINK    sink_a8_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_3 sink_a8_2    BIAS_SINK    sink_a8_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_4 sink_a8_3    BIAS_SINK    sink_a8_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_5 sink_a8_4    BIAS_SINK    sink_a8_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_6 sink_a8_5    BIAS_SINK    sink_a8_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_7 sink_a8_6    BIAS_SINK    sink_a8_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_a8_8 sink_a8_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_1 fold_b       BIAS_SINK    sink_b1_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_2 sink_b1_1    BIAS_SINK    sink_b1_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_3 sink_b1_2    BIAS_SINK    sink_b1_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_4 sink_b1_3    BIAS_SINK    sink_b1_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_5 sink_b1_4    BIAS_SINK    sink_b1_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_6 sink_b1_5    BIAS_SINK    sink_b1_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_7 sink_b1_6    BIAS_SINK    sink_b1_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b1_8 sink_b1_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_1 fold_b       BIAS_SINK    sink_b2_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_2 sink_b2_1    BIAS_SINK    sink_b2_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_3 sink_b2_2    BIAS_SINK    sink_b2_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_4 sink_b2_3    BIAS_SINK    sink_b2_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_5 sink_b2_4    BIAS_SINK    sink_b2_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_6 sink_b2_5    BIAS_SINK    sink_b2_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_7 sink_b2_6    BIAS_SINK    sink_b2_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b2_8 sink_b2_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_1 fold_b       BIAS_SINK    sink_b3_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_2 sink_b3_1    BIAS_SINK    sink_b3_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_3 sink_b3_2    BIAS_SINK    sink_b3_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_4 sink_b3_3    BIAS_SINK    sink_b3_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_5 sink_b3_4    BIAS_SINK    sink_b3_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_6 sink_b3_5    BIAS_SINK    sink_b3_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_7 sink_b3_6    BIAS_SINK    sink_b3_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b3_8 sink_b3_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_1 fold_b       BIAS_SINK    sink_b4_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_2 sink_b4_1    BIAS_SINK    sink_b4_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_3 sink_b4_2    BIAS_SINK    sink_b4_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_4 sink_b4_3    BIAS_SINK    sink_b4_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_5 sink_b4_4    BIAS_SINK    sink_b4_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_6 sink_b4_5    BIAS_SINK    sink_b4_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_7 sink_b4_6    BIAS_SINK    sink_b4_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b4_8 sink_b4_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_1 fold_b       BIAS_SINK    sink_b5_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_2 sink_b5_1    BIAS_SINK    sink_b5_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_3 sink_b5_2    BIAS_SINK    sink_b5_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_4 sink_b5_3    BIAS_SINK    sink_b5_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_5 sink_b5_4    BIAS_SINK    sink_b5_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_6 sink_b5_5    BIAS_SINK    sink_b5_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_7 sink_b5_6    BIAS_SINK    sink_b5_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b5_8 sink_b5_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_1 fold_b       BIAS_SINK    sink_b6_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_2 sink_b6_1    BIAS_SINK    sink_b6_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_3 sink_b6_2    BIAS_SINK    sink_b6_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_4 sink_b6_3    BIAS_SINK    sink_b6_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_5 sink_b6_4    BIAS_SINK    sink_b6_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_6 sink_b6_5    BIAS_SINK    sink_b6_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_7 sink_b6_6    BIAS_SINK    sink_b6_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b6_8 sink_b6_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_1 fold_b       BIAS_SINK    sink_b7_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_2 sink_b7_1    BIAS_SINK    sink_b7_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_3 sink_b7_2    BIAS_SINK    sink_b7_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_4 sink_b7_3    BIAS_SINK    sink_b7_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_5 sink_b7_4    BIAS_SINK    sink_b7_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_6 sink_b7_5    BIAS_SINK    sink_b7_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_7 sink_b7_6    BIAS_SINK    sink_b7_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b7_8 sink_b7_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_1 fold_b       BIAS_SINK    sink_b8_1    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_2 sink_b8_1    BIAS_SINK    sink_b8_2    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_3 sink_b8_2    BIAS_SINK    sink_b8_3    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_4 sink_b8_3    BIAS_SINK    sink_b8_4    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_5 sink_b8_4    BIAS_SINK    sink_b8_5    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_6 sink_b8_5    BIAS_SINK    sink_b8_6    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_7 sink_b8_6    BIAS_SINK    sink_b8_7    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-Xsink_b8_8 sink_b8_7    BIAS_SINK    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+* ---- Folding sinks, eight stacks of four nfet_m leaves on six res_nd a side --
+* The sinks carry the pair's current as well as the branch's, so their
+* noise current rivals the pair's unless it is set by a resistor. Six
+* res_nd leaves, about 41 kOhm, drop about 0.95 V at 23 uA and give a
+* noise current of 4kT / R, while the nfets above them, degenerated about
+* five times, add little of their own white or 1/f noise. The sink line
+* copies this side at one 23rd in both its nfets and its resistor, so the
+* ratio holds over process and temperature.
+Xsink_a1_1     fold_a         BIAS_SINK      sink_a1_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a1_2     sink_a1_1      BIAS_SINK      sink_a1_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a1_3     sink_a1_2      BIAS_SINK      sink_a1_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a1_4     sink_a1_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a2_1     fold_a         BIAS_SINK      sink_a2_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a2_2     sink_a2_1      BIAS_SINK      sink_a2_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a2_3     sink_a2_2      BIAS_SINK      sink_a2_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a2_4     sink_a2_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a3_1     fold_a         BIAS_SINK      sink_a3_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a3_2     sink_a3_1      BIAS_SINK      sink_a3_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a3_3     sink_a3_2      BIAS_SINK      sink_a3_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a3_4     sink_a3_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a4_1     fold_a         BIAS_SINK      sink_a4_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a4_2     sink_a4_1      BIAS_SINK      sink_a4_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a4_3     sink_a4_2      BIAS_SINK      sink_a4_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a4_4     sink_a4_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a5_1     fold_a         BIAS_SINK      sink_a5_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a5_2     sink_a5_1      BIAS_SINK      sink_a5_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a5_3     sink_a5_2      BIAS_SINK      sink_a5_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a5_4     sink_a5_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a6_1     fold_a         BIAS_SINK      sink_a6_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a6_2     sink_a6_1      BIAS_SINK      sink_a6_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a6_3     sink_a6_2      BIAS_SINK      sink_a6_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a6_4     sink_a6_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a7_1     fold_a         BIAS_SINK      sink_a7_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a7_2     sink_a7_1      BIAS_SINK      sink_a7_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a7_3     sink_a7_2      BIAS_SINK      sink_a7_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a7_4     sink_a7_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a8_1     fold_a         BIAS_SINK      sink_a8_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a8_2     sink_a8_1      BIAS_SINK      sink_a8_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a8_3     sink_a8_2      BIAS_SINK      sink_a8_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a8_4     sink_a8_3      BIAS_SINK      sink_a_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_a_res_1  sink_a_source  sink_a_res_1   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_a_res_2  sink_a_res_1   sink_a_res_2   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_a_res_3  sink_a_res_2   sink_a_res_3   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_a_res_4  sink_a_res_3   sink_a_res_4   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_a_res_5  sink_a_res_4   sink_a_res_5   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_a_res_6  sink_a_res_5   VSS            VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_b1_1     fold_b         BIAS_SINK      sink_b1_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b1_2     sink_b1_1      BIAS_SINK      sink_b1_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b1_3     sink_b1_2      BIAS_SINK      sink_b1_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b1_4     sink_b1_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b2_1     fold_b         BIAS_SINK      sink_b2_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b2_2     sink_b2_1      BIAS_SINK      sink_b2_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b2_3     sink_b2_2      BIAS_SINK      sink_b2_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b2_4     sink_b2_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b3_1     fold_b         BIAS_SINK      sink_b3_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b3_2     sink_b3_1      BIAS_SINK      sink_b3_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b3_3     sink_b3_2      BIAS_SINK      sink_b3_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b3_4     sink_b3_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b4_1     fold_b         BIAS_SINK      sink_b4_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b4_2     sink_b4_1      BIAS_SINK      sink_b4_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b4_3     sink_b4_2      BIAS_SINK      sink_b4_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b4_4     sink_b4_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b5_1     fold_b         BIAS_SINK      sink_b5_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b5_2     sink_b5_1      BIAS_SINK      sink_b5_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b5_3     sink_b5_2      BIAS_SINK      sink_b5_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b5_4     sink_b5_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b6_1     fold_b         BIAS_SINK      sink_b6_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b6_2     sink_b6_1      BIAS_SINK      sink_b6_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b6_3     sink_b6_2      BIAS_SINK      sink_b6_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b6_4     sink_b6_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b7_1     fold_b         BIAS_SINK      sink_b7_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b7_2     sink_b7_1      BIAS_SINK      sink_b7_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b7_3     sink_b7_2      BIAS_SINK      sink_b7_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b7_4     sink_b7_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b8_1     fold_b         BIAS_SINK      sink_b8_1      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b8_2     sink_b8_1      BIAS_SINK      sink_b8_2      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b8_3     sink_b8_2      BIAS_SINK      sink_b8_3      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b8_4     sink_b8_3      BIAS_SINK      sink_b_source  VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Xsink_b_res_1  sink_b_source  sink_b_res_1   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_b_res_2  sink_b_res_1   sink_b_res_2   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_b_res_3  sink_b_res_2   sink_b_res_3   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_b_res_4  sink_b_res_3   sink_b_res_4   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_b_res_5  sink_b_res_4   sink_b_res_5   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xsink_b_res_6  sink_b_res_5   VSS            VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
 
 * ---- Cascodes, 12 nfet_m leaves a side -------------------------------------------
-* The input pair's gate-drain capacitance carries a folding node's voltage
-* noise onto IN, so the cascodes take enough gate area to hold their 1/f
-* noise below the pair's.
 Xcascode_a_1  OUT    BIAS_CASCODE fold_a VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 Xcascode_a_2  OUT    BIAS_CASCODE fold_a VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 Xcascode_a_3  OUT    BIAS_CASCODE fold_a VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
@@ -254,12 +340,55 @@ Xcascode_b_10 load   BIAS_CASCODE fold_b VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2
 Xcascode_b_11 load   BIAS_CASCODE fold_b VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 Xcascode_b_12 load   BIAS_CASCODE fold_b VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 
-* ---- Mirror load, 3 pfet_m leaves a side ----------------------------------------
-Xload_a_1  OUT    load         VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xload_a_2  OUT    load         VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xload_a_3  OUT    load         VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xload_b_1  load   load         VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xload_b_2  load   load         VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-Xload_b_3  load   load         VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+* ---- Mirror load, four stacks of two pfet_m leaves on 14 res_nd a side -----
+* The load's noise current reaches the output as the sinks' does. Its 14
+* res_nd leaves drop about 0.27 V at 3 uA, which leaves the load's pfets
+* 0.45 V of drain voltage with the output at 2.4 V at the hot corner's
+* 3.135 V, and the two-leaf stacks hold their 1/f noise at a sixth of a
+* single leaf's.
+Xload_a1_1     OUT            load           load_a1_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a1_2     load_a1_1      load           load_a_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a2_1     OUT            load           load_a2_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a2_2     load_a2_1      load           load_a_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a3_1     OUT            load           load_a3_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a3_2     load_a3_1      load           load_a_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a4_1     OUT            load           load_a4_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a4_2     load_a4_1      load           load_a_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_a_res_1  load_a_source  load_a_res_1   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_2  load_a_res_1   load_a_res_2   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_3  load_a_res_2   load_a_res_3   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_4  load_a_res_3   load_a_res_4   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_5  load_a_res_4   load_a_res_5   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_6  load_a_res_5   load_a_res_6   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_7  load_a_res_6   load_a_res_7   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_8  load_a_res_7   load_a_res_8   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_9  load_a_res_8   load_a_res_9   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_10 load_a_res_9   load_a_res_10  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_11 load_a_res_10  load_a_res_11  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_12 load_a_res_11  load_a_res_12  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_13 load_a_res_12  load_a_res_13  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_a_res_14 load_a_res_13  VDD            VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b1_1     load           load           load_b1_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b1_2     load_b1_1      load           load_b_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b2_1     load           load           load_b2_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b2_2     load_b2_1      load           load_b_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b3_1     load           load           load_b3_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b3_2     load_b3_1      load           load_b_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b4_1     load           load           load_b4_1      VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b4_2     load_b4_1      load           load_b_source  VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+Xload_b_res_1  load_b_source  load_b_res_1   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_2  load_b_res_1   load_b_res_2   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_3  load_b_res_2   load_b_res_3   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_4  load_b_res_3   load_b_res_4   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_5  load_b_res_4   load_b_res_5   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_6  load_b_res_5   load_b_res_6   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_7  load_b_res_6   load_b_res_7   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_8  load_b_res_7   load_b_res_8   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_9  load_b_res_8   load_b_res_9   VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_10 load_b_res_9   load_b_res_10  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_11 load_b_res_10  load_b_res_11  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_12 load_b_res_11  load_b_res_12  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_13 load_b_res_12  load_b_res_13  VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
+Xload_b_res_14 load_b_res_13  VDD            VSS    sky130_fd_pr__res_generic_nd l=25 w=0.42
 
 .ends csa

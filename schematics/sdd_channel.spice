@@ -11,9 +11,9 @@
 .subckt sdd_channel VDD VSS IN OUT PD PT0 PT1 PT2 PT3
 
 * ---- Bias ----------------------------------------------------------------------
-Xbias  VDD VSS tail vref vreset bias_sink bias_cascode bias
+Xbias  VDD VSS tail vref vreset bias_sink bias_cascode bias_pair_cascode bias
 
 * ---- Preamplifier ------------------------------------------------------------
-Xcsa   VDD VSS IN csa_out OUT vref vreset tail bias_sink bias_cascode csa
+Xcsa   VDD VSS IN csa_out OUT vref vreset tail bias_sink bias_cascode bias_pair_cascode csa
 
 .ends sdd_channel
