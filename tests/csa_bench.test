@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] support common.tcl]
 source [file join [file dirname [info script]] support figures.tcl]
 source [file join $tests::root benches noise_parts.tcl]
+source [file join $tests::root benches noise_groups.tcl]
 source [file join $tests::root benches linearity.tcl]
 source [file join $tests::root sizing sizing.tcl]
 source [file join [file dirname [info script]] support signoff_run.tcl]
@@ -23,13 +24,18 @@ proc case_text {name} {
     tests::read_text [file join $tests::cases $name]
 }
 
-test noise-parts-hand {the good case splits into parts whose squares are the sources' sums} -body {
+# The good case's groups: the pair 1.5, the detector 1, the reset element
+# 0.4, the CSA's sinks 0.5, its reset gate 0.05 and the bias block's sink
+# line 0.05, in 1e-10 V^2, so enc_other_e is the root of 0.6.
+test noise-parts-hand {the good case splits into parts and groups whose squares are the sources' sums} -body {
     lmap line [noise_parts::figures [case_text noise_totals_good.txt] [case_text noise_log_good.txt]] {
         lindex $line end
     }
-} -result {1.8708 0.8660 1.1832 1.1402 0.2236 0.7071 1.0000}
+} -result [concat {1.8708 0.8660 1.1832 1.1402 0.2236 0.7071 1.0000} {0.7746} \
+    {1.2247 1.0000 0.6325 0.7071 0.0000 0.0000 0.0000 0.2236} \
+    {0.0000 0.0000 0.0000 0.0000 0.2236 0.0000 0.0000 0.0000 0.0000 0.0000}]
 
-test noise-parts-kinds {each source name goes to its part, and a device's own total to none} -body {
+test noise-parts-kinds {each source name goes to its part, a diode of the kit's resistors too, and a device's own total to none} -body {
     lmap name {
         onoise_total_ddetector_id
         onoise_total.m.xcsa.xreset.x1.x3.msky130_fd_pr__pfet_g5v0d10v5.id
@@ -39,11 +45,14 @@ test noise-parts-kinds {each source name goes to its part, and a device's own to
         onoise_total.m.xsink_ref.msky130_fd_pr__nfet_g5v0d10v5.1overf
         onoise_total.m.xcsa.xpair.x1.x2.msky130_fd_pr__pfet_g5v0d10v5
         onoise_total_r.xcsa.xgate_1.x0.rend1
+        onoise_total_d.xdut.xbias.xres_core.x1.x1.xd0.dsky130_fd_pr__diode_pw2nd_05v5_id
+        onoise_total_d.xdut.xbias.xres_core.x1.x1.xd0.dsky130_fd_pr__diode_pw2nd_05v5
+        onoise_total_dreset_sink_1overf
     } {
         set part [noise_parts::part_of $name]
         expr {$part eq "" ? "none" : $part}
     }
-} -result {parallel parallel flicker series series bias none none}
+} -result {parallel parallel flicker series series bias none none bias none parallel}
 
 test noise-parts-garbled {a value that is not a number fails} -body {
     noise_parts::figures [case_text noise_totals_garbled.txt] [case_text noise_log_good.txt]
@@ -85,6 +94,120 @@ test noise-parts-just-short {parts 0.05 % short of the total pass, 0.15 % short 
         [case_text noise_log_good.txt]}]
     list $passed $failed
 } -result {0 1}
+
+# ============================================================================
+# Noise by device group
+# ============================================================================
+# noise_totals_groups.txt holds one or two sources a group, each group's
+# squares a round number of 1e-10 V^2, so that with 10 uV per electron
+# each group reads the square root of that number in electrons. In
+# noise_cells_feeds.spice the bias block's pfet mirror holds the tail on its
+# port D1 (device x1.x2), the sink line's feed on D2 (x1.x3) and a dummy
+# (x1.x1). The figures' values are tested here; signoff judges the limits.
+
+proc group_figures {totals {cells noise_cells_feeds.spice} {cells_map {}}} {
+    set cells_text [string map $cells_map [case_text $cells]]
+    set found [dict create]
+    foreach line [noise_parts::figures [case_text $totals] [case_text noise_log_good.txt] $cells_text] {
+        lassign $line figure - value
+        dict set found $figure $value
+    }
+    return $found
+}
+
+proc pick {found args} {
+    lmap figure $args {dict get $found $figure}
+}
+
+test noise-groups-split {each group of the small case reads the root of its squares, and the groups add up to the total} -body {
+    set found [group_figures noise_totals_groups.txt]
+    set sum 0.0
+    dict for {figure value} $found {
+        if {[string match enc_group_*_e $figure]} {
+            set sum [expr {$sum + $value ** 2}]
+        }
+    }
+    list [pick $found enc_group_input_pair_e enc_group_detector_e enc_group_reset_e \
+            enc_group_csa_sinks_e enc_group_csa_cascodes_e enc_group_csa_loads_e \
+            enc_group_csa_reset_gate_e enc_group_tail_e enc_group_bias_sink_e \
+            enc_group_bias_vref_e enc_group_bias_dummies_e enc_group_csa_pair_cascodes_e] \
+        [pick $found enc_other_e enc_bias_e enc_e] [format %.4f [expr {sqrt($sum)}]]
+} -result {{3.0000 4.0000 1.5000 0.8000 0.6000 0.5000 0.1000 0.7000 0.3000 0.4000 0.0000 0.0000} {1.4142 0.8602 5.4083} 5.4083}
+
+test noise-groups-figures {the figures are today's parts, enc_other_e, then one a group in the rules' order} -body {
+    set names [dict keys [group_figures noise_totals_groups.txt]]
+    list [lrange $names 0 7] [lrange $names 8 end] \
+        [expr {[lrange $names 8 end] eq [lmap group [noise_parts::group_names] {set _ enc_group_${group}_e}]}]
+} -match glob -result {{enc_e enc_series_e enc_parallel_e enc_flicker_e enc_bias_e enc_pair_series_e enc_pair_flicker_e enc_other_e} {enc_group_input_pair_e enc_group_detector_e enc_group_reset_e *} 1}
+
+test noise-other-above {enc_other_e just above 6 e- and enc_bias_e just below 3 e- read so} -body {
+    pick [group_figures noise_totals_above.txt] enc_other_e enc_bias_e
+} -result {6.0100 2.9900}
+
+test noise-other-below {enc_other_e just below 6 e- and enc_bias_e just above 3 e- read so} -body {
+    pick [group_figures noise_totals_below.txt] enc_other_e enc_bias_e
+} -result {5.9900 3.0100}
+
+test noise-groups-unplaced {a device that no rule places fails, naming it} -body {
+    set text [string map {xbias.xsink_1. xbias.xnew_1.} [case_text noise_totals_groups.txt]]
+    noise_parts::figures $text [case_text noise_log_good.txt] [case_text noise_cells_feeds.spice]
+} -returnCodes error -match glob -result {*device xbias.xnew_1 is in no group*}
+
+test noise-groups-unknown-net {a mirror device whose drain reaches a net that no rule names fails, naming both} -body {
+    group_figures noise_totals_groups.txt noise_cells_feeds.spice {"Xmirror_p TAIL" "Xmirror_p other"}
+} -returnCodes error -match glob -result {*device xbias.xmirror_p.x1.x2, whose drain reaches other, is in no group*}
+
+test noise-groups-unread-source {an output noise name of no known form fails rather than being left out} -body {
+    set text "[case_text noise_totals_groups.txt]onoise_total_q.xdut.xbias.q1_ib = 0.0\n"
+    noise_parts::figures $text [case_text noise_log_good.txt] [case_text noise_cells_feeds.spice]
+} -returnCodes error -match glob -result {*unread noise source 'onoise_total_q.xdut.xbias.q1_ib'*}
+
+test noise-groups-feeds-ports {the tail and the sink line's feed follow the parent's nets when it joins them to D1 and D2 in either order} -body {
+    list [pick [group_figures noise_totals_groups.txt] enc_group_tail_e enc_group_bias_sink_e] \
+        [pick [group_figures noise_totals_groups.txt noise_cells_feeds.spice \
+            {"Xmirror_p TAIL sink_raw" "Xmirror_p sink_raw TAIL"}] enc_group_tail_e enc_group_bias_sink_e]
+} -result {{0.7000 0.3000} {0.2000 0.7348}}
+
+test noise-groups-feeds-devices {the tail and the sink line's feed follow each device's drain when the mirror holds them in either order} -body {
+    pick [group_figures noise_totals_groups.txt noise_cells_feeds.spice \
+        {"X2 D1 G" "X2 D2 G" "X3 D2 G" "X3 D1 G"}] enc_group_tail_e enc_group_bias_sink_e
+} -result {0.2000 0.7348}
+
+test noise-groups-no-mirror {a cells.spice lacking the mirror's subcircuit fails} -body {
+    set text [case_text noise_cells_feeds.spice]
+    regsub {\.subckt mirror_bias_p D1.*?\.ends mirror_bias_p\n} $text {} text
+    noise_parts::figures [case_text noise_totals_groups.txt] [case_text noise_log_good.txt] $text
+} -returnCodes error -match glob -result {*cells.spice lacks the subcircuit mirror_bias_p of xbias.xmirror_p*}
+
+test noise-groups-no-cells {totals with mirror devices and no cells.spice fail} -body {
+    noise_parts::figures [case_text noise_totals_groups.txt] [case_text noise_log_good.txt] ""
+} -returnCodes error -match glob -result {*cells.spice is missing or empty, and xbias.xmirror_p.x1.* needs it*}
+
+# The script as signoff runs it, on a run folder: a missing or garbled
+# totals file exits non-zero and prints no figure, new or old.
+proc run_script {totals} {
+    set folder [tests::folder noise_run]
+    if {$totals ne ""} {
+        file copy [file join $tests::cases $totals] [file join $folder noise_totals.txt]
+    }
+    file copy [file join $tests::cases noise_log_good.txt] [file join $folder run.log]
+    file copy [file join $tests::cases noise_cells_feeds.spice] [file join $folder cells.spice]
+    set failed [catch {exec [info nameofexecutable] [file join $tests::root benches noise_parts.tcl] $folder} output]
+    list $failed [string match *enc_* $output] $output
+}
+
+test noise-script-good {the script prints every figure of a good run folder} -body {
+    lassign [run_script noise_totals_groups.txt] failed printed output
+    list $failed [llength [split $output \n]] [lindex [split $output \n] 7]
+} -result [list 0 [expr {8 + [llength [noise_parts::group_names]]}] {enc_other_e = 1.4142}]
+
+test noise-script-missing {a run folder without totals fails and prints no figure} -body {
+    run_script ""
+} -match glob -result {1 0 *noise_totals.txt is missing*}
+
+test noise-script-garbled {a run folder with garbled totals fails and prints no figure} -body {
+    run_script noise_totals_garbled.txt
+} -match glob -result {1 0 *'onoise_total_ddetector_id' is '1.0e-1O', not a squared noise*}
 
 # ============================================================================
 # Linearity script
@@ -269,5 +392,59 @@ foreach {branch figure} {csa_input tail_ua csa_output output_ua bias bias_ua} {
         near [hot_step_figure $figure] $line [expr {0.1 * $line}]
     } -result 1
 }
+
+# ============================================================================
+# Table of the noise by device group
+# ============================================================================
+# tests/noise_groups.md is written by benches/noise_groups.tcl from the noise
+# bench's totals of the sign-off run at tt, 10 pA and 0.1 pA. The first case
+# fails when the committed table is not what the generator writes from the
+# current run, so that a change of the design shows as a stale table.
+
+test noise-groups-table {the committed table is what the generator writes from the current sign-off run} -body {
+    tests::signoff::report sdd_channel
+    set made [noise_groups::table [file join $tests::signoff::root sdd_channel]]
+    if {$made ne [tests::read_text [file join $tests::root tests noise_groups.md]]} {
+        return "tests/noise_groups.md is stale; write it again with $noise_groups::command"
+    }
+    return current
+} -result current
+
+# A made-up sign-off folder whose runs each hold the small case of the
+# groups, with the log given.
+proc table_folder {runs {log noise_log_good.txt}} {
+    set root [tests::folder noise_table]
+    foreach run $runs {
+        set folder [file join $root spec noise $run]
+        file mkdir $folder
+        file copy [file join $tests::cases noise_totals_groups.txt] [file join $folder noise_totals.txt]
+        file copy [file join $tests::cases $log] [file join $folder run.log]
+        file copy [file join $tests::cases noise_cells_feeds.spice] [file join $folder cells.spice]
+    }
+    return $root
+}
+
+test noise-groups-table-made {the generator writes a row a group with its figure in each run, and the summary figures} -body {
+    set text [noise_groups::table [table_folder {tt_ileak_10p tt_ileak_0.1p}]]
+    lmap {line group} [regexp -all -inline -line {^\| (tail|csa_pair_cascodes|enc_other_e|enc_e) \|.*$} $text] {
+        lrange [split $line |] end-2 end-1
+    }
+} -result {{{ no device } { no device }} {{ 0.70 } { 0.70 }} {{ 1.41 } { 1.41 }} {{ 5.41 } { 5.41 }}}
+
+test noise-groups-table-no-run {a sign-off run without the run at 0.1 pA fails, naming it, and writes no table} -body {
+    set out [file join [tests::folder noise_table_out] noise_groups.md]
+    set failed [catch {noise_groups::main $out [table_folder tt_ileak_10p]} message]
+    list $failed [file exists $out] $message
+} -match glob -result {1 0 *has no run */spec/noise/tt_ileak_0.1p*}
+
+test noise-groups-table-no-figure {a run without the peak per electron fails} -body {
+    noise_groups::table [table_folder {tt_ileak_10p tt_ileak_0.1p} noise_log_missing.txt]
+} -returnCodes error -match glob -result {*per_electron_v is printed 0 times, not once*}
+
+test noise-groups-table-no-totals {a run without its totals fails} -body {
+    set root [table_folder {tt_ileak_10p tt_ileak_0.1p}]
+    file delete [file join $root spec noise tt_ileak_0.1p noise_totals.txt]
+    noise_groups::table $root
+} -returnCodes error -match glob -result {*tt_ileak_0.1p/noise_totals.txt is missing*}
 
 tests::finish
