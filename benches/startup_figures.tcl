@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 namespace eval startup {
-    # Branches of the sizing report's power table that the channel holds
-    # today: the bias block and the CSA. The shaper's join it when it lands.
-    variable branches {csa_input csa_output bias}
+    # Parts of the sizing report's power table that the channel holds today:
+    # the CSA's input and output and the bias block. Every row of these parts
+    # counts, so a branch added to the design's list joins the active figure.
+    # The shaper's part joins it when it lands.
+    variable parts {csa_input csa_output bias}
 }
 
 proc startup::read_file {path} {
@@ -40,21 +42,36 @@ proc startup::printed {text name} {
     return $value
 }
 
-# Sum of the branches' currents at tt, in uA, from the power table of the
-# sizing report (section 8).
+# Sum of the currents at tt, in uA, of every row of those parts in the power
+# table of the sizing report (section 8), whose second column is the part.
+# A part without a row or a current that is no number fails.
 proc startup::active_ua {report} {
-    variable branches
+    variable parts
+    set start [string first "## 8. Power" $report]
+    if {$start < 0} {
+        error "the sizing report has no section 8, Power"
+    }
+    set end [string first "\n## " $report $start]
+    set section [string range $report $start [expr {$end < 0 ? "end" : $end}]]
     set total 0.0
-    foreach branch $branches {
-        set rows [regexp -all -inline -line "^\\| $branch \\| (\[^|\]*) \\|" $report]
-        if {[llength $rows] != 2} {
-            error "the sizing report's power table has no single row '$branch'"
+    foreach part $parts {
+        set found 0
+        foreach line [split $section "\n"] {
+            set cells [lmap cell [split $line |] {string trim $cell}]
+            if {![string match "|*" $line] || [lindex $cells 2] ne $part} {
+                continue
+            }
+            set name [lindex $cells 1]
+            set value [lindex $cells 3]
+            if {![startup::is_number $value] || $value <= 0} {
+                error "the sizing report gives '$name' as '$value', not a current"
+            }
+            set total [expr {$total + $value}]
+            incr found
         }
-        set value [string trim [lindex $rows 1]]
-        if {![startup::is_number $value] || $value <= 0} {
-            error "the sizing report gives '$branch' as '$value', not a current"
+        if {!$found} {
+            error "the sizing report's power table has no row of part '$part'"
         }
-        set total [expr {$total + $value}]
     }
     return $total
 }

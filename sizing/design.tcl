@@ -86,13 +86,30 @@ namespace eval sizing::design {
     variable switch_crossing  {process ss vdd 3.135 temp -40}
     variable switch_share     1.0
 
-    # ---- Branch currents at tt, in A -----------------------------------------
+    # ---- Branch currents of the built blocks, at tt ---------------------------
+    # Every branch of the CSA and the bias block that draws from VDD, one a
+    # line: its name, the part of the channel that carries it, its current at
+    # tt in A, and after # the devices it is. This list is the one place that
+    # holds them: the power table of the sizing report (section 8) is written
+    # from it, and the tests sum that table against the supply and step
+    # benches. The parts are those that the step bench senses apart:
+    # csa_input, the input pair's tail, fed from the bias block into TAIL;
+    # csa_output, the CSA's own VDD through its pfet load; bias, the bias
+    # block's VDD less the tail. The filters' replica feeds, about 10 pA
+    # each, are left out. The shaper is not built yet: its stages stay the
+    # sizing's share (amp_current and amp_output above) until their branches
+    # are listed here.
     variable branches {
-        csa_input      40e-6
-        csa_output     6e-6
-        shaper_first   11e-6
-        shaper_second  11e-6
-        bias           6e-6
+        csa_tail       csa_input   40.0e-6  # 41 pfet_m leaves of mirror_bias_p into TAIL, the pair's tail
+        csa_cascode_a  csa_output   2.9e-6  # cascode_a and load_a: sinks a, 22.6 uA, less the pair's 19.7 uA
+        csa_cascode_b  csa_output   2.9e-6  # cascode_b and load_b, the load's diode: sinks b less the pair's
+        core_diode     bias         1.0e-6  # mirror_core_p's vbn leaf into mirror_bias_n's diode
+        core_resistor  bias         1.0e-6  # mirror_core_p's diode into the 32 wide nfets over res_bias
+        feed_sink      bias         1.0e-6  # mirror_bias_p leaf into the sink line's stack of 22 leaves
+        feed_cascode   bias         1.0e-6  # mirror_bias_p leaf into the cascode line's two diodes
+        feed_vref      bias         1.0e-6  # mirror_bias_p leaf, diode_ref and res_reference: VREF
+        feed_vreset    bias         1.0e-6  # mirror_bias_p leaf, diode_reset and res_reset: VRESET
+        startup        bias         0.6e-6  # start-up stack of 64 pfet leaves into mirror_bias_n's sensor
     }
 
     # ---- Shaper strings and PT code -------------------------------------------

@@ -1474,18 +1474,129 @@ proc sizing::section_wakeup {} {
 # 8. Power
 # ============================================================================
 
+# The parts of the channel that the design's branches belong to, as the
+# step bench senses them apart.
+namespace eval sizing {
+    variable branch_parts {csa_input csa_output bias}
+}
+
+# The design's branches as a list of {name part current devices}, read from
+# its lines 'name part current # devices', the current at tt in A. A line
+# that starts with # is a comment. A line of another form, an unknown part,
+# a current that is not above zero or a name given twice fails, and so does
+# a list without a branch.
+proc sizing::branch_list {text} {
+    variable branch_parts
+    set branches {}
+    set names {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set mark [string first "#" $line]
+        set fields [string trim [string range $line 0 [expr {$mark < 0 ? "end" : $mark - 1}]]]
+        set devices [expr {$mark < 0 ? "" : [string trim [string range $line [expr {$mark + 1}] end]]}]
+        if {[catch {llength $fields} count] || $count != 3 || $devices eq ""} {
+            fail "branch line '$line': expected a name, a part, a current and '# devices'"
+        }
+        if {[string first "|" $devices] >= 0} {
+            fail "branch line '$line': the devices hold a '|', which would break the table"
+        }
+        lassign $fields name part current
+        if {$part ni $branch_parts} {
+            fail "branch $name: part '$part' is none of [join $branch_parts {, }]"
+        }
+        require_number "branch $name" $current
+        if {$current <= 0} {
+            fail "branch $name: expected a current above zero, got $current"
+        }
+        if {$name in $names} {
+            fail "branch $name is listed twice"
+        }
+        lappend names $name
+        lappend branches [list $name $part $current $devices]
+    }
+    if {![llength $branches]} {
+        fail "the design lists no branch"
+    }
+    return $branches
+}
+
+# Sum of the currents of the branches in parts, in A.
+proc sizing::branch_sum {branches {parts ""}} {
+    set sum 0.0
+    foreach branch $branches {
+        lassign $branch name part current
+        if {$parts eq "" || $part in $parts} {
+            set sum [expr {$sum + $current}]
+        }
+    }
+    return $sum
+}
+
+# One row of the power table: a current at tt (A) in uA, its power at tt
+# and, risen with the reference, at the worst point, in uW, and what it is.
+proc sizing::power_row {name part current scale vdd_tt vdd {devices ""}} {
+    return [list $name $part [fmt %.2f [expr {$current * 1e6}]] \
+        [fmt %.1f [expr {$current * $vdd_tt * 1e6}]] \
+        [fmt %.1f [expr {$current * $scale * $vdd * 1e6}]] $devices]
+}
+
+# The power table from the design's branches, the shaper's share of each of
+# its two stages (A), the count of the reset element's copies and the
+# leakage of each (A), the reference's rise at the worst point and the
+# supplies at tt and there. Every branch and the shaper's share rise with the
+# reference; the leakage does not. Each row is {branch part current_uA
+# power_tt_uW power_worst_uW devices}. Returns a dict: rows, built (the
+# branches at tt, A), total (A, at tt) and worst (uW at the worst point).
+proc sizing::power_rows {branches shaper copies leakage scale vdd_tt vdd} {
+    set rows {}
+    foreach branch $branches {
+        lassign $branch name part current devices
+        lappend rows [power_row $name $part $current $scale $vdd_tt $vdd $devices]
+    }
+    set built [branch_sum $branches]
+    lappend rows [power_row built "CSA and bias" $built $scale $vdd_tt $vdd \
+        "the branches above"]
+    foreach stage {shaper_first shaper_second} {
+        lappend rows [power_row $stage "shaper, the sizing's share" $shaper $scale $vdd_tt $vdd \
+            "not built: an input pair and an output stage (section 4)"]
+    }
+    set leak [expr {($copies + 1) * $leakage}]
+    lappend rows [list "reset and $copies copies" leakage [fmt %.5f [expr {$leak * 1e6}]] \
+        [fmt %.5f [expr {$leak * $vdd_tt * 1e6}]] [fmt %.5f [expr {$leak * $vdd * 1e6}]] \
+        "the leakage that each carries, which does not follow the reference"]
+    set total [expr {$built + 2 * $shaper + $leak}]
+    set worst [expr {($built + 2 * $shaper) * $scale * $vdd * 1e6 + $leak * $vdd * 1e6}]
+    lappend rows [list total all [fmt %.2f [expr {$total * 1e6}]] \
+        [fmt %.1f [expr {$total * $vdd_tt * 1e6}]] [fmt %.1f $worst] ""]
+    return [dict create rows $rows built $built total $total worst $worst]
+}
+
 proc sizing::section_power {} {
     variable chosen
-    namespace upvar design branches branches power_limit_uw power_limit \
-        worst_power worst_point leakages leakages
+    namespace upvar design branches text power_limit_uw power_limit \
+        worst_power worst_point leakages leakages corners corners \
+        amp_current amp_current amp_output amp_output
+    set branches [branch_list $text]
     set copies [pick copies]
     set hot_t  [dict get $worst_point temp]
     set vdd    [dict get $worst_point vdd]
+    set vdd_tt [dict get $corners tt vdd]
     set ratio  [expr {[get rc_typical nd@$hot_t] / [get rc_typical nd@27]}]
     set scale  [bias_scale $hot_t]
     set low_ratio [expr {[get rc_low nd@$hot_t] / [get rc_typical nd@27]}]
     set low_scale [reference_factor $hot_t $low_ratio]
+    set shaper [expr {2 * $amp_current + $amp_output}]
+    set table  [power_rows $branches $shaper $copies [tcl::mathfunc::max {*}$leakages] \
+        $scale $vdd_tt $vdd]
+    set worst  [dict get $table worst]
+    set built  [dict get $table built]
+    set input  [branch_sum $branches csa_input]
+    set output [branch_sum $branches csa_output]
     dict set chosen bias_scale $scale
+
     set lines [list "" "## 8. Power" ""]
     lappend lines "Every branch is mirrored from one reference, self-biased over res_generic_nd,\
         whose current is proportional to absolute temperature over that resistor. At\
@@ -1496,30 +1607,47 @@ proc sizing::section_power {} {
         first order. The pole-zero copies and the reset element carry the leakage\
         alone. The table gives each branch at tt and at $hot_t C and $vdd V (design\
         review, F7)."
-    set rows {}
-    set sum 0.0
-    dict for {branch current} $branches {
-        set sum [expr {$sum + $current}]
-        lappend rows [list $branch [fmt %.1f [expr {$current * 1e6}]] \
-            [fmt %.1f [expr {$current * 3.3 * 1e6}]] \
-            [fmt %.1f [expr {$current * $scale * $vdd * 1e6}]]]
-    }
-    set leak [expr {($copies + 1) * [tcl::mathfunc::max {*}$leakages]}]
-    set sum [expr {$sum + $leak}]
-    lappend rows [list "reset and $copies copies" [fmt %.5f [expr {$leak * 1e6}]] \
-        [fmt %.5f [expr {$leak * 3.3 * 1e6}]] [fmt %.5f [expr {$leak * $vdd * 1e6}]]]
-    set worst [expr {($sum - $leak) * $scale * $vdd * 1e6 + $leak * $vdd * 1e6}]
-    lappend rows [list total [fmt %.1f [expr {$sum * 1e6}]] [fmt %.1f [expr {$sum * 3.3 * 1e6}]] \
-        [fmt %.1f $worst]]
+    lappend lines "" "The table is written from the design's branch currents at tt\
+        (sizing/design.tcl), one row a branch of the CSA and the bias block, each with\
+        the part of the channel that carries it as the step bench senses them apart:\
+        csa_input is the input pair's tail, which the bias block feeds into TAIL,\
+        csa_output the CSA's own supply through its pfet load, and bias the bias\
+        block's supply less the tail. Each branch is a copy of the reference, so at the\
+        worst point its power is its current at tt times the reference's\
+        [fmt %.3f $scale] times $vdd V: its power at tt times [fmt %.3f $scale] and the\
+        supply ratio $vdd / $vdd_tt = [fmt %.3f [expr {$vdd / $vdd_tt}]]. The sizing holds the\
+        reference's current flat in the supply and the process typical."
+    lappend lines "" "The cascode branches of csa_output are the folding sinks' current less the\
+        pair's (design review, section 5, W2). Both copy the reference, so the table\
+        takes their difference up by the same [fmt %.3f $scale], but through different\
+        mirrors, the sinks' nfet stacks on the sink line and the tail's pfet leaves, and\
+        the difference does not rise with the reference in the same way: a drift of 1 %\
+        between the sinks' current and the pair's moves these branches by\
+        [fmt %.1f [expr {($input + $output) / $output}]] %, the sinks' current over\
+        theirs. The step bench's figure for them at $hot_t C and $vdd V is held within 10 %\
+        of their rows by tests/csa_bench.test."
+    lappend lines "" [sentence "The shaper is not built yet. Each of its two stages is the sizing's\
+        share, an input pair of 2 x [fmt %.1f [expr {$amp_current * 1e6}]] uA and an\
+        output stage of [fmt %.1f [expr {$amp_output * 1e6}]] uA (section 4), taken up with\
+        the reference like the built branches, until the shaper's own branches join the\
+        design's list."]
     lappend lines ""
-    lappend lines {*}[table_lines {branch "current at tt (uA)" "power at tt (uW)" "power at worst point (uW)"} $rows]
+    lappend lines {*}[table_lines {branch part "current at tt (uA)" "power at tt (uW)" \
+        "power at worst point (uW)" devices} [dict get $table rows]]
     dict set chosen worst_power $worst
     dict set chosen verdicts power [list $worst $power_limit]
-    lappend lines "" "The worst point draws [fmt %.0f $worst] uW against the $power_limit uW\
-        limit, which it [verdict $worst $power_limit]. At the low R and C corner the\
-        reference runs [fmt %.3f [expr {$low_scale / $scale}]] times higher, for\
+    lappend lines "" "The built branches draw [fmt %.2f [expr {$built * 1e6}]] uA at tt,\
+        [fmt %.1f [expr {$built * $vdd_tt * 1e6}]] uW, which tests/csa_bench.test holds within\
+        5 % of the supply bench at tt. With the shaper's share the worst point draws\
+        [fmt %.0f $worst] uW against the $power_limit uW limit, which it\
+        [verdict $worst $power_limit]. At the low R and C corner the reference runs\
+        [fmt %.3f [expr {$low_scale / $scale}]] times higher, for\
         [fmt %.0f [expr {$worst * $low_scale / $scale}]] uW, a crossing outside signoff's\
-        corners."
+        corners. The first bias block's reference rises more than the sizing's\
+        [fmt %.3f $scale] at the slow process (design review table, M7), so the sign-off's\
+        power_hot_high row, at $hot_t C and $vdd V at every process corner, judges the\
+        built blocks, and tests/csa_bench.test adds the shaper's share here to the largest\
+        of its runs against $power_limit uW."
     return $lines
 }
 

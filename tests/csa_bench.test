@@ -233,41 +233,222 @@ test csa-rise-hand {the 10 % to 90 % rise is the sizing's within 60 %} -body {
     near [step_figure rise_ns] $hand [expr {0.6 * $hand}]
 } -result 1
 
-test csa-supply-hand {the supply current is the sizing's CSA line, 40 uA and 6 uA, within 1 %} -body {
-    near [step_figure supply_ua] 46.0 0.46
-} -result 1
-
 # ============================================================================
 # Branch currents against the sizing's power table
 # ============================================================================
-# The step bench feeds the bias block and the CSA from supplies of their own
-# and senses the tail's current between them, so it prints the three
-# branches that the channel holds today. At tt each must lie within 5 % of
-# its line: the mirrors' ratios move by a few % with their drain voltages.
-# At 85 C and 3.465 V the table gives each line times the reference's rise
-# of 1.100, from absolute temperature over the n-diffusion, while the
-# simulated core, in moderate inversion, rises by about 1.14, so each must
-# lie within 10 % of the table's worst-point power over 3.465 V.
+# The power table of the sizing report (section 8) is written from the
+# design's branch currents in sizing/design.tcl, one row a branch, each with
+# the part of the channel that carries it. The step bench feeds the bias
+# block and the CSA from supplies of their own and senses the tail's current
+# between them, so it prints the parts apart: tail_ua the csa_input rows,
+# output_ua the csa_output rows and bias_ua the bias rows. At tt each must lie
+# within 5 % of its rows: the mirrors' ratios move by a few % with their
+# drain voltages. At 85 C and 3.465 V the table gives each row times the
+# reference's rise of 1.100, from absolute temperature over the n-diffusion,
+# while the simulated core, in moderate inversion, rises by about 1.14, so
+# each part must lie within 10 % of its rows' worst-point power over 3.465 V.
 
-proc power_row {branch} {
-    set report [tests::read_text [file join $tests::root sizing report.md]]
-    set rows [regexp -all -inline -line "^\\| $branch \\| (\[^|\]*) \\| (\[^|\]*) \\| (\[^|\]*) \\|" $report]
-    if {[llength $rows] != 4} {
-        error "the power table has no single row $branch"
+# The rows of the power table as {branch part current_ua power_tt_uw
+# power_worst_uw}, from the committed report or from a report's text.
+proc power_table {{text ""}} {
+    if {$text eq ""} {
+        set text [tests::read_text [file join $tests::root sizing report.md]]
     }
-    return [lmap value [lrange $rows 1 end] {string trim $value}]
+    set text "\n$text"
+    set start [string first "\n## 8. Power" $text]
+    if {$start < 0} {
+        error "the sizing report has no section 8, Power"
+    }
+    set end [string first "\n## " $text [expr {$start + 1}]]
+    set section [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set rows {}
+    foreach line [split $section "\n"] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {![string match "|*" $line] || [llength $cells] < 5
+                || [lindex $cells 0] in {branch ---}} {
+            continue
+        }
+        foreach value [lrange $cells 2 4] {
+            if {![string is double -strict $value]} {
+                error "the power table's row '[lindex $cells 0]' gives '$value', not a number"
+            }
+        }
+        lappend rows [lrange $cells 0 4]
+    }
+    if {![llength $rows]} {
+        error "the sizing report's section 8 holds no power table"
+    }
+    return $rows
 }
 
-foreach {branch figure} {csa_input tail_ua csa_output output_ua bias bias_ua} {
-    test csa-branch-$branch-tt "the $branch branch at tt is its line of the power table within 5 %" -body {
-        set line [lindex [power_row $branch] 0]
-        list [near [step_figure $figure] $line [expr {0.05 * $line}]] $line
-    } -result [list 1 [lindex [power_row $branch] 0]]
-
-    test csa-branch-$branch-hot "the $branch branch at 85 C and 3.465 V is the table's worst point within 10 %" -body {
-        set line [expr {[lindex [power_row $branch] 2] / 3.465}]
-        near [hot_step_figure $figure] $line [expr {0.1 * $line}]
-    } -result 1
+# Sum of one column of the rows of parts, the current at tt (uA) or the
+# power at the worst point (uW). A part without a row fails.
+proc part_sum {parts {column current} {rows ""}} {
+    if {$rows eq ""} {
+        set rows [power_table]
+    }
+    set index [dict get {current 2 worst 4} $column]
+    set sum 0.0
+    foreach part $parts {
+        set found 0
+        foreach row $rows {
+            if {[lindex $row 1] eq $part} {
+                set sum [expr {$sum + [lindex $row $index]}]
+                incr found
+            }
+        }
+        if {!$found} {
+            error "the power table has no row of part '$part'"
+        }
+    }
+    return $sum
 }
+
+test csa-supply-hand {the supply current is the power table's CSA branches, csa_input and csa_output, within 1 %} -body {
+    set line [part_sum {csa_input csa_output}]
+    list [near [step_figure supply_ua] $line [expr {0.01 * $line}]] [format %.2f $line]
+} -match glob -result {1 *}
+
+test csa-power-table-written {the committed report's power table is the one that the design's branches write} -body {
+    if {$sizing_ran} {
+        error $sizing_error
+    }
+    expr {[power_table] eq [power_table [tests::read_text [file join $tests::run report.md]]]}
+} -result 1
+
+test csa-power-table-parts {every design branch is one row of its part, and the parts' sum is the built row} -body {
+    set rows [power_table]
+    set branches [sizing::branch_list $sizing::design::branches]
+    set listed [lmap branch $branches {lrange $branch 0 1}]
+    set printed [lmap row [lrange $rows 0 [expr {[llength $branches] - 1}]] {lrange $row 0 1}]
+    set built [lindex [lsearch -inline -index 0 $rows built] 2]
+    list [expr {$listed eq $printed}] [near [part_sum $sizing::branch_parts] $built 0.011]
+} -result {1 1}
+
+test csa-power-table-garbled {a power table row whose current is no number fails} -body {
+    power_table "## 8. Power\n\n| branch | part | a | b | c |\n|---|---|---|---|---|\n| core | bias | 1.O0 | 3.3 | 3.8 |\n"
+} -returnCodes error -result {the power table's row 'core' gives '1.O0', not a number}
+
+test csa-power-table-part-missing {a part without a row in the table fails} -body {
+    part_sum {csa_input bias} current {{csa_tail csa_input 40.0 132.0 152.5}}
+} -returnCodes error -result {the power table has no row of part 'bias'}
+
+foreach {part figure} {csa_input tail_ua csa_output output_ua bias bias_ua} {
+    test csa-branch-$part-tt "the step bench's $figure at tt is the power table's $part rows within 5 %" -body {
+        set line [part_sum $part]
+        list [near [step_figure $figure] $line [expr {0.05 * $line}]] [format %.2f $line]
+    } -match glob -result {1 *}
+
+    test csa-branch-$part-hot "the step bench's $figure at 85 C and 3.465 V is the $part rows' worst point within 10 %" -body {
+        set line [expr {[part_sum $part worst] / [dict get $sizing::design::worst_power vdd]}]
+        list [near [hot_step_figure $figure] $line [expr {0.1 * $line}]] [format %.2f $line]
+    } -match glob -result {1 *}
+}
+
+# ============================================================================
+# Power against the supply bench
+# ============================================================================
+# The supply bench prints the channel's power_uw from VDD, which today holds
+# the CSA and the bias block (design review, section 5, W2). Each procedure
+# takes the sign-off name and folder, so that a made-up run can stand in.
+
+proc tt_vdd {} {
+    dict get $sizing::design::corners tt vdd
+}
+
+# The table's CSA and bias rows at tt times the tt supply, in uW.
+proc table_built_uw {} {
+    expr {[part_sum $sizing::branch_parts] * [tt_vdd]}
+}
+
+# The table's shaper share at the worst point, in uW.
+proc table_shaper_uw {} {
+    set sum 0.0
+    set found 0
+    foreach row [power_table] {
+        if {[string match "shaper*" [lindex $row 1]]} {
+            set sum [expr {$sum + [lindex $row 4]}]
+            incr found
+        }
+    }
+    if {$found != 2} {
+        error "the power table has $found rows of the shaper, not its two stages"
+    }
+    return $sum
+}
+
+proc supply_verdict {table_uw {name sdd_channel} {root ""}} {
+    set bench [tests::signoff::figure $name supply tt power_uw $root]
+    if {[near $bench $table_uw [expr {0.05 * $table_uw}]]} {
+        return [format "agrees with %.1f uW" $table_uw]
+    }
+    format "bench %.2f uW, table %.2f uW" $bench $table_uw
+}
+
+# The runs of the locked row power_hot_high: 85 C and 3.465 V at every
+# process corner, named as signoff names them.
+proc hot_high_runs {} {
+    set at $sizing::design::worst_power
+    lmap corner [dict keys $sizing::design::corners] {
+        format %s_temp_%s_vdd_%s $corner [dict get $at temp] [dict get $at vdd]
+    }
+}
+
+# The largest power_uw of those runs. A run or a figure missing fails.
+proc hot_high_uw {{name sdd_channel} {root ""}} {
+    set largest ""
+    foreach run [hot_high_runs] {
+        set power [tests::signoff::figure $name supply $run power_uw $root]
+        if {$largest eq "" || $power > $largest} {
+            set largest $power
+        }
+    }
+    return $largest
+}
+
+proc hot_high_verdict {shaper_uw {name sdd_channel} {root ""}} {
+    set limit $sizing::design::power_limit_uw
+    set worst [expr {[hot_high_uw $name $root] + $shaper_uw}]
+    format "%s: %.1f uW against %.0f uW" [expr {$worst < $limit ? "meets" : "misses"}] $worst $limit
+}
+
+test csa-power-supply-tt {the table's CSA and bias branches at tt, times 3.3 V, are the supply bench's power_uw at tt within 5 %} -body {
+    supply_verdict [table_built_uw]
+} -match glob -result {agrees with * uW}
+
+# The made-up runs of supply_planted.txt against a table of 165.0 uW, whose
+# 5 % lie at 156.75 and 173.25 uW.
+test csa-power-supply-planted {bench figures just past 5 % of the table fail either way, just inside pass} -body {
+    set root [tests::signoff::made_up supply_planted.txt]
+    lmap name {above below inside_above inside_below} {
+        supply_verdict 165.0 $name $root
+    }
+} -result {{bench 173.30 uW, table 165.00 uW} {bench 156.70 uW, table 165.00 uW} {agrees with 165.0 uW} {agrees with 165.0 uW}}
+
+test csa-power-supply-missing {a tt run without power_uw fails} -body {
+    supply_verdict 165.0 missing [tests::signoff::made_up supply_planted.txt]
+} -returnCodes error -match glob -result {*supply/tt: figure power_uw: not printed}
+
+test csa-power-hot-high {the largest power_uw of the power_hot_high runs plus the table's shaper share at the worst point stays under 350 uW} -body {
+    hot_high_verdict [table_shaper_uw]
+} -match glob -result {meets: * uW against 350 uW}
+
+test csa-power-hot-high-runs {the power_hot_high runs are 85 C and 3.465 V at each corner} -body {
+    hot_high_runs
+} -result {tt_temp_85_vdd_3.465 cold_temp_85_vdd_3.465 hot_temp_85_vdd_3.465}
+
+test csa-power-hot-high-largest {the largest run is picked whether the figures rise or fall along the corners} -body {
+    set root [tests::signoff::made_up hot_high_planted.txt]
+    list [hot_high_uw rising $root] [hot_high_uw falling $root] [hot_high_uw middle $root]
+} -result {230.5 230.5 230.5}
+
+test csa-power-hot-high-planted {a largest run 0.1 uW past the limit less the shaper's share misses, 0.1 uW inside meets} -body {
+    set root [tests::signoff::made_up hot_high_planted.txt]
+    list [hot_high_verdict 83.9 over $root] [hot_high_verdict 83.9 under $root]
+} -result {{misses: 350.1 uW against 350 uW} {meets: 349.9 uW against 350 uW}}
+
+test csa-power-hot-high-missing {a power_hot_high run without power_uw fails} -body {
+    hot_high_uw missing [tests::signoff::made_up hot_high_planted.txt]
+} -returnCodes error -match glob -result {*supply/hot_temp_85_vdd_3.465: figure power_uw: not printed}
 
 tests::finish

@@ -528,10 +528,85 @@ test sizing-drift-true {the 3.6 us code truly moves to about 1.034 and 0.969 of 
     list [near [drift -40 0] 1.034 0.01] [near [drift 85 0] 0.969 0.01]
 } -result {1 1}
 
-test sizing-power-hand {the worst power is 74 uA times the reference's 1.100 at 85 C times 3.465 V, 282 uW within 1 %} -body {
-    set hand [expr {74e-6 * 358.15 / 300.15 / 1.0848 * 3.465 * 1e6}]
+# The hand figure reads the design's list by its own pattern, one branch a
+# line with its current in the third field.
+proc design_branches_sum {} {
+    set sum 0.0
+    foreach line [split $sizing::design::branches "\n"] {
+        if {[regexp {^\s*[a-z_]+\s+[a-z_]+\s+(\S+)\s+#} $line -> current]} {
+            set sum [expr {$sum + $current}]
+        }
+    }
+    return $sum
+}
+
+test sizing-power-hand {the worst power is the design's branches and the shaper's two stages of 2 x 2.5 uA and 6 uA, times the reference's 1.100 at 85 C, times 3.465 V, within 1 %} -body {
+    set current [expr {[design_branches_sum] + 2 * (2 * 2.5e-6 + 6e-6)}]
+    set hand [expr {$current * 358.15 / 300.15 / 1.0848 * 3.465 * 1e6}]
     near [sizing::pick worst_power] $hand [expr {0.01 * $hand}]
 } -result 1
+
+# ============================================================================
+# Power table
+# ============================================================================
+
+test sizing-branches-read {the design's lines give each branch its part, current and devices, and skip a comment line} -body {
+    sizing::branch_list "
+        a  csa_input   10e-6  # ten leaves
+        # b  bias      1e-6   # left out
+        c  bias        2.5e-6 # a feed, and its string
+    "
+} -result {{a csa_input 10e-6 {ten leaves}} {c bias 2.5e-6 {a feed, and its string}}}
+
+test sizing-branches-design {the design's own list reads, each current above zero} -body {
+    set branches [sizing::branch_list $sizing::design::branches]
+    list [expr {[llength $branches] > 0}] [lsort -unique [lmap branch $branches {lindex $branch 1}]]
+} -result {1 {bias csa_input csa_output}}
+
+test sizing-branches-garbled {a current that is not a number fails} -body {
+    sizing::branch_list "a csa_input 1O.0e-6 # ten leaves"
+} -returnCodes error -result {sizing: branch a: expected a number, got '1O.0e-6'}
+
+test sizing-branches-part {a part that the step bench does not sense apart fails} -body {
+    sizing::branch_list "a shaper 10e-6 # ten leaves"
+} -returnCodes error -match glob -result {*part 'shaper' is none of csa_input, csa_output, bias}
+
+test sizing-branches-zero {a current of zero fails} -body {
+    sizing::branch_list "a bias 0 # nothing"
+} -returnCodes error -match glob -result {*expected a current above zero, got 0}
+
+test sizing-branches-twice {a name listed twice fails} -body {
+    sizing::branch_list "a bias 1e-6 # one\na bias 1e-6 # again"
+} -returnCodes error -result {sizing: branch a is listed twice}
+
+test sizing-branches-devices {a line without its devices after # fails} -body {
+    sizing::branch_list "a bias 1e-6"
+} -returnCodes error -match glob -result {*expected a name, a part, a current and '# devices'}
+
+test sizing-branches-columns {a line with a field too many fails} -body {
+    sizing::branch_list "a bias 1e-6 2e-6 # two currents"
+} -returnCodes error -match glob -result {*expected a name, a part, a current and '# devices'}
+
+test sizing-branches-empty {a list without a branch fails} -body {
+    sizing::branch_list "\n  # only a comment\n"
+} -returnCodes error -result {sizing: the design lists no branch}
+
+# Two branches of 10 uA and 2 uA, shares of 5 uA, 3 copies at 10 pA, a rise
+# of 1.1 and 3.465 V: (12 + 10) uA x 1.1 x 3.465 V = 83.853 uW, and 4 x 10 pA
+# x 3.465 V = 0.0001386 uW of leakage.
+test sizing-power-rows {the table's rows, built sum and worst point are those of a made-up list by hand} -body {
+    set table [sizing::power_rows {{a csa_input 10e-6 {ten leaves}} {b bias 2e-6 {two leaves}}} \
+        5e-6 3 10e-12 1.1 3.3 3.465]
+    list [lmap row [dict get $table rows] {lrange $row 0 4}] \
+        [near [dict get $table built] 12e-6 1e-15] [near [dict get $table worst] 83.8531386 1e-6]
+} -result {{{a csa_input 10.00 33.0 38.1} {b bias 2.00 6.6 7.6} {built {CSA and bias} 12.00 39.6 45.7} {shaper_first {shaper, the sizing's share} 5.00 16.5 19.1} {shaper_second {shaper, the sizing's share} 5.00 16.5 19.1} {{reset and 3 copies} leakage 0.00004 0.00013 0.00014} {total all 22.00 72.6 83.9}} 1 1}
+
+test sizing-branch-sum {a sum over parts counts only their branches} -body {
+    set branches {{a csa_input 10e-6 x} {b csa_output 3e-6 y} {c csa_output 3e-6 z} {d bias 1e-6 w}}
+    lmap parts {csa_output {csa_input bias} {}} {
+        format %.3g [sizing::branch_sum $branches $parts]
+    }
+} -result {6e-06 1.1e-05 1.7e-05}
 
 test sizing-integrator-count-orders {the segment count nearest R_i C_i is found from either side} -body {
     set p [dict get [sizing::pick passives_typ] 27]

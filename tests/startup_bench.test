@@ -54,17 +54,17 @@ test startup-file-missing {a missing log fails} -body {
 # Power table
 # ============================================================================
 
-test startup-active {the active figure adds the CSA's two lines and the bias line, 52 uA} -body {
+test startup-active {the active figure adds every row of the CSA's and the bias block's parts in section 8, 52 uA} -body {
     startup::active_ua [case_text startup_report_good.md]
 } -result 52.0
 
-test startup-active-missing-row {a table without a branch's row fails} -body {
+test startup-active-missing-row {a table without a row of one part fails} -body {
     startup::active_ua [case_text startup_report_missing_row.md]
-} -returnCodes error -match glob -result {*no single row 'csa_output'*}
+} -returnCodes error -match glob -result {*no row of part 'csa_output'*}
 
 test startup-active-garbled {a branch given as no number fails} -body {
     startup::active_ua [case_text startup_report_garbled.md]
-} -returnCodes error -match glob -result {*gives 'bias' as 'six'*}
+} -returnCodes error -match glob -result {*gives 'core' as 'six'*}
 
 # ============================================================================
 # Post script
