@@ -33,6 +33,7 @@ set suites {
     pair          magic
     pair_bench    tclsh
     res_array     magic
+    stack         magic
     res_bench     tclsh
     res_nd_bench  tclsh
     reset_bench   tclsh

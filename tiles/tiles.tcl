@@ -24,6 +24,7 @@ source [file join $tiles::home pair.tcl]
 source [file join $tiles::home ring.tcl]
 source [file join $tiles::home cap_array.tcl]
 source [file join $tiles::home res_array.tcl]
+source [file join $tiles::home stack.tcl]
 
 # ============================================================================
 # Errors and options
