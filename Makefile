@@ -16,7 +16,8 @@ PRIMITIVES := mirror_n11_small mirror_n11_large mirror_p14_small mirror_p14_larg
               mirror_core_p mirror_bias_p mirror_bias_n res_bias res_reference res_reset \
               cap_csa cap_shaper cap_small cap_large \
               res_shaper res_small res_large \
-              res_nd_small res_nd_large
+              res_nd_small res_nd_large \
+              stack_small stack_large
 
 LIBRARY    := $(wildcard tiles/*.tcl) $(wildcard leaf/*.tcl) $(wildcard leaf/*.mag) \
               blocks/primitives.tcl blocks/build_primitive.tcl

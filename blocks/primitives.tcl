@@ -146,3 +146,17 @@ dict set primitives res_reset {
     tiles::res_array res_reset_core -leaf res_nd -segments 91 -taps {91}
     tiles::ring      res_reset -around res_reset_core -kind psub
 }
+
+# ---- Stacks ------------------------------------------------------------------
+# Strings of leaves in series on one gate, the long devices of the bias
+# lines and the CSA's folding sinks. stack_small and stack_large are a small
+# and a large size.
+
+dict set primitives stack_small {
+    tiles::stack stack_small_core -leaf nfet_m -series 2 -parallel 1
+    tiles::ring  stack_small -around stack_small_core -kind psub
+}
+dict set primitives stack_large {
+    tiles::stack stack_large_core -leaf pfet_m -series 4 -parallel 4
+    tiles::ring  stack_large -around stack_large_core -kind nwell
+}

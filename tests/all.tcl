@@ -36,6 +36,7 @@ set suites {
     stack         magic
     res_bench     tclsh
     res_nd_bench  tclsh
+    stack_bench   tclsh
     reset_bench   tclsh
     csa_bench     tclsh
     startup_bench tclsh
