@@ -33,8 +33,10 @@ set suites {
     pair          magic
     pair_bench    tclsh
     res_array     magic
+    stack         magic
     res_bench     tclsh
     res_nd_bench  tclsh
+    stack_bench   tclsh
     reset_bench   tclsh
     csa_bench     tclsh
     startup_bench tclsh
