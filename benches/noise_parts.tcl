@@ -47,11 +47,14 @@ namespace eval noise_parts {
         {xbias.xmirror_p.* drain sink_raw}      bias_sink
         xbias.xsink_*                           bias_sink
         xbias.xfilter_sink_*                    bias_sink
-        xbias.xcascode_p_*                      bias_pcascode
+        xbias.xres_sink.*                       bias_sink
+        {xbias.xmirror_p.* drain pair_cascode_raw} bias_pcascode
+        xbias.xres_pair_cascode.*               bias_pcascode
         xbias.xfilter_pc_*                      bias_pcascode
         {xbias.xmirror_p.* drain cascode_raw}   bias_cascode
         xbias.xcascode_*                        bias_cascode
         xbias.xfilter_cascode_*                 bias_cascode
+        xbias.xres_cascode.*                    bias_cascode
         {xbias.xmirror_p.* drain vref_raw}      bias_vref
         xbias.xdiode_ref                        bias_vref
         xbias.xres_reference.*                  bias_vref

@@ -33,3 +33,16 @@ R2 T1 Z  58k
 .subckt res_reset A Z B
 R1 A Z 91k
 .ends res_reset
+
+* The line strings are exact.
+.subckt res_sink A Z B
+R1 A Z 138k
+.ends res_sink
+
+.subckt res_cascode A Z B
+R1 A Z 65k
+.ends res_cascode
+
+.subckt res_pair_cascode A Z B
+R1 A Z 138k
+.ends res_pair_cascode

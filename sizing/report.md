@@ -289,29 +289,30 @@ Every branch is mirrored from one reference, self-biased over res_generic_nd, wh
 
 The table is written from the design's branch currents at tt (sizing/design.tcl), one row a branch of the CSA and the bias block, each with the part of the channel that carries it as the step bench senses them apart: csa_input is the input pair's tail, which the bias block feeds into TAIL, csa_output the CSA's own supply through its pfet load, and bias the bias block's supply less the tail. Each branch is a copy of the reference, so at the worst point its power is its current at tt times the reference's 1.100 times 3.465 V: its power at tt times 1.100 and the supply ratio 3.465 / 3.3 = 1.050. The sizing holds the reference's current flat in the supply and the process typical.
 
-The cascode branches of csa_output are the folding sinks' current less the pair's (design review, section 5, W2). Both copy the reference, so the table takes their difference up by the same 1.100, but through different mirrors, the sinks' nfet stacks on the sink line and the tail's pfet leaves, and the difference does not rise with the reference in the same way: a drift of 1 % between the sinks' current and the pair's moves these branches by 7.9 %, the sinks' current over theirs. The step bench's figure for them at 85 C and 3.465 V is held within 10 % of their rows by tests/csa_bench.test.
+The cascode branches of csa_output are the folding sinks' current less the pair's (design review, section 5, W2). Both copy the reference, so the table takes their difference up by the same 1.100, but through different mirrors, the sinks' nfet stacks on the sink line and the tail's pfet leaves, and the difference does not rise with the reference in the same way: a drift of 1 % between the sinks' current and the pair's moves these branches by 8.7 %, the sinks' current over theirs. The step bench's figure for them at 85 C and 3.465 V is held within 10 % of their rows by tests/csa_bench.test.
 
 The shaper is not built yet. Each of its two stages is the sizing's share, an input pair of 2 x 2.5 uA and an output stage of 6.0 uA (section 4), taken up with the reference like the built branches, until the shaper's own branches join the design's list.
 
 | branch | part | current at tt (uA) | power at tt (uW) | power at worst point (uW) | devices |
 |---|---|---|---|---|---|
 | csa_tail | csa_input | 40.00 | 132.0 | 152.5 | 41 pfet_m leaves of mirror_bias_p into TAIL, the pair's tail |
-| csa_cascode_a | csa_output | 2.90 | 9.6 | 11.1 | cascode_a and load_a: sinks a, 22.6 uA, less the pair's 19.7 uA |
-| csa_cascode_b | csa_output | 2.90 | 9.6 | 11.1 | cascode_b and load_b, the load's diode: sinks b less the pair's |
+| csa_cascode_a | csa_output | 2.60 | 8.6 | 9.9 | cascode_a and load_a: sinks a, 23 uA on res_nd, less the pair's 19.7 uA |
+| csa_cascode_b | csa_output | 2.60 | 8.6 | 9.9 | cascode_b and load_b, the load's diode: sinks b less the pair's |
 | core_diode | bias | 1.00 | 3.3 | 3.8 | mirror_core_p's vbn leaf into mirror_bias_n's diode |
 | core_resistor | bias | 1.00 | 3.3 | 3.8 | mirror_core_p's diode into the 32 wide nfets over res_bias |
-| feed_sink | bias | 1.00 | 3.3 | 3.8 | mirror_bias_p leaf into the sink line's stack of 22 leaves |
-| feed_cascode | bias | 1.00 | 3.3 | 3.8 | mirror_bias_p leaf into the cascode line's two diodes |
+| feed_sink | bias | 1.00 | 3.3 | 3.8 | mirror_bias_p leaf into the sink line's two stacks of 23 leaves on res_sink |
+| feed_cascode | bias | 1.00 | 3.3 | 3.8 | mirror_bias_p leaf into the cascode line's two diodes on res_cascode |
+| feed_pair_cascode | bias | 1.00 | 3.3 | 3.8 | mirror_bias_p leaf into res_pair_cascode: the pair cascode line |
 | feed_vref | bias | 1.00 | 3.3 | 3.8 | mirror_bias_p leaf, diode_ref and res_reference: VREF |
 | feed_vreset | bias | 1.00 | 3.3 | 3.8 | mirror_bias_p leaf, diode_reset and res_reset: VRESET |
 | startup | bias | 0.60 | 2.0 | 2.3 | start-up stack of 64 pfet leaves into mirror_bias_n's sensor |
-| built | CSA and bias | 52.40 | 172.9 | 199.7 | the branches above |
+| built | CSA and bias | 52.80 | 174.2 | 201.3 | the branches above |
 | shaper_first | shaper, the sizing's share | 11.00 | 36.3 | 41.9 | not built: an input pair and an output stage (section 4) |
 | shaper_second | shaper, the sizing's share | 11.00 | 36.3 | 41.9 | not built: an input pair and an output stage (section 4) |
 | reset and 46 copies | leakage | 0.00047 | 0.00155 | 0.00163 | the leakage that each carries, which does not follow the reference |
-| total | all | 74.40 | 245.5 | 283.6 |  |
+| total | all | 74.80 | 246.8 | 285.1 |  |
 
-The built branches draw 52.40 uA at tt, 172.9 uW, which tests/csa_bench.test holds within 5 % of the supply bench at tt. With the shaper's share the worst point draws 284 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 315 uW, a crossing outside signoff's corners. The first bias block's reference rises more than the sizing's 1.100 at the slow process (design review table, M7), so the sign-off's power_hot_high row, at 85 C and 3.465 V at every process corner, judges the built blocks, and tests/csa_bench.test adds the shaper's share here to the largest of its runs against 350.0 uW.
+The built branches draw 52.80 uA at tt, 174.2 uW, which tests/csa_bench.test holds within 5 % of the supply bench at tt. With the shaper's share the worst point draws 285 uW against the 350.0 uW limit, which it meets. At the low R and C corner the reference runs 1.111 times higher, for 317 uW, a crossing outside signoff's corners. The first bias block's reference rises more than the sizing's 1.100 at the slow process (design review table, M7), so the sign-off's power_hot_high row, at 85 C and 3.465 V at every process corner, judges the built blocks, and tests/csa_bench.test adds the shaper's share here to the largest of its runs against 350.0 uW.
 
 ## 9. Runs
 
@@ -354,6 +355,6 @@ Every limit that this report judges is below, with its figure.
 | longest true peaking time of the 3.6 us code at the corners (us) | 3.908 | 4.14 | meets |
 | shaper amplifiers' baseline offset at 3 sigma (% of the 60 keV peak) | 3.935 | 4 | meets |
 | first amplifier's current into R_in at code 0 and 60 keV (uA) | 4.664 | 6 | meets |
-| power at 85 C and 3.465 V (uW) | 283.6 | 350 | meets |
+| power at 85 C and 3.465 V (uW) | 285.1 | 350 | meets |
 
 Missed: corner_spread.

@@ -6,24 +6,24 @@ Written by `tclsh benches/noise_groups.tcl tests/noise_groups.md` from the noise
 
 | group | devices | tt, 10 pA | tt, 0.1 pA |
 |---|---|---:|---:|
-| input_pair | `xcsa.xpair.*` | 15.36 | 15.37 |
+| input_pair | `xcsa.xpair.*` | 15.41 | 15.41 |
 | detector | `ddetector` | 20.39 | 2.06 |
-| reset | `xcsa.xreset.*`, `dreset_sink`, `dreset_source` | 20.42 | 1.97 |
-| csa_sinks | `xcsa.xsink_*` | 8.44 | 8.45 |
-| csa_pair_cascodes | `xcsa.xcascode_p_*` | no device | no device |
-| csa_cascodes | `xcsa.xcascode_*` | 5.88 | 5.87 |
-| csa_loads | `xcsa.xload_*` | 6.84 | 6.84 |
-| csa_reset_gate | `xcsa.xgate_*` | 0.04 | 0.04 |
-| tail | `xbias.xmirror_p.*` with its drain on tail | 4.55 | 4.62 |
-| bias_core | `xbias.xmirror_core.*`, `xbias.xmirror_n.*`, `xbias.xwide_*`, `xbias.xres_core.*` | 0.16 | 0.15 |
-| bias_start | `xbias.xpull_*`, `xbias.xkick`, `xbias.xstart_cap_*`, `xbias.xinvert_*`, `xbias.xslow_*`, `xbias.xhold_*` | 0.01 | 0.01 |
-| bias_pgate | `xbias.xfilter_p_*` | 1.46 | 1.47 |
-| bias_sink | `xbias.xmirror_p.*` with its drain on sink_raw, `xbias.xsink_*`, `xbias.xfilter_sink_*` | 0.26 | 0.26 |
-| bias_pcascode | `xbias.xcascode_p_*`, `xbias.xfilter_pc_*` | no device | no device |
-| bias_cascode | `xbias.xmirror_p.*` with its drain on cascode_raw, `xbias.xcascode_*`, `xbias.xfilter_cascode_*` | 0.34 | 0.34 |
-| bias_vref | `xbias.xmirror_p.*` with its drain on vref_raw, `xbias.xdiode_ref`, `xbias.xres_reference.*`, `xbias.xfilter_ref_*` | 3.73 | 3.74 |
-| bias_vreset | `xbias.xmirror_p.*` with its drain on vreset, `xbias.xdiode_reset`, `xbias.xres_reset.*` | 0.81 | 0.80 |
+| reset | `xcsa.xreset.*`, `dreset_sink`, `dreset_source` | 20.41 | 1.97 |
+| csa_sinks | `xcsa.xsink_*` | 4.73 | 4.73 |
+| csa_pair_cascodes | `xcsa.xcascode_p_*` | 1.68 | 1.68 |
+| csa_cascodes | `xcsa.xcascode_*` | 0.12 | 0.12 |
+| csa_loads | `xcsa.xload_*` | 2.58 | 2.58 |
+| csa_reset_gate | `xcsa.xgate_*` | 0.03 | 0.03 |
+| tail | `xbias.xmirror_p.*` with its drain on tail | 3.29 | 3.31 |
+| bias_core | `xbias.xmirror_core.*`, `xbias.xmirror_n.*`, `xbias.xwide_*`, `xbias.xres_core.*` | 0.04 | 0.04 |
+| bias_start | `xbias.xpull_*`, `xbias.xkick`, `xbias.xstart_cap_*`, `xbias.xinvert_*`, `xbias.xslow_*`, `xbias.xhold_*` | 0.00 | 0.00 |
+| bias_pgate | `xbias.xfilter_p_*` | 0.38 | 0.38 |
+| bias_sink | `xbias.xmirror_p.*` with its drain on sink_raw, `xbias.xsink_*`, `xbias.xfilter_sink_*`, `xbias.xres_sink.*` | 0.01 | 0.01 |
+| bias_pcascode | `xbias.xmirror_p.*` with its drain on pair_cascode_raw, `xbias.xres_pair_cascode.*`, `xbias.xfilter_pc_*` | 0.28 | 0.28 |
+| bias_cascode | `xbias.xmirror_p.*` with its drain on cascode_raw, `xbias.xcascode_*`, `xbias.xfilter_cascode_*`, `xbias.xres_cascode.*` | 0.01 | 0.01 |
+| bias_vref | `xbias.xmirror_p.*` with its drain on vref_raw, `xbias.xdiode_ref`, `xbias.xres_reference.*`, `xbias.xfilter_ref_*` | 1.23 | 1.23 |
+| bias_vreset | `xbias.xmirror_p.*` with its drain on vreset, `xbias.xdiode_reset`, `xbias.xres_reset.*` | 0.57 | 0.56 |
 | bias_dummies | `xbias.xmirror_p.*` with its drain on its source | 0.00 | 0.00 |
-| enc_other_e | every group but input_pair, detector and reset | 13.79 | 13.82 |
-| enc_bias_e | every device of the bias block, `xbias.*` | 6.13 | 6.19 |
-| enc_e | every device, ngspice's total | 35.48 | 20.86 |
+| enc_other_e | every group but input_pair, detector and reset | 6.69 | 6.70 |
+| enc_bias_e | every device of the bias block, `xbias.*` | 3.59 | 3.60 |
+| enc_e | every device, ngspice's total | 33.39 | 17.04 |
