@@ -1081,3 +1081,123 @@ each one names.
      - Not covered yet. The switch leaves, tiles::switch and the
        hold-release bench are not built. The rows ``unbuilt:leaf_cells``
        and ``unbuilt:bench_wakeup`` hold it.
+
+13. Findings of the noise and mismatch mending
+----------------------------------------------
+
+The CSA's devices other than the input pair and the bias lines were mended
+for noise, and the bias lines for mismatch, as far as the leaves of today's
+primitives allow. The noise bench prints enc_other_e and one figure a
+device group (tests/noise_groups.md), and the rows enc_other, enc_bias,
+csa_branch, vref_slow_cold and vreset_slow_cold of signoff/sdd_channel.toml
+judge them. Every figure below is from the channel's sign-off run of the
+commit that carries this section, on the schematic. The findings are
+listed below, and then the state of the earlier findings that this change
+answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 45
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Where it stands
+   * - N1
+     - The devices other than the input pair added 13.8 e- at tt and
+       15.3 e- at the hot corner. Two paths carried most of it. The input
+       pair's gate-drain capacitance put the folding node's voltage noise
+       onto IN, so the nfet cascodes at 3 uA and the tail reached the
+       input, and the folding sinks at 23 uA gave a noise current near the
+       pair's own.
+     - high
+     - Partly mended. pfet cascodes of 64 leaves a side on the pair's
+       drains, a new filtered line at about 0.95 V, shield IN from the
+       folding node. The sinks stand on 41 kOhm of res_nd a side and the
+       loads on 96 kOhm, and the pfet gate line and VREF take 120 MIM
+       units each. enc_other_e reads 6.69 e- at tt, 7.22 e- at hot and
+       5.88 e- at cold against 6 e-, and enc_bias_e 3.59 e-, 3.86 e- and
+       3.02 e- against 3 e-. At hot the sinks give 5.10 e-, bounded by the
+       cascode line's headroom under 3.135 V, and the tail 3.28 e-. The
+       tail's noise reaches IN through the pair's gate-source capacitance,
+       a quarter of it uncancelled, and it needs longer tail devices
+       (tiles::stack). A capacitor from TAIL to VREF that matches that
+       division was tried outside the project and cut the tail to 0.8 e-,
+       but lowered the stage's gain so that the total rose. The enc row
+       reads 34.1 e- at hot against 36.6 e- before. Held by
+       ``sdd_channel:spec:enc_other/schematic`` and
+       ``sdd_channel:spec:enc_bias/schematic``.
+   * - N2
+     - The start-up bench's state forced to zero current does not hold away
+       from tt. ngspice's operating point under the bench's .ic fails and
+       its transient fallback starts the core partly running, so the start
+       times without the kick in the fault's old row (2.6 us at tt and
+       9.4 us at cold) were not real starts.
+     - medium
+     - Not mended in the bench. With the state clamped until 1 ns in
+       copies outside the project, the reference without its kick did not
+       start within 200 us at tt, cold or the slow and cold crossing, and
+       with its kick it started in 12 ns to 20 ns. The fault
+       startup_removed is judged at the crossing on
+       startup_bias_forced_slow_cold and is caught there in the channel's
+       sign-off run. The bench should fail its forced run when vbp at the
+       start is not at the supply.
+   * - N3
+     - Every line but the tail is fed by one pfet leaf at 1 uA, which
+       mismatches by about 6 % at 1 sigma. The sinks copy the sink line 23
+       times, so the cascode branches, 2.40 uA each at the hot corner,
+       fall to 0.92 uA in the least of 30 samples. VREF reads 1.546 V in
+       the least of 30 samples at the slow and cold crossing, and the CSA
+       output, set by VRESET, 2.52 V to 2.77 V there against 2.2 V to
+       2.6 V.
+     - high
+     - Not mended. tiles::stack is built and signed off with
+       stack_small and stack_large, and the lines need feeds of stacked
+       leaves, which the bias block does not use yet. Held by the rows
+       csa_branch, vref_slow_cold and vreset_slow_cold of
+       signoff/pending.
+   * - N4
+     - stack_small and stack_large read -0.97 % and -0.55 % at cold
+       against 0.5 %, because each leaf's contact columns extract at
+       75 ohm to 280 ohm, which the bench's reference strings lack.
+     - low
+     - Not mended. The bench needs an extracted string as its reference.
+       Held by ``primitives:spec:stack_ratio_small`` and
+       ``primitives:spec:stack_ratio_large``.
+
+The earlier findings that this change answers stand as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Finding
+     - State after this change
+   * - L2
+     - Not mended. Over 30 samples the core reads 22.5 %, the tail 17.6 %,
+       the greatest single feed 24.7 % and mirror_bias_n 14.0 % at
+       3 sigma, against 12 %, 10 %, 12 % and 6 % (the primitives' sign-off
+       run). Meeting them needs stacked leaves (N3).
+   * - L3
+     - Mended as asked. The four res_nd mismatch rows and their pending row
+       are removed, and signoff/primitives.toml says that res_nd matching
+       is not judged by simulation because the kit models none. The tap
+       and series rows stay, with series rows for the three new strings.
+   * - L7
+     - Mended in the configuration. The start-up rows also run at the slow
+       and cold crossing, where the fault is judged and caught (N2).
+   * - M1
+     - Not mended (N3). The branches fall to 0.92 uA at worst of 30
+       samples, and row csa_branch now judges them.
+   * - M6
+     - Not mended (N3). VREF reads 1.546 V at worst of 30 samples at the
+       slow and cold crossing, and row vref_slow_cold now judges it.
+   * - W2
+     - Partly covered. Row csa_branch runs 30 samples at the hot corner,
+       the power table lists the cascode branches (sizing report,
+       section 8), and a test sums the table against power_uw at tt within
+       5 %. The branch row is missed (N3).
+   * - W4
+     - The branch and level rows use an operating-point bench,
+       benches/levels.sp, not the step bench, so their 60 samples cost
+       minutes, not an hour.
