@@ -9,9 +9,9 @@
 sibling-tiles is a Tcl library that runs inside Magic 8.3 on the SKY130 PDK
 (sky130A). It tiles hand-drawn leaf cells into analog layout primitives. Each
 primitive writes its own SPICE netlist from its parameters, so netgen compares
-the layout with what the library meant to draw. The library is proved on the
-preamplifier and shaper of a silicon drift detector readout channel, laid out
-whole.
+the layout with what the library meant to draw. The library is to be proved
+on the preamplifier and shaper of a silicon drift detector readout channel,
+laid out whole.
 
 The primitives built today are the guard ring (`tiles::ring`), the
 interdigitated current mirror in one or more rows (`tiles::mirror`), the
